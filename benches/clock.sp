@@ -1,6 +1,7 @@
 * pilot-ring clock driver: phase order, edges and power-down, logic in d_cosim
 
 .include $ROOT/cells/control_logic.spice
+.include $ROOT/benches/next_stage.spice
 
 * supplies and pins
 Vdd vdd 0 {vdd}
@@ -38,13 +39,20 @@ Ccode0 code0 0 5f
 Ccode1 code1 0 5f
 Ccode2 code2 0 5f
 Cready ready 0 5f
-Camp amp 0 5f
+
+* next stage, sampling on AMP, its inputs held at VCM
+Vnext vdd_next 0 {vdd}
+Vout out_src 0 {vcm}
+Vcm vcm 0 {vcm}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Xnext out_src out_src vcm vrefp vrefn amp vdd_next 0 next_stage
 
 .csparam supply={vdd}
 
 .control
 set num_threads=1
-save clk pd clkg az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab
+save clk pd clkg az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab amp xnext.early
 tran 10p 185n
 
 let low = 0.1*supply
@@ -62,6 +70,11 @@ meas tran p2_fall when v(p2)=$&mid fall=1 td=90n
 meas tran az_rise when v(az)=$&mid rise=1 td=90n
 meas tran p1e_rise when v(p1e)=$&mid rise=1 td=90n
 meas tran p1_rise when v(p1)=$&mid rise=1 td=90n
+
+* next stage's sampling edge against the end of P2
+meas tran amp_fall when v(amp)=$&mid fall=1 td=90n
+meas tran next_open when v(xnext.early)=$&low fall=1 td=90n
+meas tran p2_leave when v(p2)=$&high fall=1 td=90n
 
 * non-overlap, both switches below 10 %
 meas tran p1_off when v(p1)=$&low fall=1 td=60n
@@ -117,6 +130,9 @@ meas tran pdab_pd_max max v(pdab) from=133n to=150n
 
 * figures
 let p1e_after_az_ns = (p1e_fall - az_fall)*1e9
+let next_after_amp_ns = (next_open - amp_fall)*1e9
+let p2_after_amp_ns = (p2_fall - amp_fall)*1e9
+let p2_after_next_ns = (p2_leave - next_open)*1e9
 let p1_after_az_ns = (p1_fall - az_fall)*1e9
 let pq_after_p1_ns = (pq_rise - p1_fall)*1e9
 let p2_after_pq_ns = (p2_rise - pq_fall)*1e9
@@ -180,6 +196,7 @@ let clkg_pd_max_mv = vecmax(clkg_pd)*1e3
 let pda_pd_min_v = pda_pd_min
 let pdab_pd_max_mv = pdab_pd_max*1e3
 
+print next_after_amp_ns p2_after_amp_ns p2_after_next_ns
 print p1e_after_az_ns p1_after_az_ns pq_after_p1_ns p2_after_pq_ns
 print az_after_p2_ns p1e_after_p2_ns p1_after_p2_ns
 print gap_p1_pq_ns gap_pq_p2_ns gap_p2_p1_ns gap_min_ns

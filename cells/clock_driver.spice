@@ -109,12 +109,28 @@ XMp_quantize_3 quantize P1 quantize_p2 VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 
 XMn_pq_n pq_n quantize VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_pq_n pq_n quantize VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 
-* P2 gate: L2, PQ fallen, not PD
-XMn_amplify_1 amplify l2_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
+* P2 fall delay
+* P2 must outlast AMP until the next stage has opened its sampling switches, because
+* the output stage turns off and the feedback switches dump their charge when P2 falls.
+* late_2 follows l2_b through four long-channel inverters, and P2 falls only when both
+* are high. PD still ends P2 at once through pd_i.
+XMn_late_21 late_21 l2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+XMp_late_21 late_21 l2_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1
+XMn_late_22 late_22 late_21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+XMp_late_22 late_22 late_21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1
+XMn_late_23 late_23 late_22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+XMp_late_23 late_23 late_22 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1
+XMn_late_24 late_2 late_23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+XMp_late_24 late_2 late_23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1
+
+* P2 gate: L2 or its late copy, PQ fallen, not PD
+XMn_amplify_1 amplify l2_b amplify_s VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.25 ad=0.603 as=0.603 pd=4.74 ps=4.74 m=1
+XMn_amplify_4 amplify_s late_2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=0.25 ad=0.603 as=0.603 pd=4.74 ps=4.74 m=1
 XMn_amplify_2 amplify PQ VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
 XMn_amplify_3 amplify pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
 XMp_amplify_1 amplify_p1 pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 XMp_amplify_2 amplify_p2 l2_b amplify_p1 VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+XMp_amplify_4 amplify_p2 late_2 amplify_p1 VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 XMp_amplify_3 amplify PQ amplify_p2 VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 XMn_p2_n p2_n amplify VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_p2_n p2_n amplify VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
