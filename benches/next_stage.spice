@@ -7,8 +7,8 @@
 XINV1 AMP AMPB VDD VSS next_stage_inverter
 XINV2 AMPB EARLY VDD VSS next_stage_driver
 XINV3 EARLY EARLYB VDD VSS next_stage_inverter
-XINV4 EARLYB SAMPLEB VDD VSS next_stage_driver
-XINV5 SAMPLEB SAMPLE VDD VSS next_stage_driver
+XINV4 EARLYB SAMPLE VDD VSS next_stage_driver
+XINV5 SAMPLE SAMPLEB VDD VSS next_stage_driver
 
 XSIDEP OUTP VREFN VCM EARLY EARLYB SAMPLE SAMPLEB VDD VSS next_stage_side
 XSIDEN OUTN VREFP VCM EARLY EARLYB SAMPLE SAMPLEB VDD VSS next_stage_side
