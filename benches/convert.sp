@@ -1,4 +1,4 @@
-convert: whole stage with its logic, a 33-step ramp, a step at a threshold and a near-Nyquist sine
+convert: whole stage with its logic, a 9-step ramp, a step at a threshold and a near-Nyquist sine
 .include $ROOT/cells/pilot_ring.spice
 .include $ROOT/cells/control_logic.spice
 .include $ROOT/benches/next_stage.spice
@@ -21,25 +21,15 @@ RRST rst_src reset_n 50
 VPD pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pd_src pd 50
 
-* input: 4 conversions at zero, 33 steps of (k + 0.5) 1.2/33 - 0.6 V, one step at
-* +75.001 mV, then 15 conversions of a full-scale sine at 175/16 MHz. Steps change
-* 25 ns into the conversion before (about 4 ns into its P2), clear of the sampling edge.
-VRAMP ramp 0 pwl(
-+ 0n 0 177.5n 0 178.5n -0.5818182 217.5n -0.5818182 218.5n -0.5454545 257.5n -0.5454545
-+ 258.5n -0.5090909 297.5n -0.5090909 298.5n -0.4727273 337.5n -0.4727273 338.5n -0.4363636
-+ 377.5n -0.4363636 378.5n -0.4 417.5n -0.4 418.5n -0.3636364 457.5n -0.3636364
-+ 458.5n -0.3272727 497.5n -0.3272727 498.5n -0.2909091 537.5n -0.2909091 538.5n -0.2545455
-+ 577.5n -0.2545455 578.5n -0.2181818 617.5n -0.2181818 618.5n -0.1818182 657.5n -0.1818182
-+ 658.5n -0.1454545 697.5n -0.1454545 698.5n -0.1090909 737.5n -0.1090909
-+ 738.5n -0.07272727 777.5n -0.07272727 778.5n -0.03636364 817.5n -0.03636364 818.5n 0 857.5n 0
-+ 858.5n 0.03636364 897.5n 0.03636364 898.5n 0.07272727 937.5n 0.07272727 938.5n 0.1090909
-+ 977.5n 0.1090909 978.5n 0.1454545 1017.5n 0.1454545 1018.5n 0.1818182 1057.5n 0.1818182
-+ 1058.5n 0.2181818 1097.5n 0.2181818 1098.5n 0.2545455 1137.5n 0.2545455 1138.5n 0.2909091
-+ 1177.5n 0.2909091 1178.5n 0.3272727 1217.5n 0.3272727 1218.5n 0.3636364 1257.5n 0.3636364
-+ 1258.5n 0.4 1297.5n 0.4 1298.5n 0.4363636 1337.5n 0.4363636 1338.5n 0.4727273
-+ 1377.5n 0.4727273 1378.5n 0.5090909 1417.5n 0.5090909 1418.5n 0.5454545 1457.5n 0.5454545
-+ 1458.5n 0.5818182 1497.5n 0.5818182 1498.5n 0.075001 1537.5n 0.075001 1538.5n 0)
-VSINE sine 0 sin(0 0.6 10.9375meg 1538.5n)
+* input: 3 conversions at zero, 9 steps of (k + 0.5) 1.2/9 - 0.6 V, which visit every
+* decision segment, one step at +75.001 mV, then 15 conversions of a full-scale sine at
+* 175/16 MHz. Steps change 25 ns into the conversion before (about 4 ns into its P2),
+* clear of the sampling edge.
+VRAMP ramp 0 pwl(0n 0 137.5n 0 138.5n -0.5333333 177.5n -0.5333333 178.5n -0.4 217.5n -0.4
++ 218.5n -0.2666667 257.5n -0.2666667 258.5n -0.1333333 297.5n -0.1333333 298.5n 0 337.5n 0
++ 338.5n 0.1333333 377.5n 0.1333333 378.5n 0.2666667 417.5n 0.2666667 418.5n 0.4 457.5n 0.4
++ 458.5n 0.5333333 497.5n 0.5333333 498.5n 0.075001 537.5n 0.075001 538.5n 0)
+VSINE sine 0 sin(0 0.6 10.9375meg 538.5n)
 BINP inp_src 0 v = {vcm} + (v(ramp) + v(sine)) / 2
 BINN inn_src 0 v = {vcm} - (v(ramp) + v(sine)) / 2
 RINP inp_src inp 50
@@ -53,9 +43,10 @@ XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xnext.early) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) i(vdd) i(vrefps) i(vrefns) i(vcms)
-tran 200p 2160n
++ v(xdut.pq) v(xdut.xcmp4.xp) v(xdut.xcmp4.xn)
+tran 200p 1160n
 write convert.raw
 .endc
 .end

@@ -5,17 +5,25 @@ import os
 import sys
 from pathlib import Path
 
-from pilot_ring.conversions import average_power, read_conversions
+import numpy as np
+
+from pilot_ring.conversions import average_power, crossings, read_conversions
 from pilot_ring.rawfile import read_raw
+from pilot_ring.residue_fit import fit_residues
+from pilot_ring.settling import value_at
 
 FIRST_START_NS = 32.5
 PERIOD_NS = 40.0
-WARM_UP = 4
-STEPS = 33 + 1
-COUNTED = STEPS + 15
+WARM_UP = 3
+STEPS = 9 + 1
+SINE = 15
 SAMPLE_NS = 15.2
 SETTLE_NS = 18.0
 CODE_NS = 15.0
+# the next stage's switches are open once its sampling phase is below 10 % of VDD
+HANDOVER_LEVEL = 0.1
+# best-fit sampling instant searched from 3 ns before to 1 ns after the P1E edge
+OFFSETS_NS = np.arange(-3.0, 1.0001, 0.01)
 
 
 def main():
@@ -27,10 +35,13 @@ def main():
     vref = vrefp - vrefn
 
     (plot,) = read_raw(folder / "convert.raw")
+    time = plot["time"]
+    residue = plot["v(outp)"] - plot["v(outn)"]
+    differential = plot["v(inp)"] - plot["v(inn)"]
     conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS)
-    if len(conversions) < WARM_UP + COUNTED:
-        sys.exit(f"only {len(conversions)} conversions, {WARM_UP + COUNTED} expected")
-    counted = conversions[WARM_UP:WARM_UP + COUNTED]
+    if len(conversions) < WARM_UP + STEPS + SINE:
+        sys.exit(f"only {len(conversions)} conversions, {WARM_UP + STEPS + SINE} expected")
+    counted = conversions[WARM_UP:WARM_UP + STEPS + SINE]
 
     # The input steps are placed from the logic's start tick, so a drift here voids the run
     for index, conversion in enumerate(counted, start=WARM_UP):
@@ -39,21 +50,70 @@ def main():
             sys.exit(f"conversion {index} sampled at {conversion.sample_time * 1e9:.2f} ns, "
                      f"expected near {expected * 1e9:.2f} ns")
 
+    # residue on the next stage's capacitors, read where its switches have opened
+    handover_edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
+    handover = []
+    for conversion in counted:
+        after = handover_edges[handover_edges > conversion.amplify_start]
+        if after.size == 0 or after[0] - conversion.amplify_start > 30e-9:
+            sys.exit(f"no next-stage sampling edge after P2 at {conversion.amplify_start * 1e9:.1f} ns")
+        handover.append(value_at(time, residue, after[0]))
+
     # Five percent of Vref on the residue of a step, about three times the gain row's error
-    # at full scale. The sine moves by up to 41 mV/ns and the MDAC tracks it with its
-    # R_on C lag, so its residues are judged by range, bits and code alone.
+    # at full scale. The sine's residues are judged by range, bits and code here, and by
+    # their accuracy against the ramp's fit below.
     tolerance = 0.05 * vref
     # The range check allows the residue exactly the gain row's error (1.5 %), which a
     # full-scale input needs; the count against plain +-Vref is printed for the record.
     gain_error = 0.015
     bad = 0
     strict = sum(c.out_of_range(vref) for c in counted)
-    for index, conversion in enumerate(counted, start=WARM_UP):
+    for index, (conversion, held) in enumerate(zip(counted, handover), start=WARM_UP):
         static = index < WARM_UP + STEPS
         faults = conversion.faults(vref, tolerance if static else None, gain_error)
+        if abs(held) > vref + gain_error * abs(conversion.ideal_residue(vref)):
+            faults.append(f"residue {held * 1e3:.1f} mV at the next stage's edge, out of range")
         if faults:
             bad += 1
             print(f"conversion {index}: in {conversion.input_v * 1e3:.1f} mV: " + "; ".join(faults))
+
+    # ramp fit, then the sine against it at the best-fit sampling instant
+    ramp = counted[:STEPS]
+    fit = fit_residues([c.input_v for c in ramp], [c.decision for c in ramp],
+                       [c.residue_v for c in ramp])
+    sine = counted[STEPS:]
+    best = None
+    for offset in OFFSETS_NS:
+        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9) for c in sine])
+        expected = fit.gain * inputs + fit.dac_step_v * np.array([c.decision for c in sine]) + fit.offset_v
+        deviations = np.array([c.residue_v for c in sine]) - expected
+        rms = float(np.sqrt(np.mean(deviations ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, offset, float(np.max(np.abs(deviations))))
+    if best[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
+        sys.exit(f"the best-fit sampling instant lies at the edge of the search, {best[1]:+.2f} ns")
+
+    # The comparators' sampling instant, from the charge held on comparator 4's latch
+    # gates just as PQ rises: fitted against the input on the ramp, then searched on
+    # the sine as for the residue.
+    quantize = crossings(time, plot["v(xdut.pq)"], vdd / 2, rising=True)
+    held = plot["v(xdut.xcmp4.xp)"] - plot["v(xdut.xcmp4.xn)"]
+    readings = []
+    for conversion in counted:
+        after = quantize[quantize > conversion.sample_time]
+        if after.size == 0 or after[0] - conversion.sample_time > 5e-9:
+            sys.exit(f"no PQ edge after the sample at {conversion.sample_time * 1e9:.1f} ns")
+        readings.append(value_at(time, held, after[0]))
+    slope, intercept = np.polyfit([c.input_v for c in ramp], readings[:STEPS], 1)
+    comparator = None
+    for offset in OFFSETS_NS:
+        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9) for c in sine])
+        rms = float(np.sqrt(np.mean((np.array(readings[STEPS:]) - slope * inputs - intercept) ** 2)))
+        if comparator is None or rms < comparator[0]:
+            comparator = (rms, offset)
+    if comparator[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
+        sys.exit(f"the comparators' sampling instant lies at the edge of the search, "
+                 f"{comparator[1]:+.2f} ns")
 
     begin = counted[0].amplify_start - 20.2e-9
     end = counted[-1].amplify_start + 19.8e-9
@@ -65,6 +125,13 @@ def main():
     print(f"beyond_vref = {strict}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cm_error_mv = {worst_cm * 1e3:.2f}")
+    print(f"ramp_gain_error_pct = {(fit.gain / 4 - 1) * 100:.3f}")
+    print(f"ramp_deviation_mv = {fit.worst_deviation_v * 1e3:.3f}")
+    print(f"sine_error_mv = {best[2] * 1e3:.3f}")
+    print(f"sine_rms_mv = {best[0] * 1e3:.3f}")
+    print(f"sample_offset_ns = {best[1]:.2f}")
+    print(f"comparator_offset_ns = {comparator[1]:.2f}")
+    print(f"skew_ns = {best[1] - comparator[1]:.2f}")
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
+save v(outp) v(outn) v(xnext.early) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
 + v(xstage.xampp.ctrlp) v(xstage.xampn.ctrln) v(xstage.xampn.ctrlp) i(vamp)
 tran 20p 1140n
 write settle.raw

@@ -17,6 +17,8 @@ HOLD_MIN_NS = 150.0
 FINAL_NS = 195.0
 RINGING_NS = (50.0, 200.0)
 GATE_NS = 8.0
+# the next stage's switches are open once its sampling phase is below 10 % of VDD
+HANDOVER_LEVEL = 0.1
 
 
 def main():
@@ -60,6 +62,23 @@ def main():
         print(f"held P2 at {start * 1e9:.1f} ns: final {final * 1e3:.2f} mV, "
               f"error {error * 100:+.5f} %")
 
+    # Residue on the next stage's capacitors, read where its summing-node switches have
+    # opened, against the same conversion's residue at the read point. Held conversions
+    # hand over after the hold, so only the others count.
+    edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
+    handover = []
+    for start in rises:
+        if start in held:
+            continue
+        after = edges[edges > start]
+        if after.size == 0 or after[0] - start > 30e-9:
+            sys.exit(f"no next-stage sampling edge after P2 at {start * 1e9:.1f} ns")
+        read = value_at(time, residue, start + arguments.read_ns * 1e-9)
+        value = value_at(time, residue, after[0])
+        handover.append(abs(value - read) / abs(read) * 100)
+        print(f"P2 at {start * 1e9:.1f} ns: {read * 1e3:.2f} mV at the read point, "
+              f"{value * 1e3:.2f} mV at the next stage's edge {(after[0] - start) * 1e9:.2f} ns into P2")
+
     # bias disturbance once the bias has recovered from the power-down at the start,
     # taken from the second held conversion on, and the bias at the end of each P2
     running = time > held[1]
@@ -73,6 +92,7 @@ def main():
     print(f"vcn_error_mv = {worst_high(gate_n):.3f}")
     print(f"vcp_error_mv = {worst_high(gate_p):.3f}")
     print(f"bias_ripple_mv = {ripple * 1e3:.3f}")
+    print(f"handover_change_pct = {worst_high(handover):.6f}")
 
 
 if __name__ == "__main__":
