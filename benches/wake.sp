@@ -14,22 +14,21 @@ RCM vcm_src vcm 10
 
 * The run starts from the operating point with PD high, the state after a long sleep.
 * PD falls at 21 ns, so the logic starts tick 0 on the edge at 32.5 ns. CLK is held low
-* for 200 ns in P2 of conversions 10 and 11 to give their settled residues, PD rises
-* 157 ns into the second hold, CLK runs again in power-down, then stops.
+* for 200 ns in P2 of conversions 7 and 8 to give their settled residues, PD rises
+* 155 ns into the second hold, CLK runs again in power-down, then stops.
 VCLKRUN clk_run 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-VGATE gate 0 pwl(0 1 455n 1 455.1n 0 655n 0 655.1n 1 695n 1 695.1n 0 895n 0 895.1n 1
-+ 1000n 1 1000.1n 0)
+VGATE gate 0 pwl(0 1 295n 1 295.1n 0 495n 0 495.1n 1 535n 1 535.1n 0 735n 0 735.1n 1
++ 840n 1 840.1n 0)
 BCLK clk_src 0 v = v(clk_run) * v(gate)
 RCLK clk_src clk 50
 VRST rst_src 0 {vdd}
 RRST rst_src reset_n 50
-VPD pd_src 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 850n 0 850.1n {vdd})
+VPD pd_src 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 690n 0 690.1n {vdd})
 RPD pd_src pd 50
 
 * input: residues of +600 and -600 mV in turn, changed about 4 ns into P2 of the conversion before
 VSTEP step 0 pwl(0 0.6 57.5n 0.6 58.5n -0.6 97.5n -0.6 98.5n 0.6 137.5n 0.6 138.5n -0.6
-+ 177.5n -0.6 178.5n 0.6 217.5n 0.6 218.5n -0.6 257.5n -0.6 258.5n 0.6 297.5n 0.6 298.5n -0.6
-+ 337.5n -0.6 338.5n 0.6 377.5n 0.6 378.5n -0.6 417.5n -0.6 418.5n 0.6 460n 0.6 461n -0.6)
++ 177.5n -0.6 178.5n 0.6 217.5n 0.6 218.5n -0.6 257.5n -0.6 258.5n 0.6 460n 0.6 461n -0.6)
 BINP inp_src 0 v = {vcm} + v(step) / 2
 BINN inn_src 0 v = {vcm} - v(step) / 2
 RINP inp_src inp 50
@@ -46,7 +45,7 @@ set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) v(ready) v(pd)
 + i(vdd) i(vrefps) i(vrefns) i(vcms)
-tran 200p 1300n
+tran 200p 1100n
 write wake.raw
 .endc
 .end

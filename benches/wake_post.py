@@ -15,11 +15,11 @@ from pilot_ring.worst import worst_high
 PERIOD_NS = 40.0
 SETTLE_NS = 18.0
 CODE_NS = 15.0
-CONVERSIONS = 12
-HELD_READ_NS = {10: 180.0, 11: 150.0}
+CONVERSIONS = 8
+HELD_READ_NS = {6: 180.0, 7: 150.0}
 TOLERANCE = 2e-3
-SLEEP_WINDOW_NS = (1100.0, 1300.0)
-RUNNING_SLEEP_WINDOW_NS = (920.0, 1000.0)
+SLEEP_WINDOW_NS = (940.0, 1100.0)
+RUNNING_SLEEP_WINDOW_NS = (760.0, 840.0)
 
 
 def average_current(plot, branches, begin, end):
