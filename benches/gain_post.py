@@ -1,45 +1,56 @@
 #!/usr/bin/env python3
-"""Figure of the gain bench from its raw file."""
+"""Figures of the gain bench from its raw file."""
 
 import os
 import sys
 from pathlib import Path
 
-from pilot_ring.conversions import crossings
+from pilot_ring.conversions import read_conversions
 from pilot_ring.rawfile import read_raw
-from pilot_ring.settling import value_at
+from pilot_ring.residue_fit import fit_residues
+from pilot_ring.worst import worst_magnitude
 
 SETTLE_NS = 18.0
-# The sampling switches kick the 50 ohm source as they open, so the input is read just before.
-INPUT_LEAD_NS = 1.0
-CONVERSIONS = 4
+CODE_NS = 15.0
+WARM_UP = 4
+SEGMENTS = (-3, 2, -1, 3, -2, 0, 1, 1, -2, 3, 0, -3, 2, -1)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
     (plot,) = read_raw(folder / "gain.raw")
-    time = plot["time"]
-    residue = plot["v(outp)"] - plot["v(outn)"]
-    difference = plot["v(inp)"] - plot["v(inn)"]
+    conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS)
+    if len(conversions) < WARM_UP + len(SEGMENTS):
+        sys.exit(f"found {len(conversions)} conversions, {WARM_UP + len(SEGMENTS)} expected")
+    counted = conversions[WARM_UP:WARM_UP + len(SEGMENTS)]
+    for conversion, segment in zip(counted, SEGMENTS):
+        if conversion.decision != segment:
+            sys.exit(f"input {conversion.input_v * 1e3:.2f} mV decided D = {conversion.decision}, "
+                     f"{segment} expected")
 
-    starts = crossings(time, plot["v(xstage.p2)"], vdd / 2, rising=True)
-    samples = crossings(time, plot["v(xstage.p1e)"], vdd / 2, rising=False)
-    if starts.size != CONVERSIONS or samples.size < CONVERSIONS:
-        sys.exit(f"found {starts.size} conversions, {CONVERSIONS} expected")
+    # The last wake conversion is the first one's predecessor in the fit with memory.
+    inputs = [c.input_v for c in conversions[WARM_UP - 1:WARM_UP + len(SEGMENTS)]]
+    decisions = [c.decision for c in conversions[WARM_UP - 1:WARM_UP + len(SEGMENTS)]]
+    residues = [c.residue_v for c in conversions[WARM_UP - 1:WARM_UP + len(SEGMENTS)]]
+    with_memory = fit_residues(inputs, decisions, residues, memory=True)
+    plain = fit_residues(inputs[1:], decisions[1:], residues[1:])
 
-    points = []
-    for start in starts[-2:]:
-        sample = samples[samples < start][-1]
-        points.append((value_at(time, difference, sample - INPUT_LEAD_NS * 1e-9),
-                       value_at(time, residue, start + SETTLE_NS * 1e-9)))
-    (low_in, low_out), (high_in, high_out) = sorted(points)
-    if high_in - low_in < 0.1:
-        sys.exit("the two inputs are not -70 and +70 mV")
-    gain = (high_out - low_out) / (high_in - low_in)
-    print(f"inputs {low_in * 1e3:.2f} and {high_in * 1e3:.2f} mV, "
-          f"residues {low_out * 1e3:.2f} and {high_out * 1e3:.2f} mV, gain {gain:.5f}")
-    print(f"error_pct = {100 * (gain / 4 - 1):.4f}")
+    # each segment's own slope, memory included, for the record
+    slopes = {}
+    for segment in sorted(set(SEGMENTS)):
+        low, high = sorted((c for c in counted if c.decision == segment), key=lambda c: c.input_v)
+        slopes[segment] = (high.residue_v - low.residue_v) / (high.input_v - low.input_v)
+        print(f"D = {segment:+d}: inputs {low.input_v * 1e3:.2f} and {high.input_v * 1e3:.2f} mV, "
+              f"residues {low.residue_v * 1e3:.2f} and {high.residue_v * 1e3:.2f} mV, "
+              f"slope {slopes[segment]:.5f}")
+
+    print(f"error_pct = {100 * (with_memory.gain / 4 - 1):.4f}")
+    print(f"segment_error_pct = {worst_magnitude(100 * (s / 4 - 1) for s in slopes.values()):.4f}")
+    print(f"dac_step_error_pct = {100 * (-with_memory.dac_step_v / vref - 1):.4f}")
+    print(f"deviation_mv = {plain.worst_deviation_v * 1e3:.3f}")
+    print(f"memory_pct = {100 * with_memory.memory:.3f}")
 
 
 if __name__ == "__main__":
