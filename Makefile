@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim python convert test pytest signoff plot clean
+.PHONY: all cosim python convert test pytest signoff plot crossed clean
 
 all: cosim python
 
@@ -43,3 +43,16 @@ plot: all
 
 clean:
 	rm -rf build
+
+# Crossed corners, outside CI: each block's shortest bench at every corner of
+# sweeps/crossed.toml, one run at a time. The figures go to build/crossed/.
+CROSSED_CORNERS := sf_cold fs_cold sf_hot fs_hot ss_cold_rc_low ss_hot_rc_low ff_hot_rc_high ff_hot_low_supply
+CROSSED_BENCHES := loop clock threshold mismatch
+
+crossed: all
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+		signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+			|| echo "$$bench at $$corner failed" >> build/crossed/failures.txt; \
+	done; done

@@ -123,8 +123,31 @@ a falling edge.
 The first delay pair (L of 0.35 um and 0.8 um) held P1E 0.28 ns and P1 0.85 ns after AZ
 at tt. With 0.25 um and 0.52 um they give 0.20 ns and 0.52 ns.
 
+P2 ended too early for the next stage. AMP and the phase request L2 fell on the same CLK
+edge, P2 fell a few gate delays later, and the first bench's next stage opened its switches
+about 1.3 ns after AMP, so our feedback switches dumped their charge on OUTP and OUTN while the
+next stage still tracked them. P2 now falls only when L2 and a copy of it through four
+0.5 um inverters have both fallen. The clock bench puts P2's fall 1.6 to 2.4 ns after AMP and
+starts it 1.5 to 2.2 ns after the next stage's sampling edge over the four corners. The cost
+is about 1 ns less of P1.
+
+
 Common-mode correction and the whole stage
 ------------------------------------------
+
+The bench's next stage was a copy of this stage's MDAC and six comparator slices, about 400
+transistors that cost more than half of every whole-stage run. It is now lumped: on each side
+the eight input switches and units, the summing-node switch and the six comparator front ends
+are one device each with m, which loads OUTP and OUTN as the separate devices do. Like this
+stage it lets go of its summing nodes before its input switches, so it holds the residue of its
+early edge. A 100 ns slice of convert at tt took 3.4 minutes with the old load, 2.1 minutes with
+the lumped one and 1.5 minutes with no next stage at all.
+
+In the first lumped load the late phase came out inverted, so its input switches were open
+while this stage amplified and OUTP and OUTN carried about 1.3 pF less. The first-cut ring
+amplifier then rang without end in a held P2 at tt (mismatch bench, 113 % at 18 ns). With the
+phase mended the same bench reads 0.091 %. The ring amplifier is only stable with its load in
+place, so every loop check carries the next stage.
 
 The common-mode correction first ran as positive feedback. Its sense capacitors
 hold the output CM against the replica's trip voltage in P2 and then dump onto the

@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification, the plan and the
-locked limits, and each finding below was worked by hand against the kit's device
-data. The first nine came from the first reading and were folded into the plan
-before any circuit was drawn. The four marked R2 came from a second reading of the
-plan and were checked against the circuits as built. The rows marked C record where
-the first cut departs from the reviewed plan. Those changes have not yet had a review
-of their own, and that review stands in ``signoff/pending``.
+locked limits. Each finding below was worked out by reading and by calculation from
+the kit's device data, without simulation. The first nine came from the first reading
+and were folded into the plan before any circuit was drawn. The four marked R2 came
+from a second reading of the plan and were checked against the circuits as built. The
+rows marked C record where the first cut departs from the reviewed plan. The rows
+marked RV come from a reading of the first cut's netlists, benches and notes. Their
+switch figures come from operating-point runs of the kit's devices, and RV-6 and RV-7
+from whole-stage transient runs of the first cut at tt, ss_hot and ff_hot.
 
 The last column names the run or test that covers each finding. Where that run
 belongs to a part that is not built yet, it says so, and the part stands in
@@ -146,3 +148,15 @@ belongs to a part that is not built yet, it says so, and the part stands in
        input stage whose current holds up at ss_cold are the candidates, and both
        change the plan.
      - ``settle``, ``gain`` and ``convert`` at ss_cold.
+   * - RV-1
+     - high
+     - AMP and P2 ended within a gate delay of each other, while the next stage opened
+       its switches about 1.3 ns after AMP, so the feedback switches dumped their charge
+       onto OUTP and OUTN while the next stage still tracked them (about 6 mV).
+     - P2 falls only when L2 and a copy of it through four 0.5 um inverters have both
+       fallen, so P2 and the output stage's turn-off come 1.6 to 2.4 ns after AMP. The
+       bench's next stage opens its summing-node switches first, as this stage does.
+     - ``clock`` prints AMP fall, the next stage's sampling edge and P2's fall at every
+       corner, and the row handover holds P2 at least 0.5 ns past the next stage's edge.
+       ``settle`` and ``convert`` read the residue at the next stage's edge as well
+       (handover_change_pct, and the range check in ``convert``).
