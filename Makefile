@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim python convert test pytest signoff plot clean
+.PHONY: all cosim python convert test pytest signoff plot layout clean
 
 all: cosim python
 
@@ -40,6 +40,13 @@ signoff: all
 plot: all
 	signoff sim signoff/pilot_ring.toml settle --corner tt
 	$(PYTHON) scripts/plot_settle.py
+
+# Magic reports a script error and still exits 0, so the GDS is checked
+layout:
+	rm -f build/gds/ring_amplifier.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/ring_amplifier.tcl </dev/null
+	test -s build/gds/ring_amplifier.gds
 
 clean:
 	rm -rf build
