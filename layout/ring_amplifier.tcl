@@ -3,57 +3,56 @@
 # Devices, one line each: row, model, total w, l, fingers, column group, gate exit side, and the
 # drain, gate and source nets. A group's PMOS sits over its NMOS on the same columns.
 set devices {
-    m1p  p pfet 3    0.15 2 input   R  FIRST  GATE   VDD
-    m1n  n nfet 3    0.15 2 input   R  FIRST  GATE   VSS
-    azp  p pfet 2    0.15 1 autozero R FIRST  AZB    GATE
-    azn  n nfet 1    0.15 1 autozero R FIRST  AZ     GATE
-    gpd  n nfet 0.42 0.15 1 clamp   R  GATE   PDA    VSS
-    m2p  p pfet 2    0.15 2 middlen R  PGATE  FIRST  VDD
-    m2n  n nfet 3    0.15 2 middlen R  PGATE  FIRST  NTAIL
-    m3p  p pfet 3    0.15 2 middlep R  NGATE  FIRST  PTAIL
-    m3n  n nfet 2    0.15 2 middlep R  NGATE  FIRST  VSS
-    m3s  p pfet 17.6 0.5  8 starve  R  PTAIL  CTRLP  PGAP
-    m2s  n nfet 8.8  0.5  4 starve  R  NTAIL  CTRLN  NGAP
-    m3g  p pfet 8    0.15 4 gap     R  PGAP   P2B    VDD
-    m2g  n nfet 4    0.15 2 gap     R  NGAP   P2     VSS
-    cn5  p pfet 1    0.15 1 vcnsw   R  CTRLN  P2B    RDZN
-    cn4  n nfet 1    0.15 1 vcnsw   L  CTRLN  P2     RDZN
-    cp5  p pfet 1    0.15 1 vcpsw   R  CTRLP  P2B    RDZP
-    cp4  n nfet 1    0.15 1 vcpsw   L  CTRLP  P2     RDZP
-    cn3  p pfet 1    0.15 1 vcnrst  R  CTRLN  PQB    VDD
-    cn1  n nfet 0.42 0.15 1 vcnrst  R  CTRLN  AZ     VSS
-    cp1  p pfet 0.84 0.15 1 vcprst  R  CTRLP  AZB    VDD
-    cp3  n nfet 0.5  0.15 1 vcprst  R  CTRLP  PQ     VSS
-    cp2  p pfet 0.84 0.15 1 clamps  R  CTRLP  PDAB   VDD
-    cn2  n nfet 0.42 0.15 1 clamps  R  CTRLN  PDA    VSS
-    m4p  p pfet 3    0.15 2 output  R  OUT    PGATE  VDD
-    m4n  n nfet 1    0.15 2 output  R  OUT    NGATE  VSS
-    m5p  p pfet 1    0.15 1 hold    R  PGATE  P2     VDD
-    m5n  n nfet 0.5  0.15 1 hold    L  NGATE  P2B    VSS
-    pqp  p pfet 0.84 0.15 1 pqinv   R  PQ     PQB    VDD
-    pqn  n nfet 0.42 0.15 1 pqinv   R  PQ     PQB    VSS
-    pdp  p pfet 0.84 0.15 1 pdinv   R  PDAB   PDA    VDD
-    pdn  n nfet 0.42 0.15 1 pdinv   R  PDAB   PDA    VSS
+    m1p  p pfet 4.5  0.15 2  input    R  FIRST  GATE   VDD
+    m1n  n nfet 4.5  0.15 2  input    R  FIRST  GATE   VSS
+    azp  p pfet 4    0.15 2  autozero R  FIRST  AZB    GATE
+    azn  n nfet 2    0.15 2  autozero R  FIRST  AZ     GATE
+    dlp  p pfet 0.75 0.15 1  diode    R  FIRST  FIRST  VDD
+    dln  n nfet 0.75 0.15 1  diode    R  FIRST  FIRST  DFOOT
+    dls  n nfet 2    0.15 1  foot     R  DFOOT  PDAB   VSS
+    gpd  n nfet 0.42 0.15 1  clamp    R  GATE   PDA    VSS
+    m2p  p pfet 2    0.15 2  middlen  R  PGATE  FIRST  VDD
+    m2n  n nfet 3    0.15 2  middlen  R  PGATE  FIRST  NTAIL
+    m3p  p pfet 3    0.15 2  middlep  R  NGATE  FIRST  PTAIL
+    m3n  n nfet 2    0.15 2  middlep  R  NGATE  FIRST  VSS
+    m3s  p pfet 22.8 0.5  12 starve   R  PTAIL  CTRLP  PGAP
+    m2s  n nfet 11.4 0.5  6  starve   R  NTAIL  CTRLN  NGAP
+    m3g  p pfet 10.4 0.15 8  gap      R  PGAP   P2B    VDD
+    m2g  n nfet 5.2  0.15 4  gap      R  NGAP   P2     VSS
+    cn5  p pfet 2    0.15 2  vcnsw    R  CTRLN  P2B    RDZN
+    cn4  n nfet 4    0.15 2  vcnsw    L  CTRLN  P2     RDZN
+    cp5  p pfet 1    0.15 2  vcpsw    R  CTRLP  P2B    RDZP
+    cp4  n nfet 2    0.15 2  vcpsw    L  CTRLP  P2     RDZP
+    cn3  p pfet 1    0.15 1  vcnrst   R  CTRLN  PQB    VDD
+    cn1  n nfet 0.42 0.15 1  vcnrst   R  CTRLN  AZ     VSS
+    cp1  p pfet 0.84 0.15 1  vcprst   R  CTRLP  AZB    VDD
+    cp3  n nfet 0.5  0.15 1  vcprst   R  CTRLP  PQ     VSS
+    cp2  p pfet 0.84 0.15 1  clamps   R  CTRLP  PDAB   VDD
+    cn2  n nfet 0.42 0.15 1  clamps   R  CTRLN  PDA    VSS
+    m4p  p pfet 3    0.15 2  output   R  OUT    PGATE  VDD
+    m4n  n nfet 1    0.15 2  output   R  OUT    NGATE  VSS
+    m5p  p pfet 1    0.15 1  hold     R  PGATE  P2     VDD
+    m5n  n nfet 0.5  0.15 1  hold     L  NGATE  P2B    VSS
+    pqp  p pfet 0.84 0.15 1  pqinv    R  PQ     PQB    VDD
+    pqn  n nfet 0.42 0.15 1  pqinv    R  PQ     PQB    VSS
+    pdp  p pfet 0.84 0.15 1  pdinv    R  PDAB   PDA    VDD
+    pdn  n nfet 0.42 0.15 1  pdinv    R  PDAB   PDA    VSS
 }
 
-# m2s sits in the middle of m3s, so both starving gates are one column group
-set shifts {m2s 1.58}
+# m2s sits in the middle of m3s (three fingers in), so both starving gates are one column group
+set shifts {m2s 2.37}
 
-# Passives: Coff, C_dz and R_dz, with their nets in the netlist's order
-set capacitors {
-    xcoff  22.2 22.2 IN    GATE
-    xcdzn  3    3    CTRLN VSS
-    xcdzp  3    3    CTRLP VDD
-}
+# Passives, with their nets in the netlist's order
+set offset_capacitor {xcoff 22.2 22.2 GATE IN}
 set resistors {
-    xrdzn  0.69 27 RDZN VDZN
-    xrdzp  0.69 31 RDZP VDZP
+    xrdzn  0.69 20 RDZN VDZN
+    xrdzp  0.69 23 RDZP VDZP
 }
 
 # Channel tracks from the bottom. NMOS-only nets go low and PMOS-only nets high. Where a PMOS
 # and an NMOS stub share a column, the NMOS net must lie lower, or the script stops.
-set tracks {NGAP NTAIL AZ PDA CTRLN PQ NGATE P2 GATE FIRST OUT RDZN RDZP PQB PDAB CTRLP P2B
-            PGATE AZB PTAIL PGAP}
+set tracks {DFOOT NGAP NTAIL AZ PDA CTRLN PQ NGATE P2 GATE FIRST OUT RDZN RDZP PQB PDAB CTRLP
+            P2B PGATE AZB PTAIL PGAP}
 set ports {IN OUT VDZN VDZP AZ AZB PQB P2 P2B PDA VDD VSS}
 
 # Rows
@@ -61,8 +60,8 @@ set vss_rail {0 0.8}
 set y_n 2.6
 set track_y0 4.6
 set track_pitch 0.42
-set y_p 15.2
-set vdd_rail {17.1 17.9}
+set y_p 15.5
+set vdd_rail {17.4 18.2}
 set column_gap 0.6
 set capm_clearance 1.4
 set side_offset 0.42
@@ -207,7 +206,7 @@ foreach {name row xs ys net} $stubs {
 
 # Rails with their taps, and the PMOS well
 set rail_left -0.6
-set rail_right [expr {$block_right + 7.0}]
+set rail_right [expr {$block_right + 0.4}]
 rect m1 $rail_left [lindex $vss_rail 0] $rail_right [lindex $vss_rail 1]
 rect m1 $rail_left [lindex $vdd_rail 0] $rail_right [lindex $vdd_rail 1]
 set y [expr {[lindex $vss_rail 0] + 0.315}]
@@ -247,47 +246,25 @@ set cell_bottom [expr {$y + 2.2 - 0.7}]
 
 # Coff left of the input inverter, turned so that the plate on GATE faces the block
 set island -1.0
-foreach {name w l top bottom} $capacitors {
-    if {$name ne "xcoff"} continue
-    set half [expr {$w / 2.0 + 0.93}]
-    set cx [expr {$island - 0.3 - $capm_clearance - $w / 2.0 - 0.73}]
-    set cy [expr {($cell_bottom + [lindex $vdd_rail 1] + 0.2) / 2.0}]
-    place $name $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-    set yt $track(GATE)
-    if {$top eq "GATE"} {
-        select cell $name
-        sideways
-        select clear
-        rect m4 [expr {$cx + $half - 1.0}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
-        set label($bottom) [list m4 [expr {$cx - $half + 0.08}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.4}] [expr {$cy + 0.2}]]
-    } else {
-        rect m4 [expr {$cx + $half - 0.4}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
-        set label($top) [list m4 [expr {$cx - $half + 0.5}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.9}] [expr {$cy + 0.2}]]
-    }
-    via2 $island $yt
-    via3 $island $yt
-    lappend span(GATE) $island
+lassign $offset_capacitor name w l top bottom
+set half [expr {$w / 2.0 + 0.93}]
+set cx [expr {$island - 0.3 - $capm_clearance - $w / 2.0 - 0.73}]
+set cy [expr {($cell_bottom + [lindex $vdd_rail 1] + 0.2) / 2.0}]
+place $name $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+set yt $track(GATE)
+if {$top eq "GATE"} {
+    select cell $name
+    sideways
+    select clear
+    rect m4 [expr {$cx + $half - 1.0}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
+    set label($bottom) [list m4 [expr {$cx - $half + 0.08}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.4}] [expr {$cy + 0.2}]]
+} else {
+    rect m4 [expr {$cx + $half - 0.4}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
+    set label($top) [list m4 [expr {$cx - $half + 0.5}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.9}] [expr {$cy + 0.2}]]
 }
-
-# C_dz right of the block, on their control tracks, with the bottom plate strapped to its rail
-set island [expr {$block_right + 0.6}]
-foreach {name w l top bottom} $capacitors {
-    if {$name eq "xcoff"} continue
-    set half [expr {$w / 2.0 + 0.93}]
-    set cx [expr {$island + 0.3 + $capm_clearance + $w / 2.0 + 0.73}]
-    set cy [expr {$track($top) + ($bottom eq "VDD" ? 0.4 : -0.4)}]
-    place $name $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-    set yt $track($top)
-    rect m4 [expr {$island - 0.3}] [expr {$yt - 0.3}] $cx [expr {$yt + 0.3}]
-    via2 $island $yt
-    via3 $island $yt
-    lappend span($top) $island
-    set rail [expr {$bottom eq "VDD" ? [lindex $vdd_rail 0] + 0.4 : [lindex $vss_rail 0] + 0.4}]
-    set xb [expr {$cx + $half - 0.6}]
-    rect m3 [expr {$xb - 0.3}] $cy [expr {$xb + 0.3}] $rail
-    via2 $xb $rail
-    via1 $xb $rail
-}
+via2 $island $yt
+via3 $island $yt
+lappend span(GATE) $island
 
 # Channel tracks
 foreach net $tracks {
