@@ -63,10 +63,10 @@ set track_pitch 0.42
 set y_p 15.5
 set vdd_rail {17.4 18.2}
 set column_gap 0.6
-set capm_clearance 1.4
+set capm_clearance 1.4 ;# MIM to unrelated met3
 set side_offset 0.42
 
-# column pitch of the generator's fingers at each gate length
+# Finger pitch of the generator at each gate length
 set finger_pitch {0.15 0.48 0.5 0.79}
 
 proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
@@ -244,27 +244,23 @@ foreach {name w l inner outer} $resistors {
 }
 set cell_bottom [expr {$y + 2.2 - 0.7}]
 
-# Coff left of the input inverter, turned so that the plate on GATE faces the block
+# Coff left of the input inverter, turned so that its top plate faces the block. The met3
+# bottom plate carries the substrate capacitance, so it must sit on the driven node.
 set island -1.0
 lassign $offset_capacitor name w l top bottom
 set half [expr {$w / 2.0 + 0.93}]
 set cx [expr {$island - 0.3 - $capm_clearance - $w / 2.0 - 0.73}]
 set cy [expr {($cell_bottom + [lindex $vdd_rail 1] + 0.2) / 2.0}]
 place $name $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-set yt $track(GATE)
-if {$top eq "GATE"} {
-    select cell $name
-    sideways
-    select clear
-    rect m4 [expr {$cx + $half - 1.0}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
-    set label($bottom) [list m4 [expr {$cx - $half + 0.08}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.4}] [expr {$cy + 0.2}]]
-} else {
-    rect m4 [expr {$cx + $half - 0.4}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
-    set label($top) [list m4 [expr {$cx - $half + 0.5}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.9}] [expr {$cy + 0.2}]]
-}
+select cell $name
+sideways
+select clear
+set yt $track($top)
+rect m4 [expr {$cx + $half - 1.0}] [expr {$yt - 0.3}] [expr {$island + 0.3}] [expr {$yt + 0.3}]
 via2 $island $yt
 via3 $island $yt
-lappend span(GATE) $island
+lappend span($top) $island
+set label($bottom) [list m4 [expr {$cx - $half + 0.08}] [expr {$cy - 0.2}] [expr {$cx - $half + 0.4}] [expr {$cy + 0.2}]]
 
 # Channel tracks
 foreach net $tracks {
