@@ -17,7 +17,9 @@ XMRP TRIP TRIP SUPPLY VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 * integrator cleared in power-down
 XMCLR GATE PDA INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense capacitors, 62.5 fF each: 2 Csense Ccorr / (Cint Cf) = 0.5 a conversion
+* sense capacitors, 62.5 fF each
+* Both dump into the 62.5 fF integrator, which steps by 2 Csense/Cint = 2 times the output CM
+* error. The correction returns Ccorr/Cf = 0.5 of that step, so the loop gain is 1.0 a conversion.
 XCSP SENSEP_OUT SENSEP_IN sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XCSN SENSEN_OUT SENSEN_IN sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XTSOP OUTP SENSEP_OUT P2 P2B VDD VSS cm_switch
