@@ -6,7 +6,7 @@ XINV1 AMP AMPB VDD VSS next_stage_inverter
 XINV2 AMPB SAMPLE VDD VSS next_stage_inverter
 XINV3 SAMPLE SAMPLEB VDD VSS next_stage_inverter
 
-XMDAC OUTP OUTN VCM VREFP VREFN SUMP SUMN AOUTP AOUTN VSS VSS VSS VSS VSS VSS
+XMDAC OUTP OUTN VREFP VREFN SUMP SUMN AOUTP AOUTN VSS VSS VSS VSS VSS VSS
 + SAMPLE SAMPLEB SAMPLE SAMPLEB SAMPLEB SAMPLE VDD VSS mdac
 XCOUTP AOUTP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCOUTN AOUTN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

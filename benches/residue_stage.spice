@@ -6,7 +6,7 @@ XLOGIC CLKG RESET_N PDL DLOW DLOW DLOW DHIGH DHIGH DHIGH L1 LQ L2 CODE0 CODE1 CO
 + VDD VSS control_logic
 XCLOCK CLK PD L1 LQ L2 CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS clock_driver
 
-XMDAC INP INN VCM VREFP VREFN SUMP SUMN OUTP OUTN DLOW DLOW DLOW DHIGH DHIGH DHIGH
+XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN DLOW DLOW DLOW DHIGH DHIGH DHIGH
 + P1 P1B P1E P1EB P2 P2B VDD VSS mdac
 XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
 XAMPN SUMN OUTN VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier

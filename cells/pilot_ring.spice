@@ -18,7 +18,7 @@ XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB D5 VDD VSS comparator
 XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB D6 VDD VSS comparator
 
 * residue amplifier
-XMDAC INP INN VCM VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6 P1 P1B P1E P1EB P2 P2B
+XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6 P1 P1B P1E P1EB P2 P2B
 + VDD VSS mdac
 XBIAS VDZN VDZP PDA PDAB VDD VSS deadzone_bias
 XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VDD VSS ring_amplifier
