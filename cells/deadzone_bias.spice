@@ -4,8 +4,8 @@
 * self-biased replica of the input inverter
 * Both control voltages follow the inverter's own trip current, so the settled deadzone holds over process and temperature.
 xsr RSRC PDA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the replica in power-down
-xrp TRIP TRIP RSRC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the input inverter, about 18 uA at tt
-xrn TRIP TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the input inverter
+xrp TRIP TRIP RSRC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same ratio as the input inverter and its diode load, so the same trip point
+xrn TRIP TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpd TRIP PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns both copies off in power-down
 
 * VDZN: PMOS copy of the middle-stage pull-up into an NMOS diode
@@ -21,6 +21,6 @@ xdps PFOOT PDA VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.1 as=1.1 pd=8.1
 xdp VDZP VDZP PFOOT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same length as the starving PMOS
 
 * decoupling, kept in power-down
-xcn VDZN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against the P2 kick
-xcp VDZP VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against the P2 kick
+xcn VDZN VSS sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF: the precharged gates of both halves kick it in every P2, and at ss_cold the diode takes tens of ns to recover
+xcp VDZP VDD sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, as on VDZN
 .ends deadzone_bias

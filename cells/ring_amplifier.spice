@@ -9,26 +9,33 @@ xpdp PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xpdn PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * offset capacitor
-xcoff IN GATE sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, auto-zero kT/C
+xcoff GATE IN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, auto-zero kT/C; met3 bottom plate on the driven summing node
 
 * input inverter
-xm1p FIRST GATE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 54 uA at the trip point (tt); sets the first pole near 530 MHz
-xm1n FIRST GATE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to m1p: trip point near 0.8 V
+xm1p FIRST GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ 9 uA at the trip point at ss_cold, 84 uA at tt
+xm1n FIRST GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ equal to m1p: trip point near 0.8 V
+
+* diode load on the first stage
+* A diode-connected copy of the inverter at a sixth of its width holds the first-stage gain near 5
+* at every corner, so its pole stays above 200 MHz even at ss_cold. The foot opens in power-down.
+xdlp FIRST FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xdln FIRST FIRST DFOOT VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xdls DFOOT PDAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * auto-zero switch and power-down clamp
-xazn FIRST AZ GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the gate within the 15 ns of auto-zero
-xazp FIRST AZB GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xazn FIRST AZ GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near 0.8 V both halves are weak at ss_cold, so both are wide
+xazp FIRST AZB GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpd GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate at VSS in power-down
 
 * NMOS-starved inverter to the output PMOS gate
 xm2p PGATE FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up copy of the replica PMOS in the bias
 xm2n PGATE FIRST NTAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving device sets the settled current
-xm2s NTAIL CTRLN NGAP VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 8.8/4 of the bias diode: settled output near 1 uA, crossover about 115 MHz (tt)
-xm2g NGAP P2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pull-down outside P2 so the hold switch has no fight in PQ
+xm2s NTAIL CTRLN NGAP VSS sky130_fd_pr__nfet_01v8 w=11.4 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4 $ 2.85 times the bias diode: settled output 1.5 uA at ss_cold, crossover above 100 MHz
+xm2g NGAP P2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.51 as=1.51 pd=11 ps=11 $ opens the pull-down outside P2 so the hold switch has no fight in PQ
 
 * PMOS-starved inverter to the output NMOS gate
-xm3g PGAP P2B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ opens the pull-up outside P2 so the hold switch has no fight in PQ
-xm3s PTAIL CTRLP PGAP VDD sky130_fd_pr__pfet_01v8 w=17.6 l=0.5 ad=5.1 as=5.1 pd=35.8 ps=35.8 $ 17.6/8 of the bias diode, the PMOS twin of m2s
+xm3g PGAP P2B VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.4 ps=21.4 $ opens the pull-up outside P2 so the hold switch has no fight in PQ
+xm3s PTAIL CTRLP PGAP VDD sky130_fd_pr__pfet_01v8 w=22.8 l=0.5 ad=6.61 as=6.61 pd=46.8 ps=46.8 $ 2.85 times the bias diode, the PMOS twin of m2s
 xm3p NGATE FIRST PTAIL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving device sets the settled current
 xm3n NGATE FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down copy of the replica NMOS in the bias
 
@@ -43,18 +50,16 @@ xm5n NGATE P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * VCN network
 xcn1 CTRLN AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the gate only needs holding
 xcn2 CTRLN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcn3 CTRLN PQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges about 75 fF within PQ
-xcn4 CTRLN P2 RDZN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small against R_dz
-xcn5 CTRLN P2B RDZN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdzn RDZN VDZN VSS sky130_fd_pr__res_high_po w=0.69 l=27 $ about 13 kOhm with the switch; about 90 fF on VCN gives R_dz C_dz near 1.3 ns
-xcdzn CTRLN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 19 fF, the rest of C_dz is the starving gate
+xcn3 CTRLN PQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the starving gate within PQ
+xcn4 CTRLN P2 RDZN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes VDZN (0.7 V) at ss_cold with 1 V of gate drive, so it is wide
+xcn5 CTRLN P2B RDZN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the start of the release from VDD
+xrdzn RDZN VDZN VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kOhm; C_dz is the starving gate alone, so each P2 dumps less charge into VDZN
 
 * VCP network
 xcp1 CTRLP AZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcp2 CTRLP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcp3 CTRLP PQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcp4 CTRLP P2 RDZP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp4 CTRLP P2 RDZP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VDZP sits low, so the NMOS carries the end of the release
 xcp5 CTRLP P2B RDZP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdzp RDZP VDZP VSS sky130_fd_pr__res_high_po w=0.69 l=31 $ about 15 kOhm with the switch; about 95 fF on VCP gives R_dz C_dz near 1.5 ns
-xcdzp CTRLP VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xrdzp RDZP VDZP VSS sky130_fd_pr__res_high_po w=0.69 l=23 $ about 11 kOhm, C_dz is the starving gate alone
 .ends ring_amplifier
