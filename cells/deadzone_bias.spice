@@ -21,6 +21,6 @@ xdps PFOOT PDA VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.1 as=1.1 pd=8.1
 xdp VDZP VDZP PFOOT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same length as the starving PMOS
 
 * decoupling, kept in power-down
-xcn VDZN VSS sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF: the precharged gates of both halves kick it in every P2, and at ss_cold the diode takes tens of ns to recover
-xcp VDZP VDD sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, as on VDZN
+xcn VDZN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against the P2 kick; more slows the wake at ss_cold
+xcp VDZP VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against the P2 kick
 .ends deadzone_bias
