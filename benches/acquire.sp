@@ -25,8 +25,10 @@ VPD pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pd_src pd 50
 
 * Inputs alternate between +562.5 and -562.5 mV (residues +450 and -450 mV with D = +3 and -3).
-* Conversions 0 to 4 get their input 4 ns into the P2 before, so it is still during all of P1. Conversions 5 and 6 get it 10 ns before the end of P1, 7 and 8 7.5 ns
-* before, 9 and 10 5 ns before, each with a 1 ns ramp.
+* Conversions 0 to 4 get their input 4 ns into the P2 before, so it is still during all of P1.
+* Conversions 5 and 6 get it 10 ns before the clock edge that ends P1, 7 and 8 7.5 ns before,
+* 9 and 10 5 ns before, each with a 1 ns ramp. The sampling edge comes later by the logic and
+* driver delay, so the post script measures each real lead from it.
 VSTEP step 0 pwl(0n 0.5625 57.5n 0.5625 58.5n -0.5625 97.5n -0.5625 98.5n 0.5625
 + 137.5n 0.5625 138.5n -0.5625 177.5n -0.5625 178.5n 0.5625 236.5n 0.5625 237.5n -0.5625
 + 276.5n -0.5625 277.5n 0.5625 319n 0.5625 320n -0.5625 359n -0.5625 360n 0.5625

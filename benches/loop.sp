@@ -57,8 +57,10 @@ IPROBE 0 ampoutp dc 0 ac 0
 
 * DC levels of the floating P2 nodes
 * In P2 the loop is closed through capacitors only, so these 1 GOhm paths give the operating
-* point its one DC feedback: each gate follows its own output, which puts the output near the
-* inverter's trip point and the gate at it. Below 1 MHz they are inert (1 pF is 160 kOhm there).
+* point its one DC feedback: each gate follows its own output, which holds the gate at the
+* trip point and the output near it (about 0.8 V, inside the residue range). ngspice names the
+* gate net xampp.gate once the cell is flattened, so the resistor reaches it from here. From
+* 100 kHz, where the sweep starts, Coff is below 2 MOhm, so they do not load the loop.
 RDCP xampp.gate outp 1g
 RDCN xampn.gate outn 1g
 RSUMP sump vcm 1g
