@@ -35,7 +35,7 @@ VAP2 ap2 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd})
 VAP2B ap2b 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 VAPQB apqb 0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 5.9n 0 6n {vdd})
 
-XMDAC inp inn vcm vrefp vrefn sump sumn outp outn dlow dlow dlow dhigh dhigh dhigh
+XMDAC inp inn vrefp vrefn sump sumn outp outn dlow dlow dlow dhigh dhigh dhigh
 + p1 p1b p1e p1eb p2 p2b vdd 0 mdac
 XAMPP sump ampoutp vdzn vdzp az azb apqb ap2 ap2b pda vdda 0 ring_amplifier
 XAMPN sumn outn vdzn vdzp az azb apqb ap2 ap2b pda vdda 0 ring_amplifier
@@ -63,8 +63,9 @@ IPROBE 0 ampoutp dc 0 ac 0
 * 100 kHz, where the sweep starts, Coff is below 2 MOhm, so they do not load the loop.
 RDCP xampp.gate outp 1g
 RDCN xampn.gate outn 1g
-RSUMP sump vcm 1g
-RSUMN sumn vcm 1g
+* The summing nodes hold VSS, where P1 left them.
+RSUMP sump 0 1g
+RSUMN sumn 0 1g
 
 * control-gate override for the 8 ns point, open until the deck closes it
 VFORCEN forcen 0 0
@@ -93,11 +94,7 @@ set gate_p = $&vcp8
 
 * settled bias
 op
-let trip_ua = 1e6 * @m.xampp.xm1n.msky130_fd_pr__nfet_01v8[id]
-let output_ua = 1e6 * @m.xampp.xm4n.msky130_fd_pr__nfet_01v8[id]
 print v(outp) v(xampp.ctrln) v(xampp.ctrlp) v(vdzn) v(vdzp)
-echo trip_ua = $&trip_ua
-echo output_ua = $&output_ua
 
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0

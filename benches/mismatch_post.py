@@ -12,8 +12,8 @@ from pilot_ring.worst import worst_high
 
 SETTLE_NS = 18.0
 FINAL_NS = 95.0
-HELD = (1, 2)
-GAIN_PAIR = (3, 4)
+HELD = (3, 4)
+GAIN_PAIR = (5, 6)
 # The sampling switches kick the 50 ohm source as they open, so the input is read just before.
 INPUT_LEAD_NS = 1.0
 
@@ -29,8 +29,8 @@ def main():
     starts = crossings(time, plot["v(xstage.p2)"], vdd / 2, rising=True)
     ends = crossings(time, plot["v(xstage.p2)"], vdd / 2, rising=False)
     samples = crossings(time, plot["v(xstage.p1e)"], vdd / 2, rising=False)
-    if starts.size != 5 or ends.size != 5:
-        sys.exit(f"found {starts.size} amplification phases, 5 expected")
+    if starts.size != 7 or ends.size != 7:
+        sys.exit(f"found {starts.size} amplification phases, 7 expected")
     for index in HELD:
         if ends[index] - starts[index] < (FINAL_NS + 2) * 1e-9:
             sys.exit(f"conversion {index + 1} is not held for {FINAL_NS + 2:.0f} ns")

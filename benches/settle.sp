@@ -17,10 +17,10 @@ RCM vcm_src vcm 10
 
 * The stage starts in power-down, left at 10 ns.
 * Clock at 200 MHz, tick 0 of the first conversion on the edge at 32.5 ns. CLK is held
-* low for 200 ns after the edge that starts P2 of conversions 1, 3, 5 and 7.
+* low for 200 ns after the edge that starts P2 of conversions 3, 5, 7 and 9.
 VCLKRUN clk_run 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-VGATE gate 0 pwl(0 1 95n 1 95.1n 0 295n 0 295.1n 1 375n 1 375.1n 0 575n 0 575.1n 1
-+ 655n 1 655.1n 0 855n 0 855.1n 1 935n 1 935.1n 0)
+VGATE gate 0 pwl(0 1 175n 1 175.1n 0 375n 0 375.1n 1 455n 1 455.1n 0 655n 0 655.1n 1
++ 735n 1 735.1n 0 935n 0 935.1n 1 1015n 1 1015.1n 0)
 BCLK clk_src 0 v = v(clk_run) * v(gate)
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -28,16 +28,18 @@ RRST rst_src reset_n 50
 VPD pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pd_src pd 50
 
-* Residues -600, +600 (held), +600, -600 (held), -296, +296 (held), +296, -296 (held) mV.
+* Residues -600 twice, while the deadzone bias recovers from power-down (the wake bench
+* covers that time), then -600, +600 (held), +600, -600 (held), -296, +296 (held), +296,
+* -296 (held) mV.
 * Inputs change about 4 ns into P2 of the conversion before, decisions 5 ns into P1.
-VSTEP step 0 pwl(0 -0.6 57.5n -0.6 58.5n 0.6 337.5n 0.6 338.5n -0.6 577.5n -0.6 578.5n -0.074
-+ 617.5n -0.074 618.5n 0.074 897.5n 0.074 898.5n -0.074)
+VSTEP step 0 pwl(0 -0.6 137.5n -0.6 138.5n 0.6 417.5n 0.6 418.5n -0.6 657.5n -0.6 658.5n -0.074
++ 697.5n -0.074 698.5n 0.074 977.5n 0.074 978.5n -0.074)
 BINP inp_src 0 v = {vcm} + v(step) / 2
 BINN inn_src 0 v = {vcm} - v(step) / 2
 RINP inp_src inp 50
 RINN inn_src inn 50
-VDLOW dlow_src 0 pwl(0 0 77.5n 0 77.6n {vdd} 357.5n {vdd} 357.6n 0 597.5n 0 597.6n {vdd})
-VDHIGH dhigh_src 0 pwl(0 0 77.5n 0 77.6n {vdd} 357.5n {vdd} 357.6n 0)
+VDLOW dlow_src 0 pwl(0 0 157.5n 0 157.6n {vdd} 437.5n {vdd} 437.6n 0 677.5n 0 677.6n {vdd})
+VDHIGH dhigh_src 0 pwl(0 0 157.5n 0 157.6n {vdd} 437.5n {vdd} 437.6n 0)
 RDLOW dlow_src dlow 50
 RDHIGH dhigh_src dhigh 50
 
@@ -52,7 +54,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 set num_threads=1
 save v(outp) v(outn) v(xnext.early) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
 + v(xstage.xampp.ctrlp) v(xstage.xampn.ctrln) v(xstage.xampn.ctrlp) i(vamp)
-tran 20p 1140n
+tran 20p 1220n
 write settle.raw
 .endc
 .end

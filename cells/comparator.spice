@@ -5,15 +5,22 @@
 * input and tap sampling
 * A CMOS pair has a high-resistance hole near mid-rail on this kit, worst at ss and
 * -40 C, so each PMOS sits in its own well tied to its source side, which takes out
-* most of its body effect. The input time constant must track the MDAC's.
-xin_p_n INP P1 BIP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* most of its body effect. Each NMOS sits in a p-well over deep n-well that follows its
+* source side during P1 only, because the bottom plates go to ground outside P1 and a
+* fixed tie would forward-bias the drain. The input time constant must track the MDAC's.
+xin_p_n INP P1 BIP WIP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_p_p INP P1B BIP INP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xin_n_n INN P1 BIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_n_n INN P1 BIN WIN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_n_p INN P1B BIN INN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xref_p_n REFN P1 BRP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_p_n REFN P1 BRP WRP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_p_p REFN P1B BRP REFN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xref_n_n REFP P1 BRN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_n_n REFP P1 BRN WRN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_n_p REFP P1B BRN REFP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+xtie_ip INP WIP P1 P1B VDD VSS comparator_well_tie
+xtie_in INN WIN P1 P1B VDD VSS comparator_well_tie
+xtie_rp REFN WRP P1 P1B VDD VSS comparator_well_tie
+xtie_rn REFP WRN P1 P1B VDD VSS comparator_well_tie
 
 * sampling capacitors, top plate on the latch gate
 * Kept at 50 fF because every P1 recharges them from ground through the ladder.
@@ -116,3 +123,11 @@ xdummy_nb DUMMY P1 DLN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xdummy_nc DUMMY PQ DLN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends comparator
+
+* p-well of one sampling NMOS: on its source side in P1, at VSS outside P1
+.subckt comparator_well_tie SIGNAL PWELL P1 P1B VDD VSS
+xsignal SIGNAL P1 PWELL PWELL sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail PWELL P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* well junction to the deep n-well at VDD, estimated from a 4 um switch's well
+cwell PWELL VDD 8f
+.ends comparator_well_tie
