@@ -49,6 +49,58 @@ in a short ss_cold run, so the cut keeps the tt sizing. A fix needs an input sta
 holds up at ss_cold, such as a biased input stage, or an input inverter sized for ss_cold at several
 times the power at tt. Neither was tried.
 
+The second cut of the ring amplifier came from the AC loop check (benches/loop.sp) at ss_cold.
+The first cut's input stage had a gain of 15.7 there with its pole at 56 MHz, a gain-bandwidth of
+only about 880 MHz, and much of the load on FIRST was Miller capacitance from the middle stage. A
+wider input inverter alone (6 um) reached only 52 degrees. Narrower middle-stage devices, to cut
+that Miller load, collapsed the settled output current to 4 nA, because the balance against the
+bias replica rests on them. What worked is the resistor-loaded first stage of the reference
+thesis (Ring Amplifier Design Techniques for High-Precision and High-Speed Amplification, section
+3.4), with the resistor drawn as a diode-connected copy of the inverter at a sixth of its width.
+It holds the first-stage gain near 5 at every corner and puts its pole at 210 MHz at ss_cold. The
+starving devices went from 2.2 to 2.85 times the bias diodes to bring the crossover back up.
+
+The control gates were still 107 to 144 mV off their bias 8 ns into P2 at ss_cold, because the
+switch between VCN and R_dz passes 0.8 to 1.2 V and was nearly open there, and because VDZN is
+kicked by both precharged gates each P2. The switches are now wider and the C_dz capacitors are
+gone, so C_dz is the starving gate alone. A 4 pF bias decoupling brought VCN within 10 mV but
+slowed the bias's recovery from power-down (VDZP took about 150 ns to come down from VDD at tt),
+so the 2 pF stays. The first conversions after power-down still see VDZP far from its level at
+ss_hot and ss_cold, which the wake row covers, and the settle and mismatch benches now give the
+bias two conversions before their held ones.
+
+The settled residue remembered the previous input (memory, up to 3.1 % at ss_hot). At the start
+of P1 the bottom plates jump from their P2 levels to the new input, which kicks the summing node
+in proportion to the input step. The summing-node switch was a transmission gate at VCM, in the
+high-resistance hole of mid-rail CMOS, so the node came back slowly, and the auto-zeroed gate
+followed it through Coff. When AZ opened, node and gate were still about 6.5 mV apart per volt of
+input step at ss_hot, and that was stored on Coff. The summing nodes now reset to VSS through an
+NMOS with full gate drive (47 ohm at tt, 43 ohm at ss_cold), with a half-size dummy on P1EB to
+take back its channel charge. The same probe then reads 0.04 mV per volt. The auto-zero stores
+whatever level the node holds, so the level is free.
+
+CMOS switches at mid-rail do not close at ss_cold, and widening alone does not fix them. The
+input and feedback switches now sit in wells of their own (p-wells over deep n-well for the
+NMOS) that follow the switch's signal side while it is on and go to the rails while it is off. A
+fixed tie is not safe, because a bottom plate at VREFP next to an input at 0.6 V forward-biased
+the well junction by 0.6 V (25 uA at 85 C). The unit input switch's worst R_on C at ss_cold is
+0.25 ns (4.7 ns in the first cut), and the feedback network's pole is 3.1 GHz at ss_cold. The
+comparators' sampling NMOS got the same switched p-wells, because without them their time
+constant at ss_cold was 0.95 ns against the MDAC's 0.16 ns at 0.9 V. The correction loop's
+minimum switches read about 1.2 MOhm at 0.9 V at ss_cold, so they are now 4/8 um (sense) and
+16/32 um (correction).
+
+Layout
+------
+
+The ring amplifier is drawn by layout/ring_amplifier.tcl with the kit's Magic device
+generators. The generator's ``w`` is the width of one finger, so passing the total width first
+drew 8.8 um fingers. Tcl's ``3/2`` is 1, which shorted OUT to VSS through li until the
+arithmetic was made floating point. The MIM capacitor needs 1.34 um to unrelated met3 (capm.11)
+and its bottom plates 1.2 um between them (capm.2b), so the via islands sit 1.4 um from it, and
+our own vias stay clear of the generator's via3 array, where they made non-rectangular via3
+shapes. Magic exits with 0 after a script error, so ``make layout`` checks that the GDS exists.
+
 Sub-ADC
 -------
 
