@@ -44,12 +44,21 @@ Each phase request is gated by the falling edge of the phase before it: the samp
 phases by P2, PQ by P1 and P2 by PQ. The non-overlap therefore follows the actual
 switch edges. Two long-channel inverter pairs hold P1E and P1 on after AZ opens.
 
+P2 outlasts AMP. AMP and L2 fall on the same CLK edge, and the next stage takes its sample
+when its summing-node switches open shortly after AMP falls. If P2 fell first, the output
+stage would turn off and the feedback switches would dump their channel charge onto OUTP
+and OUTN while the next stage still tracks them. The P2 gate therefore takes L2 and a copy
+of it through four 0.5 um inverters, and falls only when both have fallen. The next P1
+waits for P2, so P1 is about 1 ns shorter than before.
+
 Results
 -------
 
 From one ``signoff sim`` run of benches/clock.sp at the four corners, on the schematic,
 with the logic in d_cosim at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
-P1E and PQ 150 fF, AZ 30 fF).
+P1E and PQ 150 fF, AZ 30 fF). These loads predate the larger feedback switches of the
+second cut, which add about 250 fF of gate to P2 and P2B. The whole-stage benches carry
+the real loads.
 
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot      
@@ -65,6 +74,21 @@ P2 low after PD in P2 (ns)         1.19         1.38         1.42         1.06
 Highest phase in power-down (mV)   0.0051       0.22         1.3          0.00078
 CLKG in power-down (mV)            0.04         0.036        0.051        0.048
 ================================== ============ ============ ============ ============
+
+The handover to the next stage, from ``signoff sim`` runs of the same bench on
+2026-12-20 with the P2 fall delay and the next stage's sampling network on AMP. The next
+stage's edge is its summing-node phase at 10 % of VDD, and P2's fall starts at 90 %.
+
+================================== ============ ============ ============ ============
+Figure                             tt           ss_cold      ss_hot       ff_hot
+================================== ============ ============ ============ ============
+Next stage's edge after AMP (ns)   0.12         0.15         0.15         0.11
+P2 fall (50 %) after AMP (ns)      1.91         2.33         2.40         1.63
+P2 fall start after the edge (ns)  1.73         2.13         2.19         1.47
+================================== ============ ============ ============ ============
+
+The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
+1 ns later than the bench's.
 
 Not built yet
 -------------

@@ -90,6 +90,16 @@ constant at ss_cold was 0.95 ns against the MDAC's 0.16 ns at 0.9 V. The correct
 minimum switches read about 1.2 MOhm at 0.9 V at ss_cold, so they are now 4/8 um (sense) and
 16/32 um (correction).
 
+In the CI run of the second cut the gain row misses at ss_cold (-1.70 %) and ff_hot
+(-1.59 %). The error follows the finite loop gain: the loop bench reads 34.1 dB at 1 MHz at
+ss_cold, 35.7 dB at ff_hot and 39.4 dB at tt, and 1/T is 2.0 %, 1.6 % and 1.1 %, against
+measured errors of 1.70 %, 1.59 % and 0.86 %. The diode load that made the loop stable at ss_cold
+holds the first stage's gain near 5, so the loop lost about 10 dB of DC gain. Settling misses at
+ss_cold (2.11 %), where the settled crossover is 56.6 MHz. The same bench on the first MDAC gave
+114 MHz there, so the larger feedback switches and their well capacitance on the output cost half
+the bandwidth. Both need another pass on the ring amplifier: more gain in the middle or output
+stage, or a smaller diode load, with the crossover brought back above 100 MHz at ss_cold.
+
 Layout
 ------
 

@@ -129,25 +129,28 @@ belongs to a part that is not built yet, it says so, and the part stands in
        With tick 0 on the third edge after release the third residue must meet the row.
      - ``wake`` at every corner (figure cycles).
    * - C-1
-     - open
+     - closed
      - The plan's deadzone bias (resistor-fed diodes at 40 uA a branch) did not track
        the input inverter, whose trip current moves from 6.4 uA at ss_cold to 135 uA at
        ff_hot, so the settled output current ran from 10.6 uA (no phase margin) to
        0.2 uA.
      - The bias is a self-biased copy of the input inverter feeding the two diodes,
-       with 2 pF on each node. Its current now follows the corner, so the recovery
-       after a long sleep that DR-2 sized at 40 uA rests on the replica's current.
-     - ``wake`` at every corner, from the power-down operating point.
+       with 2 pF on each node, and the second cut keeps it. Its recovery after a long
+       sleep rests on the replica's current, which is slowest at the ss corners.
+     - ``loop`` prints the settled loop at every corner, and ``wake`` starts from the
+       power-down operating point at every corner.
    * - C-2
-     - open
+     - closed
      - CMOS switches at mid-rail nearly open at ss_cold (37.5 kOhm for an 8/16 um unit
        input switch at 0.95 V), so the MDAC's input R_on C is 4.7 ns against the
        0.3 ns target, and the ring amplifier's input inverter carries 6.4 uA, which
        leaves its loop 32 degrees of margin.
-     - None in the first cut. Bootstrapped input and summing-node switches and an
-       input stage whose current holds up at ss_cold are the candidates, and both
-       change the plan.
-     - ``settle``, ``gain`` and ``convert`` at ss_cold.
+     - Not bootstrapped switches, which would have changed the plan. The summing nodes
+       reset to VSS through an NMOS, and the input, feedback and comparator sampling
+       switches sit in wells that follow their signal side while on (worst unit input
+       R_on C 0.25 ns at ss_cold). The input inverter is 4.5 um a side with a
+       diode-connected load that holds its gain near 5 at every corner.
+     - ``loop``, ``settle``, ``gain`` and ``convert`` at ss_cold.
    * - RV-1
      - high
      - AMP and P2 ended within a gate delay of each other, while the next stage opened
@@ -157,6 +160,60 @@ belongs to a part that is not built yet, it says so, and the part stands in
        fallen, so P2 and the output stage's turn-off come 1.6 to 2.4 ns after AMP. The
        bench's next stage opens its summing-node switches first, as this stage does.
      - ``clock`` prints AMP fall, the next stage's sampling edge and P2's fall at every
-       corner, and the row handover holds P2 at least 0.5 ns past the next stage's edge.
+       corner, and the row handover holds P2 at least 1 ns past the next stage's edge.
        ``settle`` and ``convert`` read the residue at the next stage's edge as well
        (handover_change_pct, and the range check in ``convert``).
+   * - RV-2
+     - high
+     - The settled output current rests on the balance of the middle-stage devices
+       against their copies in the shared bias, which tracks the corner but not
+       mismatch, so a die 1 sigma off could miss the settling row.
+     - The starving devices keep L = 0.5 um and are drawn in one group in the layout.
+       Whether that is enough is measured, not argued.
+     - ``mismatch`` with fixed seeds at tt and ss_hot, rows settling_mismatch and
+       gain_mismatch (every sample must hold).
+   * - RV-3
+     - high
+     - Every mid-rail CMOS switch, the feedback switch in series with Cf too, is nearly
+       open at ss_cold, which puts a 22 to 46 MHz pole inside the loop.
+     - See C-2. The feedback switch is 32/96 um in its own switched wells, and the
+       feedback network's lowest pole is 3.1 GHz at ss_cold.
+     - ``loop`` carries the MDAC's real switches at every corner.
+   * - RV-4
+     - medium
+     - The whole 1 pF of tracking current flows through the summing-node switch, so the
+       MDAC sampled 0.5 to 1 ns after the input while the comparators took about 0.1 ns.
+     - The summing-node NMOS to VSS reads 43 to 62 ohm, and the comparators' sampling
+       NMOS got switched p-wells, because without them their time constant was 0.95 ns
+       at ss_cold.
+     - ``convert`` fits both sampling instants on the near-Nyquist sine and prints the
+       skew (row sampling_skew, 0.1 ns). Convert's sine runs without comparator
+       mismatch seeds.
+   * - RV-5
+     - low
+     - The gain bench read conversions 3 and 4 after release, alternated +-70 mV, and never
+       applied the input CM range. The correction loop's comment gave a gain of 0.5.
+       Coff's bottom plate was on the floating gate node.
+     - ``gain`` reads two unrelated inputs in every decision segment after four wake
+       conversions, with the input CM at +25 mV and then -25 mV. The comment says 1.0.
+       Coff is turned, and the layout puts its bottom plate on IN.
+     - ``gain`` at every corner. The extracted ring amplifier in every bench.
+   * - RV-6
+     - high
+     - The settled residue remembered 3.1 % of the previous input at ss_hot.
+     - The summing node came back slowly through its mid-rail switch and the auto-zeroed
+       gate followed it. The summing nodes now reset to VSS through an NMOS with full
+       gate drive.
+     - ``gain`` fits its fourteen unrelated inputs with and without a memory term and
+       prints the worst deviation (row memory, 1.2 mV) and the memory coefficient.
+       ``memory`` (22 inputs, outside CI) does the same on the residue path.
+   * - RV-7
+     - high
+     - A moving input during P1 left the residue off by up to 127 mV at tt when it
+       settled 5 ns before the edge, and the sine's residues were off by up to 15 mV.
+     - Stronger auto-zero switch (2/4 um) and input stage. Not enough: the sine's
+       residues still miss their fit.
+     - ``acquire`` steps the input 10, 7.5 and 5 ns before the edge at every corner.
+       ``convert`` prints the sine's worst deviation from the ramp's fit at the best-fit
+       sampling instant (row sine_accuracy, 1.2 mV).
+

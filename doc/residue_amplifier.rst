@@ -7,184 +7,160 @@ NMOS-starved inverter driving the output PMOS and a PMOS-starved inverter drivin
 and an inverter output stage. The control gates of the starving devices are pulled to the off rails
 during auto-zero and power-down, precharged to the high-bandwidth rails in PQ and released through
 R_dz toward VDZN and VDZP in P2. The amplifier therefore starts P2 with a small deadzone and ends it
-with the output stage near 1 uA, where the loop is a plain dominant-pole loop.
+with a small settled output current, where the loop is a plain dominant-pole loop.
+
+The input inverter (4.5 um a side) is loaded by a diode-connected copy of itself at a sixth of its
+width. That is the resistor-loaded first stage of Ring Amplifier Design Techniques for
+High-Precision and High-Speed Amplification (section 3.4): it holds the first stage's gain near 5 at
+every corner, so its pole stays near 210 MHz at ss_cold, where the bare inverter's trip current
+falls to about 9 uA. The diode's foot opens in power-down, when the gate sits at VSS.
 
 The deadzone bias starts from a self-biased copy of the input inverter. A PMOS copy of the middle
 stage's pull-up feeds the NMOS diode that makes VDZN, and an NMOS copy of its pull-down feeds the
-PMOS diode that makes VDZP. The starving devices are wider copies of these diodes (8.8/4 and
-17.6/8), so the settled middle stage runs slightly stronger than its pull-up and pull-down, and the
-two output devices overlap by about 1 uA at tt. Each diode sits on 2 pF of MIM capacitance that stays
-connected in power-down.
+PMOS diode that makes VDZP. The starving devices are 2.85 times these diodes (11.4/0.5 and
+22.8/0.5 um), so the settled middle stage runs slightly stronger than its pull-up and pull-down and
+the two output devices overlap by a few microamperes. Each diode sits on 2 pF of MIM capacitance
+that stays connected in power-down. C_dz is the starving gate alone, so each P2 dumps as little
+charge as possible into VDZN and VDZP.
 
 The port list carries PQB and PDA but not PQ and PDAB, so each ring amplifier makes these two with
-its own minimum inverters. The VCP precharge in PQ needs an NMOS driven by PQ, and the VCP clamp in
-power-down needs a PMOS driven by PDAB.
+its own minimum inverters.
 
-Settled operating point
------------------------
+Offset capacitor Coff has its met3 bottom plate on IN, the summing node, which is driven. Its met4
+top plate faces the floating gate, which therefore sees little substrate capacitance.
 
-The loop gain was computed with ngspice AC runs at the operating point that the control gates reach
-in P2, with the MDAC capacitors and the next stage as capacitors and the loop broken at the feedback
-capacitor. These runs are design aids on the schematic and are not benches.
+MDAC switches
+-------------
 
-.. list-table::
-   :header-rows: 1
+The summing nodes reset to VSS through a 16 um NMOS in P1 (P1E). The level is free, because the
+auto-zero stores whatever the node holds, and at VSS the NMOS has full gate drive at every corner.
+A half-size dummy on P1EB takes back its channel charge. The input switches (10/20 um a unit) and
+the feedback switch (32/96 um) stay CMOS, with their wells tied to the signal side while they are
+on and to the rails while they are off, which removes most of the body effect that left them open
+at ss_cold. A permanent tie would forward-bias a well junction whenever the bottom plate sits at a
+reference far from the input.
 
-   * - Corner
-     - Input inverter current
-     - Settled output current
-     - Crossover
-     - Phase margin
-     - First inverter pole
-   * - tt
-     - 54 uA
-     - 0.90 uA
-     - 116 MHz
-     - 64.8 degrees
-     - 530 MHz
-   * - ss_cold
-     - 6.4 uA
-     - 0.43 uA
-     - 68 MHz
-     - 32 degrees
-     - 94 MHz
-   * - ss_hot
-     - 39 uA
-     - 0.43 uA
-     - 70 MHz
-     - 63 degrees
-     - 280 MHz
-   * - ff_hot
-     - 135 uA
-     - 3.6 uA
-     - 210 MHz
-     - 69 degrees
-     - 1.0 GHz
-
-The output devices deliver 301 uA (PMOS) and 369 uA (NMOS) at ss_cold with the output at 0.9 V,
-and about 430 uA at tt.
-
-Results
--------
-
-The settle and gain benches hold the whole residue path (benches/residue_stage.spice): the
-logic in d_cosim, the clock driver, the MDAC, both ring amplifiers, the deadzone bias and the
-common-mode correction, with the next stage's sampling network and comparator front ends as the
-load. The decisions are forced by the bench. Figures are from the full ``signoff run`` of the CI run
-of 2026-12-19, on the schematic. settle40 runs the same circuit at 40 MS/s and reads 11.25 ns into P2.
+R_on from DC operating-point runs of one switch (schematic, kit models):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure
+   * - Switch
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
-   * - settle
-     - error_pct
-     - 0.088
-     - 127
-     - 0.158
-     - 0.011
-   * - settle
-     - ringing_pct
-     - 0.0068
-     - 899
-     - 0.063
-     - 0.00002
-   * - settle
-     - vcn_error_mv
-     - 2.3
-     - 74
-     - 8.7
-     - 1.1
-   * - settle
-     - vcp_error_mv
-     - 2.2
-     - 4.2
-     - 6.5
-     - 0.9
-   * - settle
-     - bias_ripple_mv
-     - 18.2
-     - 28.2
-     - 18.7
-     - 14.8
-   * - gain
-     - error_pct
-     - +0.20
-     - -112
-     - +1.20
-     - -0.42
-   * - noise
-     - input_uv
-     - 250
-     - 198
-     - 241
-     - 286
-   * - noise
-     - p2_uv
-     - 68
-     - 73
-     - 62
-     - 119
-   * - noise
-     - autozero_uv
-     - 221
-     - 164
-     - 209
-     - 239
-   * - settle40
-     - error_pct
-     - 0.244
-     -
-     -
-     -
+   * - Unit input, worst over the input range
+     - 382 Ohm
+     - 1.97 kOhm
+     - 449 Ohm
+     - 225 Ohm
+   * - Unit input, worst R_on C (125 fF)
+     - 0.048 ns
+     - 0.25 ns
+     - 0.056 ns
+     - 0.028 ns
+   * - Summing node to VSS
+     - 47 Ohm
+     - 43 Ohm
+     - 62 Ohm
+     - 53 Ohm
+   * - Feedback, worst
+     - 87 Ohm
+     - 467 Ohm
+     - 102 Ohm
+     - 50 Ohm
 
-The settling and stability rows are met at tt, ss_hot and ff_hot and missed at ss_cold, where the
-amplifier falls into a limit cycle. The residue at tt keeps a slow tail of about 0.09 % at 18 ns,
-which was 0.001 % in the first bench that drove the phases from ideal sources and had no
-correction loop, so the extra summing-node capacitance of the correction and the real next stage
-cost settling margin. VCN misses its 10 mV at ss_cold, because the switch between VCN and R_dz
-passes a level near 0.75 V and is nearly off there, like the other mid-rail switches.
+The first cut's 8/16 um transmission gates read 1.35 kOhm at tt and 36.9 kOhm at ss_cold.
 
-The noise figures are estimates from .noise, in a fixture that holds the MDAC network as plain
-capacitors and an inductor that fixes the output at DC only. The auto-zero term is about twice the
-noise budget's figure, because the input inverter's own noise inside the auto-zero loop adds to
-the switch's kT/C on the 1 pF offset capacitor. The stretch row (120 uV) is missed at every corner.
+Loop
+----
 
-Input switch R_on
------------------
+The loop bench (benches/loop.sp) holds both ring amplifiers, the deadzone bias, the MDAC in its P2
+state, the correction and the next stage's sampling network, with the phases as static levels. It
+breaks the P half's loop at its output with Tian's probe, two AC runs that break no DC path. The
+floating nodes of P2 get their DC level through 1 GOhm: each gate to its own output, which puts the
+output near 0.8 V, and each summing node to VSS. A short transient replays the precharge and release
+of the control gates, and the AC is repeated with the control gates forced to the levels they reach
+8 ns into P2.
 
-R_on of one unit input switch (NMOS 8 um, PMOS 16 um, both 0.15 um), from a DC run at each corner.
+Figures from ``signoff sim signoff/pilot_ring.toml loop`` on 2026-12-20, with the ring amplifiers
+extracted from their layout and the other blocks as schematics:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - At 0.6 V
-     - At 0.9 V
-     - Worst (input)
-     - Worst R_on C (125 fF)
+     - Crossover
+     - Phase margin
+     - Crossover 8 ns into P2
+     - Phase margin 8 ns into P2
+     - Loop gain at 1 MHz
    * - tt
-     - 191 Ohm
-     - 0.86 kOhm
-     - 1.32 kOhm (1.0 V)
-     - 0.17 ns
+     - 143 MHz
+     - 72.7 degrees
+     - 186 MHz
+     - 69.0 degrees
+     - 39.4 dB
    * - ss_cold
-     - 267 Ohm
-     - 17.6 kOhm
-     - 37.5 kOhm (0.95 V)
-     - 4.7 ns
+     - 56.6 MHz
+     - 52.9 degrees
+     - 123 MHz
+     - 30.7 degrees
+     - 34.1 dB
    * - ss_hot
-     - 318 Ohm
-     - 1.68 kOhm
-     - 1.68 kOhm (0.9 V)
-     - 0.21 ns
+     - 99.2 MHz
+     - 72.7 degrees
+     - 149 MHz
+     - 66.7 degrees
+     - 39.4 dB
    * - ff_hot
-     - 171 Ohm
-     - 0.30 kOhm
-     - 0.42 kOhm (1.1 V)
-     - 0.05 ns
+     - 201 MHz
+     - 76.7 degrees
+     - 217 MHz
+     - 75.7 degrees
+     - 35.7 dB
+
+The plan asked for at least 100 MHz and 65 degrees at the settled bias at every corner. ss_cold
+misses both, and ss_hot sits at the crossover target. With the first cut's MDAC and the summing
+node at VCM, the same bench on the schematic gave 114 MHz and 66 degrees at ss_cold: the larger
+feedback switch and its well capacitance now load the output. The row loop_margin asks 45 degrees
+at the settled bias at every corner.
+
+Operating point
+---------------
+
+From the same loop bench on the schematic, before the MDAC's switches changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input inverter trip current
+     - Settled output current
+   * - tt
+     - 84 uA
+     - 6.3 uA
+   * - ss_cold
+     - 9.3 uA
+     - 1.5 uA
+   * - ss_hot
+     - 58 uA
+     - 3.4 uA
+   * - ff_hot
+     - 226 uA
+     - 18.5 uA
+
+Both ring amplifiers draw about 280 uA at tt averaged over a conversion (an estimate from a 300 ns
+transient of the settle circuit), against an estimated 190 uA in the first cut.
+
+Results
+-------
+
+The settle, gain, mismatch and acquire benches hold the residue path (benches/residue_stage.spice)
+or the whole stage with the next stage's sampling network as the load. Their figures at every
+corner are in the README, from the CI run named there.
+
+The noise figures of the noise bench are estimates from .noise, in a fixture that holds the MDAC
+network as plain capacitors. The auto-zero term dominates, and the stretch row (120 uV) needs
+larger Coff and sampling capacitors than this design has.

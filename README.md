@@ -26,24 +26,35 @@ the design review (doc/design_review.rst) and every design failure met so far
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the full `signoff run` of the
-CI run of 2026-12-19, each at the row's corners. The threshold figures are the lowest mean - 3 sigma
-and the highest mean + 3 sigma over the six slices with 30 mismatch samples. Values marked * miss
-their row and stand in `signoff/pending`.
+The figures below come from the full `signoff run` of the CI run of 2026-12-20 (commit 2ffb1ba,
+the design as committed here), each at the row's corners. The ring amplifiers are extracted from
+their layout (capacitance only) in every bench, and every other block is a schematic. The
+threshold figures are the lowest mean - 3 sigma and the highest mean + 3 sigma over the six
+slices with 30 mismatch samples, and the mismatch rows give the worst of 4 fixed-seed samples.
+Values marked * miss their row and stand in `signoff/pending`. Rows marked own are the project's
+own. At ss_cold the wake bench found no residue within 0.2 % of its held value (1.0 to 1.9 %), so
+it printed no figure there.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.088 | 127 * | 0.158 | 0.011 |
-| stability (settle.ringing_pct) | <= 0.2 % | 0.0068 | 899 * | 0.063 | 0.00002 |
-| gain (gain.error_pct) | +-1.5 % | +0.20 | -112 * | +1.20 | -0.42 |
-| threshold_1..6, mean +- 3 sigma | +-50 mV | -24.1 to 22.5 | -23.6 to 22.0 | -22.8 to 21.5 | -25.9 to 24.6 |
-| wake (wake.cycles) | <= 4 cycles | 2.28 | 17.3 * | 3.29 | 1.28 |
-| function_typical, function (convert.bad_conversions) | 0 | 0 | 35 * | 2 * | 0 |
-| active_power (convert.power_mw) | <= 1.5 mW | 1.02 | | | |
-| powerdown_current (wake.pd_current_ua) | <= 5 uA | | | | 0.99 |
-| noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 250 * | 198 * | 241 * | 286 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.244 * | | | |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | | | |
+| settling (settle.error_pct) | <= 0.2 % | 0.0241 | 2.11 * | 0.0294 | 0.00661 |
+| stability (settle.ringing_pct) | <= 0.2 % | 0.00671 | 0.237 * | 0.00521 | 9.4e-05 |
+| gain (gain.error_pct) | +-1.5 % | -0.86 | -1.70 * | -0.49 | -1.59 * |
+| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 24.3 | -25.3 to 25.7 | -29.9 to 30.9 |
+| wake (wake.cycles) | <= 4 cycles | 2.28 | none * | 3.29 | 1.28 |
+| function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
+| active_power (convert.power_mw) | <= 1.5 mW | 1.19 |  |  |  |
+| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.22 |
+| noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 213 * | 179 * | 203 * | 249 * |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.0561 |  |  |  |
+| logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
+| handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.73 | 2.13 | 2.19 | 1.47 |
+| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 72.7 | 52.9 | 72.7 | 76.7 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.428 | 3.14 * | 0.371 | 0.121 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 1.08 | 15.6 * | 3.36 * | 0.231 |
+| sampling_skew, own (convert.skew_ns) | +-0.1 ns | 0.17 * | 0.19 * | 0.21 * | 0.12 * |
+| settling_mismatch, own (mismatch.error_pct), 4 samples | <= 0.2 % | 0.103 |  | 0.623 * |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 4 samples | +-1.5 % | -0.94 |  | -0.80 |  |
 | sndr, model_agreement, logic_bench | | not built (model) | | | |
 | logic_routing and the four slack rows | | not built (flow) | | | |
 
@@ -55,7 +66,14 @@ Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prin
 
 ![Residue and control gates through P2](doc/settle_tt.png)
 
-The plot comes from the settle bench at tt on the schematic (`make plot`).
+scripts/plot_settle.py drew the plot from the settle run at tt of the same CI run (`make plot`
+renews it from a fresh run).
+
+The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 70.4 x 22.7 um, LVS
+matched, no DRC error in the kit's KLayout deck or Magic's full rules; picture by
+layout/plot_layout.py):
+
+![Ring amplifier layout](doc/ring_amplifier_layout.png)
 
 ## Ports
 
@@ -63,20 +81,28 @@ The plot comes from the settle bench at tt on the schematic (`make plot`).
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | VREFP, VREFN, VCM | input | 1.2, 0.6 and 0.9 V from the bench's reference |
-| INP, INN | input | signal, CM within VCM +-25 mV, +-0.6 V differential full scale |
-| OUTP, OUTN | output | residue, valid 18 ns after AMP rises and until AMP falls |
+| INP, INN | input | signal, CM within VCM +-25 mV, +-0.6 V differential full scale; see the acquisition note below |
+| OUTP, OUTN | output | residue, valid 18 ns after P2 rises (about 19 ns after AMP rises) until P2 falls, 1.6 to 2.4 ns after AMP falls |
 | CLK | input | 8 times the sample rate (200 MHz at 25 MS/s); may run or stop in power-down |
 | RESET_N | input | asynchronous reset of the logic |
 | PD | input | power-down request, asynchronous |
 | CODE2..CODE0 | output | decision of the last conversion plus 3, changes on the CLK edge that starts tick 5 |
 | READY | output | high from the third CODE after reset or power-down release |
-| AMP | output | high while the stage amplifies (P2), for the next stage's sampling network |
+| AMP | output | high while the stage amplifies, for the next stage's sampling network, which must take its sample within 1 ns of AMP's fall |
+
+No sample-and-hold stands ahead of the stage, so the input moves during all of P1, and the
+stage's summing nodes and auto-zeroed gates must absorb a moving input's kick before the
+sampling edge. The acquisition time is not yet established over the corners. The acquire bench
+(benches/acquire.sp) on the schematic of the first MDAC gave 0.66 mV of residue error at tt for
+an input still from 11.6 ns before the sampling edge and 3.9 mV from 9.1 ns, and no tested lead
+met 1.2 mV at ss_cold. It has not been run on the present MDAC, and the near-Nyquist sine still
+misses its fit (row sine_accuracy).
 
 ## Using it
 
 The project needs these tools on the path, as the `chip` machines provide them: `signoff`
-(the project's sign-off command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, GNU make
-and Python 3.11 with pip. The SKY130 PDK is read from `$PDK_ROOT`. Python packages (numpy,
+(the project's sign-off command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic (for
+the layout), GNU make and Python 3.11 with pip. The SKY130 PDK is read from `$PDK_ROOT`. Python packages (numpy,
 pytest, matplotlib) are installed by the make targets.
 
 On a fresh machine, from the project's root:
@@ -86,7 +112,11 @@ make convert     # the stage's main job: the whole stage converting at tt
 make test        # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make convert CORNER=ss_cold` runs another corner, and `make plot` renews the plot above.
+`make convert CORNER=ss_cold` runs another corner, `make layout` builds the ring amplifier's GDS
+under build/gds/, and `make crossed` runs each block's shortest bench at the crossed corners of
+sweeps/crossed.toml. Two benches too long for CI, the memory bench (22 unrelated inputs on the
+residue path) and the correction-loop bench, run from sweeps/long.toml with
+`signoff sim sweeps/long.toml BENCH --corner NAME`.
 
 signoff is the project's sign-off. `signoff run signoff/pilot_ring.toml` judges every row of the
 specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed
@@ -95,16 +125,24 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 ## CI
 
 `.ci/run` installs what the project uses and runs `make test`. CI aims at 30 minutes on 8 cores
-and does not reach it yet: the last full run took 3,033 s (51 minutes) of wall time, and the one
-before it 2,533 s with the same figures. CPU time by bench in the earlier run:
+and 200 CPU minutes and does not reach either: the `signoff run` of 2026-12-20 spent 4,846 s
+(81 minutes) on the rows, on 8 cores, and the runs under it took about 616 minutes between them.
+The minutes below are each run's wall time with eight runs sharing the machine, summed per bench,
+so they overstate the CPU time of a quiet machine. Bench time-outs allow about twice these.
 
-| Bench | Runs | CPU minutes | Longest run (minutes) |
+| Bench | Runs | Minutes, all runs | Longest run (minutes) |
 |---|---|---|---|
-| convert | 4 | 99 | 27 |
-| settle | 4 | 49 | 14 |
-| threshold | 120 | 50 | 0.5 |
-| wake | 4 | 30 | 8 |
-| gain | 4 | 16 | 4.5 |
-| settle40 | 1 | 9 | 9 |
-| noise | 4 | under 1 | under 1 |
-| logic | 1 | under 1 | under 1 |
+| threshold | 120 | 199 | 1.9 |
+| convert | 4 | 109 | 28.5 |
+| settle | 4 | 84 | 22.0 |
+| mismatch | 8 | 80 | 11.1 |
+| gain | 4 | 78 | 20.5 |
+| wake | 4 | 43 | 11.6 |
+| settle40 | 1 | 18 | 18.3 |
+| clock | 4 | 3 | 0.9 |
+| loop | 4 | 1 | 0.3 |
+| noise, logic | 5 | under 1 | under 1 |
+
+The threshold runs took about four times as long as in the first cut, after the comparators'
+sampling switches got their switched p-wells. A machine with 2 cores would need well over the
+120 minutes that CI allows.
