@@ -24,7 +24,12 @@ def main():
         sys.exit(f"{raw} is missing: run 'signoff sim signoff/pilot_ring.toml settle --corner tt' first")
     (plot,) = read_raw(raw)
     time = plot["time"]
-    start = crossings(time, plot["v(xstage.p2)"], 0.9, rising=True)[1]
+    rises = crossings(time, plot["v(xstage.p2)"], 0.9, rising=True)
+    falls = crossings(time, plot["v(xstage.p2)"], 0.9, rising=False)
+    held = [r for r in rises if falls[falls > r].size and falls[falls > r][0] - r > 150e-9]
+    if not held:
+        sys.exit("no held P2 in the settle run")
+    start = held[0]
     inside = (time > start + WINDOW_NS[0] * 1e-9) & (time < start + WINDOW_NS[1] * 1e-9)
     since = (time[inside] - start) * 1e9
 
@@ -33,7 +38,7 @@ def main():
     top.plot(since, residue, color="black")
     top.axvline(18, color="grey", linestyle="--", linewidth=0.8)
     top.set_ylabel("residue (mV)")
-    top.set_title("settle bench, tt, schematic: -600 to +600 mV step")
+    top.set_title("settle bench, tt, extracted ring amplifiers: -600 to +600 mV step")
 
     bottom.plot(since, plot["v(xstage.xampp.ctrln)"][inside], label="VCN (P half)")
     bottom.plot(since, plot["v(xstage.xampp.ctrlp)"][inside], label="VCP (P half)")

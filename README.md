@@ -143,6 +143,6 @@ so they overstate the CPU time of a quiet machine. Bench time-outs allow about t
 | loop | 4 | 1 | 0.3 |
 | noise, logic | 5 | under 1 | under 1 |
 
-The threshold runs took about four times as long as in the first cut, after the comparators'
-sampling switches got their switched p-wells. A machine with 2 cores would need well over the
+The threshold runs took about four times as long as in the first cut's CI run. The comparators'
+new well ties are one suspect, which has not been checked. A machine with 2 cores would need well over the
 120 minutes that CI allows.
