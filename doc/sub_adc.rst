@@ -76,8 +76,12 @@ The CMOS switches have a high-resistance hole near mid-rail on this kit. A unit
 transmission gate measures 7.6 kOhm um at 0.9 V at tt, and 150 to 260 kOhm um
 between 0.9 and 0.95 V at ss_cold. Each sampling switch's PMOS therefore sits in
 its own well tied to its source side, which brings the PMOS to 75 kOhm um at
-0.95 V at ss_cold. No switch in the slice has to settle near mid-rail between
-P1 and the StrongARM firing.
+0.95 V at ss_cold. Each sampling NMOS sits in a p-well over deep n-well that two
+small NMOS tie to its source side during P1 and to VSS outside it. A fixed tie
+would forward-bias the drain once the bottom plates go to ground. Without these
+wells the slice's sampling time constant was 0.95 ns at 0.9 V at ss_cold, by an
+estimate from operating-point R_on, against the MDAC's 0.16 ns. No switch in the
+slice has to settle near mid-rail between P1 and the StrongARM firing.
 
 No device draws static current. In power-down every phase is low, the StrongARM
 stays precharged with its tail off, and the ladder is open at both ends.
