@@ -20,9 +20,9 @@ a stable output stage. The stage sleeps between bursts and wakes within four con
 ```
 
 The design is described in doc/: the residue amplifier (doc/residue_amplifier.rst), the
-sub-ADC (doc/sub_adc.rst), the control logic and clock driver (doc/control.rst), the findings of
-the design review (doc/design_review.rst) and every design failure met so far
-(doc/design_notes.rst).
+sub-ADC (doc/sub_adc.rst), the control logic and clock driver (doc/control.rst), the crossed
+corners (doc/corners.rst), the findings of the design review (doc/design_review.rst) and every
+design failure met so far (doc/design_notes.rst).
 
 ## Results
 
