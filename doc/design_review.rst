@@ -213,7 +213,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        settled 5 ns before the edge, and the sine's residues were off by up to 15 mV.
      - Stronger auto-zero switch (2/4 um) and input stage. Not enough: the sine's
        residues still miss their fit.
-     - ``acquire`` steps the input 10, 7.5 and 5 ns before the edge at every corner.
+     - ``acquire`` steps the input 10, 7.5 and 5 ns before the edge. It has no row yet, so
+       CI does not run it, and it has run only at tt and ss_cold on the first MDAC.
        ``convert`` prints the sine's worst deviation from the ramp's fit at the best-fit
-       sampling instant (row sine_accuracy, 1.2 mV).
+       sampling instant at every corner (row sine_accuracy, 1.2 mV).
 
