@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pilot_ring.conversions import average_power, crossings, read_conversions
+from pilot_ring.conversions import average_power, crossings, first_after, read_conversions
 from pilot_ring.rawfile import read_raw
 from pilot_ring.residue_fit import fit_residues
 from pilot_ring.settling import value_at
@@ -24,6 +24,23 @@ CODE_NS = 15.0
 HANDOVER_LEVEL = 0.1
 # best-fit sampling instant searched from 3 ns before to 1 ns after the P1E edge
 OFFSETS_NS = np.arange(-3.0, 1.0001, 0.01)
+
+
+def best_instant(time, differential, conversions, measured, model, what):
+    """Offset from each conversion's P1E edge at which the input best explains what was
+    measured, by the least rms of measured - model(input): (rms, offset, worst deviation)."""
+    measured = np.asarray(measured, dtype=float)
+    best = None
+    for offset in OFFSETS_NS:
+        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9)
+                           for c in conversions])
+        deviations = measured - model(inputs)
+        rms = float(np.sqrt(np.mean(deviations ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, offset, float(np.max(np.abs(deviations))))
+    if best[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
+        sys.exit(f"{what} lies at the edge of the search, {best[1]:+.2f} ns")
+    return best
 
 
 def main():
@@ -52,12 +69,11 @@ def main():
 
     # residue on the next stage's capacitors, read where its switches have opened
     handover_edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
-    handover = []
-    for conversion in counted:
-        after = handover_edges[handover_edges > conversion.amplify_start]
-        if after.size == 0 or after[0] - conversion.amplify_start > 30e-9:
-            sys.exit(f"no next-stage sampling edge after P2 at {conversion.amplify_start * 1e9:.1f} ns")
-        handover.append(value_at(time, residue, after[0]))
+    try:
+        handover = [value_at(time, residue, first_after(handover_edges, c.amplify_start, 30e-9))
+                    for c in counted]
+    except ValueError as error:
+        sys.exit(f"next stage's sampling edge: {error}")
 
     # Five percent of Vref on the residue of a step, about three times the gain row's error
     # at full scale. The sine's residues are judged by range, bits and code here, and by
@@ -82,38 +98,24 @@ def main():
     fit = fit_residues([c.input_v for c in ramp], [c.decision for c in ramp],
                        [c.residue_v for c in ramp])
     sine = counted[STEPS:]
-    best = None
-    for offset in OFFSETS_NS:
-        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9) for c in sine])
-        expected = fit.gain * inputs + fit.dac_step_v * np.array([c.decision for c in sine]) + fit.offset_v
-        deviations = np.array([c.residue_v for c in sine]) - expected
-        rms = float(np.sqrt(np.mean(deviations ** 2)))
-        if best is None or rms < best[0]:
-            best = (rms, offset, float(np.max(np.abs(deviations))))
-    if best[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
-        sys.exit(f"the best-fit sampling instant lies at the edge of the search, {best[1]:+.2f} ns")
+    decisions = np.array([c.decision for c in sine])
+    best = best_instant(time, differential, sine, [c.residue_v for c in sine],
+                        lambda inputs: fit.gain * inputs + fit.dac_step_v * decisions + fit.offset_v,
+                        "the best-fit sampling instant")
 
     # The comparators' sampling instant, from the charge held on comparator 4's latch
     # gates just as PQ rises: fitted against the input on the ramp, then searched on
     # the sine as for the residue.
     quantize = crossings(time, plot["v(xdut.pq)"], vdd / 2, rising=True)
     held = plot["v(xdut.xcmp4.xp)"] - plot["v(xdut.xcmp4.xn)"]
-    readings = []
-    for conversion in counted:
-        after = quantize[quantize > conversion.sample_time]
-        if after.size == 0 or after[0] - conversion.sample_time > 5e-9:
-            sys.exit(f"no PQ edge after the sample at {conversion.sample_time * 1e9:.1f} ns")
-        readings.append(value_at(time, held, after[0]))
+    try:
+        readings = [value_at(time, held, first_after(quantize, c.sample_time, 5e-9)) for c in counted]
+    except ValueError as error:
+        sys.exit(f"PQ edge after the sample: {error}")
     slope, intercept = np.polyfit([c.input_v for c in ramp], readings[:STEPS], 1)
-    comparator = None
-    for offset in OFFSETS_NS:
-        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9) for c in sine])
-        rms = float(np.sqrt(np.mean((np.array(readings[STEPS:]) - slope * inputs - intercept) ** 2)))
-        if comparator is None or rms < comparator[0]:
-            comparator = (rms, offset)
-    if comparator[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
-        sys.exit(f"the comparators' sampling instant lies at the edge of the search, "
-                 f"{comparator[1]:+.2f} ns")
+    comparator = best_instant(time, differential, sine, readings[STEPS:],
+                              lambda inputs: slope * inputs + intercept,
+                              "the comparators' sampling instant")
 
     begin = counted[0].amplify_start - 20.2e-9
     end = counted[-1].amplify_start + 19.8e-9

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pilot_ring.conversions import crossings
+from pilot_ring.conversions import crossings, first_after
 from pilot_ring.rawfile import read_raw
 from pilot_ring.settling import error_at, peak_to_peak, value_at
 from pilot_ring.worst import worst_high
@@ -70,14 +70,15 @@ def main():
     for start in rises:
         if start in held:
             continue
-        after = edges[edges > start]
-        if after.size == 0 or after[0] - start > 30e-9:
-            sys.exit(f"no next-stage sampling edge after P2 at {start * 1e9:.1f} ns")
+        try:
+            edge = first_after(edges, start, 30e-9)
+        except ValueError as error:
+            sys.exit(f"next stage's sampling edge: {error}")
         read = value_at(time, residue, start + arguments.read_ns * 1e-9)
-        value = value_at(time, residue, after[0])
+        value = value_at(time, residue, edge)
         handover.append(abs(value - read) / abs(read) * 100)
         print(f"P2 at {start * 1e9:.1f} ns: {read * 1e3:.2f} mV at the read point, "
-              f"{value * 1e3:.2f} mV at the next stage's edge {(after[0] - start) * 1e9:.2f} ns into P2")
+              f"{value * 1e3:.2f} mV at the next stage's edge {(edge - start) * 1e9:.2f} ns into P2")
 
     # bias disturbance once the bias has recovered from the power-down at the start,
     # taken from the second held conversion on, and the bias at the end of each P2

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pilot_ring.conversions import Conversion, average_power, crossings, thermometer_ok
+from pilot_ring.conversions import (Conversion, average_power, crossings, first_after,
+                                    thermometer_ok)
 
 
 def test_crossings_rising_and_falling():
@@ -93,3 +94,16 @@ def test_range_allows_only_the_gain_error():
     assert conversion(0.6, 0.6095, (1, 1, 1, 1, 1, 1)).out_of_range(0.6, gain_error=0.015)
     assert conversion(-0.6, -0.6095, (0, 0, 0, 0, 0, 0)).out_of_range(0.6, gain_error=0.015)
     assert not conversion(-0.6, -0.6085, (0, 0, 0, 0, 0, 0)).out_of_range(0.6, gain_error=0.015)
+
+
+def test_first_after_picks_the_next_edge():
+    edges = [1e-9, 5e-9, 9e-9]
+    assert first_after(edges, 5e-9, 10e-9) == 9e-9
+    assert first_after(edges, 2e-9, 10e-9) == 5e-9
+
+
+def test_first_after_fails_without_an_edge_in_time():
+    with pytest.raises(ValueError):
+        first_after([1e-9, 20e-9], 2e-9, 10e-9)
+    with pytest.raises(ValueError):
+        first_after([1e-9], 2e-9, 10e-9)

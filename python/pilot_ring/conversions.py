@@ -20,6 +20,15 @@ def crossings(time, signal, level, rising=True):
     return t0 + (t1 - t0) * s0 / (s0 - s1)
 
 
+def first_after(edges, instant, within):
+    """The first edge after an instant, which must come within the given time of it."""
+    edges = np.asarray(edges, dtype=float)
+    later = edges[edges > instant]
+    if later.size == 0 or later[0] - instant > within:
+        raise ValueError(f"no edge within {within * 1e9:g} ns after {instant * 1e9:.2f} ns")
+    return float(later[0])
+
+
 def thermometer_ok(bits):
     """True when the comparator bits, lowest threshold first, hold no bubble."""
     return all(low >= high for low, high in zip(bits, bits[1:]))
