@@ -86,21 +86,37 @@ set vhalf = $&half
 let ideal = vector(6)
 let ideal = (2*ideal - 5)*(@vrefp_source[dc] - @vrefn_source[dc])/8
 
-* bisection state for all six slices
-let lo = ideal - 0.128
-let hi = ideal + 0.128
+* Bisection state for all six slices. The nominal search spans +-32 mV (four sigma of
+* the slices' mismatch) to 1 mV, and each common-mode search +-4 mV to 0.25 mV, on the
+* grids of the wide spans below. A search that ends at an edge of its span runs again
+* over the wide span (+-128 mV nominal, +-32 mV common mode).
+* The trial count is a vector in a while loop, because repeat reads its count once,
+* when the block is parsed.
+let lo = ideal - 0.032
+let hi = ideal + 0.032
+let span_lo = lo
+let span_hi = hi
 let decided = vector(6)*0
 let delay = vector(6)*0
 let delay_at_hi = vector(6)*0 - 1
 let nominal = vector(6)*0
 let shift = vector(6)*0
 let decision = vector(6)*0
-set steps = 8
+let cms = vector(3)
+let cms[0] = 0
+let cms[1] = -0.025
+let cms[2] = 0.025
+let search = 0
+let widened = 0
+let steps = 6
 set first = 1
 
 * nominal common mode first, then VCM - 25 mV and VCM + 25 mV
-foreach cm 0 -0.025 0.025
-  repeat $steps
+while search < 3
+  let common = cms[search]
+  set cm = $&common
+  let step = 0
+  while step < steps
     let mid = (lo + hi)/2
     let m1 = mid[0]
     let p1 = vcm_level + $cm + m1/2
@@ -225,20 +241,40 @@ foreach cm 0 -0.025 0.025
     let hi = decided*mid + (1 - decided)*hi
     let lo = decided*lo + (1 - decided)*mid
     let delay_at_hi = decided*delay + (1 - decided)*delay_at_hi
+    let step = step + 1
   end
 
-  * The common-mode passes search 32 mV either side of the nominal threshold.
-  if $cm = 0
-    let nominal = (lo + hi)/2
-    let decision = delay_at_hi
+  * search again if it ended at an edge
+  let at_edge = vecmax((abs(lo - span_lo) lt 1e-7) + (abs(hi - span_hi) lt 1e-7))
+  if at_edge > 0 and widened = 0
+    let widened = 1
+    if search = 0
+      let lo = ideal - 0.128
+      let hi = ideal + 0.128
+      let delay_at_hi = vector(6)*0 - 1
+      let steps = 8
+    else
+      let lo = nominal - 0.032
+      let hi = nominal + 0.032
+      let steps = 8
+    end
   else
-    let moved = (lo + hi)/2 - nominal
-    let larger = abs(moved) gt abs(shift)
-    let shift = larger*moved + (1 - larger)*shift
+    if search = 0
+      let nominal = (lo + hi)/2
+      let decision = delay_at_hi
+    else
+      let moved = (lo + hi)/2 - nominal
+      let larger = abs(moved) gt abs(shift)
+      let shift = larger*moved + (1 - larger)*shift
+    end
+    let search = search + 1
+    let widened = 0
+    let lo = nominal - 0.004
+    let hi = nominal + 0.004
+    let steps = 5
   end
-  let lo = nominal - 0.032
-  let hi = nominal + 0.032
-  set steps = 7
+  let span_lo = lo
+  let span_hi = hi
 end
 
 * figures
