@@ -46,12 +46,11 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
-.option reltol=1e-4
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p2) v(xstage.p1e)
-tran 20p 520n
+tran 200p 520n
 write mismatch.raw
 .endc
 .end

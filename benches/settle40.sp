@@ -48,13 +48,12 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
-.option reltol=1e-4
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xnext.early) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
 + v(xstage.xampp.ctrlp) v(xstage.xampn.ctrln) v(xstage.xampn.ctrlp) i(vamp)
-tran 20p 1070n
+tran 200p 1070n
 write settle40.raw
 .endc
 .end
