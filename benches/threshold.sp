@@ -87,7 +87,7 @@ let ideal = vector(6)
 let ideal = (2*ideal - 5)*(@vrefp_source[dc] - @vrefn_source[dc])/8
 
 * Bisection state for all six slices. The nominal search spans +-32 mV (four sigma of
-* the slices' mismatch) to 1 mV, and each common-mode search +-4 mV to 0.25 mV, on the
+* the slices' mismatch) to 1 mV, and each common-mode search +-2 mV to 0.25 mV, on the
 * grids of the wide spans below. A search that ends at an edge of its span runs again
 * over the wide span (+-128 mV nominal, +-32 mV common mode).
 * The trial count is a vector in a while loop, because repeat reads its count once,
@@ -148,7 +148,9 @@ while search < 3
     let n6 = vcm_level + $cm - m6/2
     alter vinp6 dc = $&p6
     alter vinn6 dc = $&n6
-    tran 200p 21n
+    * Each trial ends 0.1 ns before PQ falls. The output latch is transparent in PQ, so
+    * D already holds the decision, and the fall of PQ cost a fifth of every trial.
+    tran 200p 19.9n
 
     * tap recovery from the sampling kick, first trial only
     if $first = 1
@@ -176,12 +178,12 @@ while search < 3
       set first = 0
     end
 
-    meas tran level1 find v(d1) at=20.9n
-    meas tran level2 find v(d2) at=20.9n
-    meas tran level3 find v(d3) at=20.9n
-    meas tran level4 find v(d4) at=20.9n
-    meas tran level5 find v(d5) at=20.9n
-    meas tran level6 find v(d6) at=20.9n
+    meas tran level1 find v(d1) at=19.85n
+    meas tran level2 find v(d2) at=19.85n
+    meas tran level3 find v(d3) at=19.85n
+    meas tran level4 find v(d4) at=19.85n
+    meas tran level5 find v(d5) at=19.85n
+    meas tran level6 find v(d6) at=19.85n
     if level1 > $vhalf
       meas tran delay1 trig v(pq) val=$vhalf rise=1 targ v(d1) val=$vhalf rise=1
       set delay1_s = $&delay1
@@ -269,9 +271,9 @@ while search < 3
     end
     let search = search + 1
     let widened = 0
-    let lo = nominal - 0.004
-    let hi = nominal + 0.004
-    let steps = 5
+    let lo = nominal - 0.002
+    let hi = nominal + 0.002
+    let steps = 4
   end
   let span_lo = lo
   let span_hi = hi
