@@ -49,8 +49,10 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-* Default tolerances and 200 ps steps move error_pct by 0.0003 % at tt against
-* reltol=1e-4 and 20 ps, and take a fifth of the time.
+* Steps of up to 200 ps give the figures of 20 ps steps within 0.005 % at tt and ss_cold.
+* The tolerance must stay at 1e-4, because the default moved error_pct by 0.4 % at
+* ss_cold and the residue offset of a mismatch sample by 23 mV.
+.option reltol=1e-4
 
 .control
 set num_threads=1
