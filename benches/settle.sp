@@ -49,7 +49,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-* Steps of up to 200 ps give the figures of 20 ps steps within 0.005 % at tt and ss_cold.
+* Steps of up to 200 ps move error_pct from 2.11 to 2.12 % at ss_cold and leave tt as it was.
 * The tolerance must stay at 1e-4, because the default moved error_pct by 0.4 % at
 * ss_cold and the residue offset of a mismatch sample by 23 mV.
 .option reltol=1e-4
