@@ -282,8 +282,8 @@ bench).
 CI time
 -------
 
-The full ``signoff run`` of 2026-12-20 took 81 minutes on 8 cores and about 616 minutes of
-runs, against the 30 minutes and 200 CPU minutes that CI aims at. We timed single runs with
+The full ``signoff run`` of 2026-12-20 took 81 minutes on 8 cores and about 616 minutes of runs,
+against the 30 minutes and 200 CPU minutes that CI aims at. We timed single runs with
 ``/usr/bin/time`` while up to five other ngspice runs shared the machine, so the figures below are
 CPU minutes of one run, not wall time.
 
@@ -293,25 +293,29 @@ per conversion (gain at tt: 20,455 points for 760 ns in 20.4 minutes, convert: 3
 allow, so the cost follows the number of clocked conversions rather than the print step.
 
 The threshold bench now starts each bisection on a narrower span and widens it only when the
-threshold lies outside, runs 16 trials in place of 24, searches the common-mode shift over
-+-2 mV and ends each trial before PQ falls. Its thresholds and shifts at tt are those of the
-earlier bench.
+threshold lies outside, runs 16 trials in place of 24, searches the common-mode shift over +-2 mV
+and ends each trial before PQ falls. Its thresholds and shifts at tt are those of the earlier
+bench. One sample now takes 1.0 minute at tt, so the 120 runs of the threshold rows still need
+about 120 minutes.
 
 The settle, settle40 and mismatch benches ran with 20 ps steps. With 200 ps steps settle reads
-0.0241 % at tt and 2.122 % at ss_cold, against 0.0241 % and 2.11 % in the CI run with 20 ps
-steps. The tolerance must stay at ``reltol=1e-4``, because the default moved error_pct by 0.4 %
-at ss_cold and the residue offset of a mismatch sample by 23 mV.
+0.02411 % at tt (11.2 minutes) and 2.122 % at ss_cold (11.6 minutes), against 0.0241 % and 2.11 %
+in the CI run with 20 ps steps. The tolerance must stay at ``reltol=1e-4``, because the default
+moved error_pct by 0.4 % at ss_cold and the residue offset of a mismatch sample by 23 mV. A
+mismatch sample takes 7.9 minutes at tt (18,670 points for 520 ns), so its eight runs cost about
+63 minutes.
 
-We then let the step follow the waveform in the held phases, with a largest step of 1 ns in
-settle and wake. It saved little and moved figures. Settle at ss_cold read 2.172 % in 12.0
-minutes against 2.122 % in 11.6 minutes with 200 ps steps (26,147 points against 29,258, each
-costing more Newton iterations). Wake at tt took 12.2 minutes against 12.7, with the same 2.284
-cycles, and its clocked power-down current moved from 0.084 to 0.108 uA. Both benches keep 200 ps.
+We then let the step follow the waveform in the held phases, with a largest step of 1 ns in settle
+and wake. It saved little and moved figures. Settle at tt read 0.02408 % in 9.9 minutes, but at
+ss_cold it read 2.172 % in 12.0 minutes against 2.122 % in 11.6 minutes with 200 ps steps (26,147
+points against 29,258, so each point cost more). Wake at tt took 12.2 minutes against 12.7, with
+the same 2.284 cycles, and its clocked power-down current moved from 0.084 to 0.108 uA. Both
+benches keep 200 ps.
 
 Convert and gain were not shortened. Every conversion they run is read by a row: gain needs its
 four wake conversions (the fourth is the predecessor in the memory fit) and the fourteen unrelated
 inputs of the memory row, and convert needs its three wake conversions, the nine ramp steps, the
 step at a threshold and the fifteen sine conversions that the sine and skew rows fit against the
 ramp. Splitting convert would not save CPU time, because the sine is judged against the ramp's fit
-and would need the ramp in its own run. Only fewer time points per conversion or fewer
-conversions of whole-stage simulation can bring CI near its aim, so the CI time is still open.
+and would need the ramp in its own run. Only fewer time points per conversion or fewer conversions
+of whole-stage simulation can bring CI near its aim, so the CI time is still open.

@@ -127,22 +127,31 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 `.ci/run` installs what the project uses and runs `make test`. CI aims at 30 minutes on 8 cores
 and 200 CPU minutes and does not reach either: the `signoff run` of 2026-12-20 spent 4,846 s
 (81 minutes) on the rows, on 8 cores, and the runs under it took about 616 minutes between them.
-The minutes below are each run's wall time with eight runs sharing the machine, summed per bench,
-so they overstate the CPU time of a quiet machine. Bench time-outs allow about twice these.
+Bench time-outs allow about twice the longest run measured.
 
-| Bench | Runs | Minutes, all runs | Longest run (minutes) |
-|---|---|---|---|
-| threshold | 120 | 199 | 1.9 |
-| convert | 4 | 109 | 28.5 |
-| settle | 4 | 84 | 22.0 |
-| mismatch | 8 | 80 | 11.1 |
-| gain | 4 | 78 | 20.5 |
-| wake | 4 | 43 | 11.6 |
-| settle40 | 1 | 18 | 18.3 |
-| clock | 4 | 3 | 0.9 |
-| loop | 4 | 1 | 0.3 |
-| noise, logic | 5 | under 1 | under 1 |
+### CI time
 
-The threshold runs took about four times as long as in the first cut's CI run. The comparators'
-new well ties are one suspect, which has not been checked. A machine with 2 cores would need well over the
-120 minutes that CI allows.
+The table gives the CPU minutes of one run of each bench. The CI column is that run's wall time
+divided by its run count, with eight runs sharing the machine. The other columns are the user
+time of single `signoff sim` runs on this tree, timed with `/usr/bin/time` while up to five other
+ngspice runs shared the machine. A blank cell was not run.
+
+| Bench | Runs in CI | CI run of 2026-12-20, per run | Before, tt | After, tt | After, ss_cold |
+|---|---|---|---|---|---|
+| threshold | 120 | 1.7 | | 1.0 a sample | 1.0 a sample |
+| convert | 4 | 27 | 31.3 | 31.3 (not changed) | |
+| settle | 4 | 21 | | 11.2 | 11.6 |
+| mismatch | 8 | 10 | | 7.9 a sample | |
+| gain | 4 | 20 | 20.4 | 20.4 (not changed) | |
+| wake | 4 | 11 | 12.7 | 12.7 (not changed) | |
+| settle40 | 1 | 18 | | | |
+| clock, loop, noise, logic | 13 | under 1 | | | |
+
+Threshold runs 16 trials a slice in place of 24 and starts each bisection on a narrower span.
+Settle, settle40 and mismatch take steps of up to 200 ps in place of 20 ps. Convert, gain and wake
+were not shortened, because every conversion they run is read by a row, and a whole-stage run costs
+about one CPU minute for each conversion at tt (doc/design_notes.rst, section CI time). Taking the
+tt times at every corner, a full run still needs about 500 CPU minutes, so neither aim is met. The
+threshold slowdown since the first cut's CI run has not been explained (the comparators' new well
+ties are one suspect), and a machine with 2 cores would need well over the 120 minutes that CI
+allows.
