@@ -300,10 +300,10 @@ about 120 minutes.
 
 The settle, settle40 and mismatch benches ran with 20 ps steps. With 200 ps steps settle reads
 0.02411 % at tt (11.2 minutes) and 2.122 % at ss_cold (11.6 minutes), against 0.0241 % and 2.11 %
-in the CI run with 20 ps steps. The tolerance must stay at ``reltol=1e-4``, because the default
-moved error_pct by 0.4 % at ss_cold and the residue offset of a mismatch sample by 23 mV. A
-mismatch sample takes 7.9 minutes at tt (18,670 points for 520 ns), so its eight runs cost about
-63 minutes.
+in the CI run with 20 ps steps. Settle40 reads 0.05615 % at tt in 11.9 minutes, against 0.0561 %
+in the CI run. The tolerance must stay at ``reltol=1e-4``, because the default moved error_pct by
+0.4 % at ss_cold and the residue offset of a mismatch sample by 23 mV. A mismatch sample takes 7.9
+minutes at tt (18,670 points for 520 ns), so its eight runs cost about 63 minutes.
 
 We then let the step follow the waveform in the held phases, with a largest step of 1 ns in settle
 and wake. It saved little and moved figures. Settle at tt read 0.02408 % in 9.9 minutes, but at

@@ -144,7 +144,7 @@ ngspice runs shared the machine. A blank cell was not run.
 | mismatch | 8 | 10 | | 7.9 a sample | |
 | gain | 4 | 20 | 20.4 | 20.4 (not changed) | |
 | wake | 4 | 11 | 12.7 | 12.7 (not changed) | |
-| settle40 | 1 | 18 | | | |
+| settle40 | 1 | 18 | | 11.9 | |
 | clock, loop, noise, logic | 13 | under 1 | | | |
 
 Threshold runs 16 trials a slice in place of 24 and starts each bisection on a narrower span.
