@@ -143,7 +143,7 @@ ngspice runs shared the machine. A blank cell was not run.
 | settle | 4 | 21 | | 11.2 | 11.6 |
 | mismatch | 8 | 10 | | 7.9 a sample | |
 | gain | 4 | 20 | 20.4 | 20.4 (not changed) | |
-| wake | 4 | 11 | 12.7 | 12.7 (not changed) | |
+| wake | 4 | 11 | 12.7 | 12.7 (not changed) | 13.1 (no figure, as in CI) |
 | settle40 | 1 | 18 | | 11.9 | |
 | clock, loop, noise, logic | 13 | under 1 | | | |
 
