@@ -149,6 +149,10 @@ XMp_azb_1 azb_1 az_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.08 l=0.25 ad=0.603 as=0
 XMn_azb AZB azb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
 XMp_azb AZB azb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 
+* late copy of p1e_n for P1EB's rise
+XMn_p1eb_d p1eb_late p1e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_p1eb_d p1eb_late p1e_1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+
 * P1E and P1EB drivers, about 150 fF each
 XMn_p1e_1 p1e_1 p1e_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_p1e_1 p1e_1 p1e_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
@@ -156,8 +160,16 @@ XMn_p1e_2 p1e_2 p1e_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0
 XMp_p1e_2 p1e_2 p1e_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 XMn_p1e P1E p1e_2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=2
 XMp_p1e P1E p1e_2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=4
-XMn_p1eb_1 p1eb_1 p1e_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+
+* P1EB rises one stage after P1E falls, and falls with it at the start of P1. The comparators'
+* top-plate PMOS stops conducting early in P1EB's rise and their front end tracks through a
+* longer time constant than the MDAC's summing node, so with P1EB as early as P1E's complement
+* the comparators sampled 0.12 to 0.21 ns before the MDAC. The NAND with the late copy (wide
+* stack, so P1EB's edge stays fast) puts them within about 0.05 ns of it.
+XMn_p1eb_1 p1eb_1 p1e_n p1eb_s VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
+XMn_p1eb_2 p1eb_s p1eb_late VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.25 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=1
 XMp_p1eb_1 p1eb_1 p1e_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+XMp_p1eb_2 p1eb_1 p1eb_late VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
 XMn_p1eb P1EB p1eb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=2
 XMp_p1eb P1EB p1eb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=4
 
