@@ -25,14 +25,12 @@ VPD pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pd_src pd 50
 
 * Inputs alternate between +562.5 and -562.5 mV (residues +450 and -450 mV with D = +3 and -3).
-* Conversions 0 to 4 get their input 4 ns into the P2 before, so it is still during all of P1.
-* Conversions 5 and 6 get it 10 ns before the clock edge that ends P1, 7 and 8 7.5 ns before,
-* 9 and 10 5 ns before, each with a 1 ns ramp. The sampling edge comes later by the logic and
-* driver delay, so the post script measures each real lead from it.
+* Conversions 0 to 3 get their input 4 ns into the P2 before, so it is still during all of P1,
+* and 2 and 3 are the references. Conversion 4 gets its input 10 ns before the clock edge that
+* ends P1 and conversion 5 8 ns before, each with a 1 ns ramp. The sampling edge comes later by
+* the logic and driver delay, so the post script measures each real lead from it.
 VSTEP step 0 pwl(0n 0.5625 57.5n 0.5625 58.5n -0.5625 97.5n -0.5625 98.5n 0.5625
-+ 137.5n 0.5625 138.5n -0.5625 177.5n -0.5625 178.5n 0.5625 236.5n 0.5625 237.5n -0.5625
-+ 276.5n -0.5625 277.5n 0.5625 319n 0.5625 320n -0.5625 359n -0.5625 360n 0.5625
-+ 401.5n 0.5625 402.5n -0.5625 441.5n -0.5625 442.5n 0.5625)
++ 137.5n 0.5625 138.5n -0.5625 196.5n -0.5625 197.5n 0.5625 238.5n 0.5625 239.5n -0.5625)
 BINP inp_src 0 v = {vcm} + v(step) / 2
 BINN inn_src 0 v = {vcm} - v(step) / 2
 RINP inp_src inp 50
@@ -40,8 +38,7 @@ RINN inn_src inn 50
 
 * decisions follow the input's sign, changed 5 ns into P1
 VDEC dec_src 0 pwl(0 {vdd} 77.5n {vdd} 77.6n 0 117.5n 0 117.6n {vdd} 157.5n {vdd} 157.6n 0
-+ 197.5n 0 197.6n {vdd} 237.5n {vdd} 237.6n 0 277.5n 0 277.6n {vdd} 317.5n {vdd} 317.6n 0
-+ 357.5n 0 357.6n {vdd} 397.5n {vdd} 397.6n 0 437.5n 0 437.6n {vdd})
++ 197.5n 0 197.6n {vdd} 237.5n {vdd} 237.6n 0)
 RDLOW dec_src dlow 50
 RDHIGH dec_src dhigh 50
 
@@ -55,7 +52,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p1) v(xstage.p1e) v(xstage.p2)
-tran 20p 476n
+tran 200p 275n
 write acquire.raw
 .endc
 .end

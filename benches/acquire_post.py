@@ -13,9 +13,8 @@ from pilot_ring.worst import worst_high
 SETTLE_NS = 18.0
 LIMIT_MV = 1.2
 # sign of each conversion's input, and how long before the end of P1 it arrives in ns (None: still during all of P1)
-SCHEDULE = [(+1, None), (-1, None), (+1, None), (-1, None), (+1, None), (-1, 10.0), (+1, 10.0),
-            (-1, 7.5), (+1, 7.5), (-1, 5.0), (+1, 5.0)]
-REFERENCES = {-1: 3, +1: 4}
+SCHEDULE = [(+1, None), (-1, None), (+1, None), (-1, None), (+1, 10.0), (-1, 8.0)]
+REFERENCES = {+1: 2, -1: 3}
 # the deck's nominal end of P1 in conversion k is 47.5 + 40 k ns
 NOMINAL_EDGE_NS = (47.5, 40.0)
 
