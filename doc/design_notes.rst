@@ -193,6 +193,37 @@ next stage still tracked them. P2 now falls only when L2 and a copy of it throug
 starts it 1.5 to 2.2 ns after the next stage's sampling edge over the four corners. The cost
 is about 1 ns less of P1.
 
+The MDAC sampled 0.12 to 0.21 ns after the comparators (convert, skew_ns, CI run with the ring
+amplifiers extracted). Both open on the same edge pair, the MDAC's summing-node NMOS on P1E and the
+comparators' top-plate PMOS on P1EB, but the comparators' front end tracks the input through its
+top-plate switch as well as its input switch, so its effective instant lies further ahead of
+the edge. P1EB now rises one stage after P1E falls (a NAND of p1e_n with a late copy), and still
+falls with P1E at the start of P1. The convert runs of this change (ring amplifiers extracted,
+every other block a schematic) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MDAC instant
+     - Comparators' instant
+     - skew_ns (limit +-0.1 ns)
+     - sine_error_mv (limit 1.2 mV)
+   * - tt
+     - -0.05 ns
+     - -0.03 ns
+     - -0.02
+     - 0.657
+   * - ss_cold
+     - -0.18 ns
+     - -0.16 ns
+     - -0.02
+     - 12.4 (missed)
+
+The instants are the best-fit offsets from the P1E edge. At ss_cold the ramp itself is off its
+own fit by 3.28 mV and its gain by -2.61 %, because the residue does not settle there (settle
+misses at ss_cold), so the sine's miss there is mostly the settling miss.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------
