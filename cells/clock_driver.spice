@@ -165,7 +165,7 @@ XMp_p1e P1E p1e_2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088
 * top-plate PMOS stops conducting early in P1EB's rise and their front end tracks through a
 * longer time constant than the MDAC's summing node, so with P1EB as early as P1E's complement
 * the comparators sampled 0.12 to 0.21 ns before the MDAC. The NAND with the late copy (wide
-* stack, so P1EB's edge stays fast) puts them within about 0.05 ns of it.
+* stack, so P1EB's edge stays fast) puts them 0.02 to 0.03 ns after it at every corner.
 XMn_p1eb_1 p1eb_1 p1e_n p1eb_s VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
 XMn_p1eb_2 p1eb_s p1eb_late VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.25 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=1
 XMp_p1eb_1 p1eb_1 p1e_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1

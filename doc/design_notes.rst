@@ -219,10 +219,23 @@ every other block a schematic) give:
      - -0.16 ns
      - -0.02
      - 12.4 (missed)
+   * - ss_hot
+     - -0.07 ns
+     - -0.05 ns
+     - -0.02
+     - 2.58 (missed)
+   * - ff_hot
+     - -0.03 ns
+     - 0.00 ns
+     - -0.03
+     - 0.638
 
 The instants are the best-fit offsets from the P1E edge. At ss_cold the ramp itself is off its
 own fit by 3.28 mV and its gain by -2.61 %, because the residue does not settle there (settle
-misses at ss_cold), so the sine's miss there is mostly the settling miss.
+misses at ss_cold), so the sine's miss there is mostly the settling miss. The sine's error went
+down at tt (1.08 to 0.657 mV) and ss_hot (3.36 to 2.58 mV) and up at ff_hot (0.23 to 0.638 mV)
+against the CI run before the change. At ss_hot the ramp fits within 0.168 mV and the stage
+settles, so what is left there comes from the moving input itself (finding RV-7 of the design review).
 
 
 Common-mode correction and the whole stage
