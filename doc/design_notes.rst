@@ -237,6 +237,45 @@ down at tt (1.08 to 0.657 mV) and ss_hot (3.36 to 2.58 mV) and up at ff_hot (0.2
 against the CI run before the change. At ss_hot the ramp fits within 0.168 mV and the stage
 settles, so what is left there comes from the moving input itself (finding RV-7 of the design review).
 
+The acquire bench steps the input by 1.125 V with a 1 ns ramp at two leads before the clock edge
+that ends P1, and compares each residue with that of an input still for all of P1. The post
+script measures each real lead from the P1E edge. Runs of ``signoff sim signoff/pilot_ring.toml
+acquire`` on 2026-12-20 (ring amplifiers extracted, every other block a schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error, longer lead
+     - Error, shorter lead
+     - acquisition_ns (limit 12 ns)
+   * - tt
+     - 0.035 mV at 11.61 ns
+     - 0.099 mV at 9.61 ns
+     - 9.61
+   * - ss_cold
+     - 1.64 mV at 11.88 ns
+     - 3.00 mV at 9.88 ns
+     - 12.98 (missed)
+   * - ss_hot
+     - 0.099 mV at 11.94 ns
+     - 1.48 mV at 9.94 ns
+     - 11.94
+   * - ff_hot
+     - 0.013 mV at 11.43 ns
+     - 0.002 mV at 9.43 ns
+     - 9.43
+
+The figure is the shortest tested lead that holds the residue within 1.2 mV, so at tt and ff_hot
+the real acquisition time is shorter still. When no lead holds, the figure is the length of the
+sampling phase (12.98 ns at ss_cold). At ss_cold the stage does not settle and rings in a held
+P2, so its error there holds the settling miss as well. At ss_hot the error grows from 0.1 mV to
+1.5 mV between the two leads. The summing node follows the input ramp through its 62 Ohm switch
+(about 35 mV for the 1 ns ramp), the auto-zeroed gate follows it through Coff, and the auto-zero
+loop is slowest at the slow corners. The same tail is the likely cause of the sine's 2.58 mV at
+ss_hot. A wider summing-node switch would cut the kick in proportion, at the cost of P1E's load
+and a larger dummy, and a faster auto-zero loop is the ring amplifier's part. Neither was tried.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------
