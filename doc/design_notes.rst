@@ -230,7 +230,10 @@ every other block a schematic) give:
      - -0.03
      - 0.638
 
-The instants are the best-fit offsets from the P1E edge. At ss_cold the ramp itself is off its
+The clock bench at tt keeps the phase order (AZ, P1E, P1, PQ falls and rises as before), gives
+P1EB a 135 ps rise that ends 0.17 ns after P1E's mid-point, and still starts P2's fall 1.73 ns
+after the next stage's sampling edge (handover row, 1 ns). The instants are the best-fit offsets
+from the P1E edge. At ss_cold the ramp itself is off its
 own fit by 3.28 mV and its gain by -2.61 %, because the residue does not settle there (settle
 misses at ss_cold), so the sine's miss there is mostly the settling miss. The sine's error went
 down at tt (1.08 to 0.657 mV) and ss_hot (3.36 to 2.58 mV) and up at ff_hot (0.23 to 0.638 mV)
