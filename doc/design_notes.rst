@@ -277,7 +277,15 @@ P2, so its error there holds the settling miss as well. At ss_hot the error grow
 (about 35 mV for the 1 ns ramp), the auto-zeroed gate follows it through Coff, and the auto-zero
 loop is slowest at the slow corners. The same tail is the likely cause of the sine's 2.58 mV at
 ss_hot. A wider summing-node switch would cut the kick in proportion, at the cost of P1E's load
-and a larger dummy, and a faster auto-zero loop is the ring amplifier's part. Neither was tried.
+and a larger dummy, and a faster auto-zero loop is the ring amplifier's part.
+
+We tried the wider switch once in the acquire bench, with the summing-node NMOS at 32 um and its
+dummy at 16 um (not committed). At ss_hot the error at the shorter lead fell from 1.48 to
+0.72 mV (9.96 ns lead), so the acquisition time there went from 11.94 to 9.96 ns. At ss_cold the
+error at the longer lead rose from 1.64 to 2.66 mV, which we read as the ring amplifier's ringing
+there rather than the switch. The change has not been through settle, gain or convert (its
+charge injection moves the output CM and may move the gain), so it is not in the design yet, and
+its effect on the sine at ss_hot is not measured.
 
 
 Common-mode correction and the whole stage
