@@ -193,6 +193,100 @@ next stage still tracked them. P2 now falls only when L2 and a copy of it throug
 starts it 1.5 to 2.2 ns after the next stage's sampling edge over the four corners. The cost
 is about 1 ns less of P1.
 
+The MDAC sampled 0.12 to 0.21 ns after the comparators (convert, skew_ns, CI run with the ring
+amplifiers extracted). Both open on the same edge pair, the MDAC's summing-node NMOS on P1E and the
+comparators' top-plate PMOS on P1EB, but the comparators' front end tracks the input through its
+top-plate switch as well as its input switch, so its effective instant lies further ahead of
+the edge. P1EB now rises one stage after P1E falls (a NAND of p1e_n with a late copy), and still
+falls with P1E at the start of P1. The convert runs of this change (ring amplifiers extracted,
+every other block a schematic) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MDAC instant
+     - Comparators' instant
+     - skew_ns (limit +-0.1 ns)
+     - sine_error_mv (limit 1.2 mV)
+   * - tt
+     - -0.05 ns
+     - -0.03 ns
+     - -0.02
+     - 0.657
+   * - ss_cold
+     - -0.18 ns
+     - -0.16 ns
+     - -0.02
+     - 12.4 (missed)
+   * - ss_hot
+     - -0.07 ns
+     - -0.05 ns
+     - -0.02
+     - 2.58 (missed)
+   * - ff_hot
+     - -0.03 ns
+     - 0.00 ns
+     - -0.03
+     - 0.638
+
+The clock bench at tt keeps the phase order (AZ, P1E, P1, PQ falls and rises as before), gives
+P1EB a 135 ps rise that ends 0.17 ns after P1E's mid-point, and still starts P2's fall 1.73 ns
+after the next stage's sampling edge (handover row, 1 ns). The instants are the best-fit offsets
+from the P1E edge. At ss_cold the ramp itself is off its
+own fit by 3.28 mV and its gain by -2.61 %, because the residue does not settle there (settle
+misses at ss_cold), so the sine's miss there is mostly the settling miss. The sine's error went
+down at tt (1.08 to 0.657 mV) and ss_hot (3.36 to 2.58 mV) and up at ff_hot (0.23 to 0.638 mV)
+against the CI run before the change. At ss_hot the ramp fits within 0.168 mV and the stage
+settles, so what is left there comes from the moving input itself (finding RV-7 of the design review).
+
+The acquire bench steps the input by 1.125 V with a 1 ns ramp at two leads before the clock edge
+that ends P1, and compares each residue with that of an input still for all of P1. The post
+script measures each real lead from the P1E edge. Runs of ``signoff sim signoff/pilot_ring.toml
+acquire`` on 2026-12-20 (ring amplifiers extracted, every other block a schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error, longer lead
+     - Error, shorter lead
+     - acquisition_ns (limit 12 ns)
+   * - tt
+     - 0.035 mV at 11.61 ns
+     - 0.099 mV at 9.61 ns
+     - 9.61
+   * - ss_cold
+     - 1.64 mV at 11.88 ns
+     - 3.00 mV at 9.88 ns
+     - 12.98 (missed)
+   * - ss_hot
+     - 0.099 mV at 11.94 ns
+     - 1.48 mV at 9.94 ns
+     - 11.94
+   * - ff_hot
+     - 0.013 mV at 11.43 ns
+     - 0.002 mV at 9.43 ns
+     - 9.43
+
+The figure is the shortest tested lead that holds the residue within 1.2 mV, so at tt and ff_hot
+the real acquisition time is shorter still. When no lead holds, the figure is the length of the
+sampling phase (12.98 ns at ss_cold). At ss_cold the stage does not settle and rings in a held
+P2, so its error there holds the settling miss as well. At ss_hot the error grows from 0.1 mV to
+1.5 mV between the two leads. The summing node follows the input ramp through its 62 Ohm switch
+(about 35 mV for the 1 ns ramp), the auto-zeroed gate follows it through Coff, and the auto-zero
+loop is slowest at the slow corners. The same tail is the likely cause of the sine's 2.58 mV at
+ss_hot. A wider summing-node switch would cut the kick in proportion, at the cost of P1E's load
+and a larger dummy, and a faster auto-zero loop is the ring amplifier's part.
+
+We tried the wider switch once in the acquire bench, with the summing-node NMOS at 32 um and its
+dummy at 16 um (not committed). At ss_hot the error at the shorter lead fell from 1.48 to
+0.72 mV (9.96 ns lead), so the acquisition time there went from 11.94 to 9.96 ns. At ss_cold the
+error at the longer lead rose from 1.64 to 2.66 mV, which we read as the ring amplifier's ringing
+there rather than the switch. The change has not been through settle, gain or convert (its
+charge injection moves the output CM and may move the gain), so it is not in the design yet, and
+its effect on the sine at ss_hot is not measured.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------
