@@ -40,6 +40,8 @@ XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready am
 VDDNEXT vdd_next 0 {vdd}
 XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)

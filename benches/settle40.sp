@@ -48,7 +48,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -413,3 +413,8 @@ step at a threshold and the fifteen sine conversions that the sine and skew rows
 ramp. Splitting convert would not save CPU time, because the sine is judged against the ramp's fit
 and would need the ramp in its own run. Only fewer time points per conversion or fewer conversions
 of whole-stage simulation can bring CI near its aim, so the CI time is still open.
+
+The matrix solver was the next lever. ngspice used Sparse 1.3 in every bench. The settle deck of
+the CI run (20 ps steps, tt) took 1,345 s of CPU with Sparse and 1,045 s with ``.option klu``, and
+read error_pct 0.024114 % and 0.024112 %, ringing_pct 0.006705 % and 0.006704 %. Every whole-stage
+bench (settle, settle40, mismatch, gain, wake, convert, acquire) now uses KLU.
