@@ -63,7 +63,7 @@ IPROBE 0 ampoutp dc 0 ac 0
 * point its one DC feedback: each gate follows its own output, which holds the gate at the
 * trip point and the output near it (about 0.8 V, inside the residue range). ngspice names the
 * gate net xampp.gate once the cell is flattened, so the resistor reaches it from here. From
-* 100 kHz, where the sweep starts, Coff is below 2 MOhm, so they do not load the loop.
+* 10 kHz, where the sweep starts, Coff is below 16 MOhm, so they load the loop by under 2 %.
 RDCP xampp.gate outp 1g
 RDCN xampn.gate outn 1g
 * The summing nodes hold VSS, where P1 left them.
@@ -101,10 +101,10 @@ print v(outp) v(xampp.ctrln) v(xampp.ctrlp) v(vdzn) v(vdzp)
 
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let va1 = ac1.v(ampoutp)
 let vb1 = ac1.v(outp)
 let ib1 = -ac1.i(vprobe)
@@ -119,10 +119,12 @@ let loopdeg = 180 / pi * cph(loop)
 let crossover = 0
 let phase = 999
 let gain = 0
+let gain_dc = 0
 meas ac crossover when loopdb=0 fall=1
 meas ac phase find loopdeg at=crossover
 meas ac gain find loopdb at=1meg
-if crossover eq 0 or phase eq 999 or gain eq 0
+meas ac gain_dc find loopdb at=10k
+if crossover eq 0 or phase eq 999 or gain eq 0 or gain_dc eq 0
   echo loop: a settled-bias measure failed
   quit 1
 end
@@ -131,6 +133,7 @@ let phase_margin_deg = 180 + phase
 echo crossover_mhz = $&crossover_mhz
 echo phase_margin_deg = $&phase_margin_deg
 echo loop_gain_1mhz_db = $&gain
+echo loop_gain_dc_db = $&gain_dc
 
 * the same at the control-gate levels of 8 ns into P2, forced through the bias nets
 alter vforcen dc = $gate_n
@@ -141,10 +144,10 @@ op
 print v(xampp.ctrln) v(xampp.ctrlp)
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let va1 = ac3.v(ampoutp)
 let vb1 = ac3.v(outp)
 let ib1 = -ac3.i(vprobe)
@@ -158,9 +161,13 @@ let loopdb = db(loop)
 let loopdeg = 180 / pi * cph(loop)
 let crossover_8ns = 0
 let phase_8ns = 999
+let gain_8ns = 0
+let gain_dc_8ns = 0
 meas ac crossover_8ns when loopdb=0 fall=1
 meas ac phase_8ns find loopdeg at=crossover_8ns
-if crossover_8ns eq 0 or phase_8ns eq 999
+meas ac gain_8ns find loopdb at=1meg
+meas ac gain_dc_8ns find loopdb at=10k
+if crossover_8ns eq 0 or phase_8ns eq 999 or gain_8ns eq 0 or gain_dc_8ns eq 0
   echo loop: an 8 ns measure failed
   quit 1
 end
@@ -168,5 +175,7 @@ let crossover_8ns_mhz = crossover_8ns / 1e6
 let phase_margin_8ns_deg = 180 + phase_8ns
 echo crossover_8ns_mhz = $&crossover_8ns_mhz
 echo phase_margin_8ns_deg = $&phase_margin_8ns_deg
+echo loop_gain_1mhz_8ns_db = $&gain_8ns
+echo loop_gain_dc_8ns_db = $&gain_dc_8ns
 .endc
 .end
