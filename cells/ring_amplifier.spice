@@ -16,10 +16,11 @@ xm1p FIRST GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=
 xm1n FIRST GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ equal to m1p: trip point near 0.8 V
 
 * diode load on the first stage
-* A diode-connected copy of the inverter at a sixth of its width holds the first-stage gain near 5
-* at every corner, so its pole stays above 200 MHz even at ss_cold. The foot opens in power-down.
-xdlp FIRST FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xdln FIRST FIRST DFOOT VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* A diode-connected copy of the inverter at 0.42 of its width holds the first-stage gain near 1.5
+* at every corner, so the FIRST pole stays clear of a 100 MHz crossover at ss_cold. The loop's
+* gain comes from the long output stage instead. The foot opens in power-down.
+xdlp FIRST FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34
+xdln FIRST FIRST DFOOT VSS sky130_fd_pr__nfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34
 xdls DFOOT PDAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * auto-zero switch and power-down clamp
@@ -29,19 +30,19 @@ xgpd GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * NMOS-starved inverter to the output PMOS gate
 xm2p PGATE FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up copy of the replica PMOS in the bias
-xm2n PGATE FIRST NTAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving device sets the settled current
-xm2s NTAIL CTRLN NGAP VSS sky130_fd_pr__nfet_01v8 w=11.4 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4 $ 2.85 times the bias diode: settled output 1.5 uA at ss_cold, crossover above 100 MHz
+xm2n PGATE FIRST NTAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wider than m2p, so PGATE trips low and the output devices overlap when settled
+xm2s NTAIL CTRLN NGAP VSS sky130_fd_pr__nfet_01v8 w=28.56 l=0.5 ad=8.28 as=8.28 pd=57.7 ps=57.7 $ 7.1 times the bias diode, in triode when settled: its resistance sets the output overlap, about 7 uA at ss_cold
 xm2g NGAP P2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.51 as=1.51 pd=11 ps=11 $ opens the pull-down outside P2 so the hold switch has no fight in PQ
 
 * PMOS-starved inverter to the output NMOS gate
 xm3g PGAP P2B VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.02 as=3.02 pd=21.4 ps=21.4 $ opens the pull-up outside P2 so the hold switch has no fight in PQ
-xm3s PTAIL CTRLP PGAP VDD sky130_fd_pr__pfet_01v8 w=22.8 l=0.5 ad=6.61 as=6.61 pd=46.8 ps=46.8 $ 2.85 times the bias diode, the PMOS twin of m2s
-xm3p NGATE FIRST PTAIL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving device sets the settled current
+xm3s PTAIL CTRLP PGAP VDD sky130_fd_pr__pfet_01v8 w=57.12 l=0.5 ad=16.56 as=16.56 pd=114.8 ps=114.8 $ 7.1 times the bias diode, the PMOS twin of m2s
+xm3p NGATE FIRST PTAIL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wider than m3n, so NGATE trips high
 xm3n NGATE FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down copy of the replica NMOS in the bias
 
 * output inverter
-xm4p OUT PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slew above 300 uA at ss_cold, small gate for the second-stage pole
-xm4n OUT NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the PMOS slew current
+xm4p OUT PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ twice the minimum length for the loop's DC gain, wide enough to slew 300 uA at ss_cold
+xm4n OUT NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the PMOS slew current
 
 * output stage held off outside P2
 xm5p PGATE P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold switch, no contention since the pull path is open

@@ -3,22 +3,26 @@
 # Devices, one line each: row, model, total w, l, fingers, column group, gate exit side, and the
 # drain, gate and source nets. A group's PMOS sits over its NMOS on the same columns.
 set devices {
-    m1p  p pfet 4.5  0.15 2  input    R  FIRST  GATE   VDD
-    m1n  n nfet 4.5  0.15 2  input    R  FIRST  GATE   VSS
+    m1p  p pfet 4.5  0.15 2  input    R  VDD    GATE   FIRST
+    m1n  n nfet 4.5  0.15 2  input    R  VSS    GATE   FIRST
+    gpd  n nfet 0.42 0.15 1  clamp    R  GATE   PDA    VSS
     azp  p pfet 4    0.15 2  autozero R  FIRST  AZB    GATE
     azn  n nfet 2    0.15 2  autozero R  FIRST  AZ     GATE
-    dlp  p pfet 0.75 0.15 1  diode    R  FIRST  FIRST  VDD
-    dln  n nfet 0.75 0.15 1  diode    R  FIRST  FIRST  DFOOT
-    dls  n nfet 2    0.15 1  foot     R  DFOOT  PDAB   VSS
-    gpd  n nfet 0.42 0.15 1  clamp    R  GATE   PDA    VSS
-    m2p  p pfet 2    0.15 2  middlen  R  PGATE  FIRST  VDD
-    m2n  n nfet 3    0.15 2  middlen  R  PGATE  FIRST  NTAIL
-    m3p  p pfet 3    0.15 2  middlep  R  NGATE  FIRST  PTAIL
-    m3n  n nfet 2    0.15 2  middlep  R  NGATE  FIRST  VSS
-    m3s  p pfet 22.8 0.5  12 starve   R  PTAIL  CTRLP  PGAP
-    m2s  n nfet 11.4 0.5  6  starve   R  NTAIL  CTRLN  NGAP
+    dlp  p pfet 1.88 0.15 1  diode    R  FIRST  FIRST  VDD
+    dln  n nfet 1.88 0.15 1  diode    R  FIRST  FIRST  DFOOT
+    m2p  p pfet 2    0.15 2  middlen  R  VDD    FIRST  PGATE
+    m2n  n nfet 3    0.15 2  middlen  R  NTAIL  FIRST  PGATE
+    m3p  p pfet 3    0.15 2  middlep  R  PTAIL  FIRST  NGATE
+    m3n  n nfet 2    0.15 2  middlep  R  VSS    FIRST  NGATE
+    m4p  p pfet 4.5  0.3  2  output   R  VDD    PGATE  OUT
+    m4n  n nfet 1.5  0.3  2  output   R  VSS    NGATE  OUT
+    m5p  p pfet 1    0.15 1  hold     R  PGATE  P2     VDD
+    m5n  n nfet 0.5  0.15 1  hold     L  NGATE  P2B    VSS
+    m3s  p pfet 57.12 0.5 24 starve   R  PTAIL  CTRLP  PGAP
+    m2s  n nfet 28.56 0.5 12 starve   R  NTAIL  CTRLN  NGAP
     m3g  p pfet 10.4 0.15 8  gap      R  PGAP   P2B    VDD
     m2g  n nfet 5.2  0.15 4  gap      R  NGAP   P2     VSS
+    dls  n nfet 2    0.15 1  foot     R  DFOOT  PDAB   VSS
     cn5  p pfet 2    0.15 2  vcnsw    R  CTRLN  P2B    RDZN
     cn4  n nfet 4    0.15 2  vcnsw    L  CTRLN  P2     RDZN
     cp5  p pfet 1    0.15 2  vcpsw    R  CTRLP  P2B    RDZP
@@ -29,18 +33,18 @@ set devices {
     cp3  n nfet 0.5  0.15 1  vcprst   R  CTRLP  PQ     VSS
     cp2  p pfet 0.84 0.15 1  clamps   R  CTRLP  PDAB   VDD
     cn2  n nfet 0.42 0.15 1  clamps   R  CTRLN  PDA    VSS
-    m4p  p pfet 3    0.15 2  output   R  OUT    PGATE  VDD
-    m4n  n nfet 1    0.15 2  output   R  OUT    NGATE  VSS
-    m5p  p pfet 1    0.15 1  hold     R  PGATE  P2     VDD
-    m5n  n nfet 0.5  0.15 1  hold     L  NGATE  P2B    VSS
     pqp  p pfet 0.84 0.15 1  pqinv    R  PQ     PQB    VDD
     pqn  n nfet 0.42 0.15 1  pqinv    R  PQ     PQB    VSS
     pdp  p pfet 0.84 0.15 1  pdinv    R  PDAB   PDA    VDD
     pdn  n nfet 0.42 0.15 1  pdinv    R  PDAB   PDA    VSS
 }
 
-# m2s sits in the middle of m3s (three fingers in), so both starving gates are one column group
-set shifts {m2s 2.37}
+# The gain path (input, middle and output groups) sits side by side, and each of its drains is
+# the shared middle column of a two-finger device. That keeps FIRST, PGATE and NGATE short and
+# apart, because their wiring capacitance set the ss_cold phase margin.
+
+# m2s sits in the middle of m3s (six fingers in), so both starving gates are one column group
+set shifts {m2s 4.74}
 
 # Passives, with their nets in the netlist's order
 set offset_capacitor {xcoff 22.2 22.2 GATE IN}
@@ -50,8 +54,9 @@ set resistors {
 }
 
 # Channel tracks from the bottom. NMOS-only nets go low and PMOS-only nets high. Where a PMOS
-# and an NMOS stub share a column, the NMOS net must lie lower, or the script stops.
-set tracks {DFOOT NGAP NTAIL AZ PDA CTRLN PQ NGATE P2 GATE FIRST OUT RDZN RDZP PQB PDAB CTRLP
+# and an NMOS stub share a column, the NMOS net must lie lower, or the script stops. PQB, quiet
+# in P2, separates FIRST from OUT.
+set tracks {DFOOT NGAP NTAIL AZ PDA CTRLN PQ NGATE P2 GATE FIRST PQB OUT RDZN RDZP PDAB CTRLP
             P2B PGATE AZB PTAIL PGAP}
 set ports {IN OUT VDZN VDZP AZ AZB PQB P2 P2B PDA VDD VSS}
 
@@ -67,7 +72,7 @@ set capm_clearance 1.4 ;# MIM to unrelated met3
 set side_offset 0.42
 
 # Finger pitch of the generator at each gate length
-set finger_pitch {0.15 0.48 0.5 0.79}
+set finger_pitch {0.15 0.48 0.3 0.59 0.5 0.79}
 
 proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
 proc rect {layer x0 y0 x1 y1} {
