@@ -16,9 +16,9 @@ xm1p FIRST GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=
 xm1n FIRST GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ equal to m1p: trip point near 0.8 V
 
 * diode load on the first stage
-* A diode-connected copy of the inverter at 0.42 of its width holds the first-stage gain near 1.5
-* at every corner, so the FIRST pole stays clear of a 100 MHz crossover at ss_cold. The loop's
-* gain comes from the long output stage instead. The foot opens in power-down.
+* A diode-connected copy of the inverter at 0.42 of its width holds the first-stage gain to about
+* the width ratio at every corner, so the FIRST pole stays clear of a 100 MHz crossover at ss_cold.
+* The loop's gain comes from the long output stage instead. The foot opens in power-down.
 xdlp FIRST FIRST VDD VDD sky130_fd_pr__pfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34
 xdln FIRST FIRST DFOOT VSS sky130_fd_pr__nfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34
 xdls DFOOT PDAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

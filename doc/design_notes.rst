@@ -100,6 +100,28 @@ ss_cold (2.11 %), where the settled crossover is 56.6 MHz. The same bench on the
 the bandwidth. Both need another pass on the ring amplifier: more gain in the middle or output
 stage, or a smaller diode load, with the crossover brought back above 100 MHz at ss_cold.
 
+The third cut moved the loop's DC gain from the first stage to the output stage. The diode load of
+the input inverter went from a sixth to 0.42 of its width (1.88 um), the output devices from
+0.15 um to 0.3 um (4.5 and 1.5 um wide), and the starving devices from 2.85 to 7.1 times the bias
+diodes, where they sit in triode. The loop bench on the extracted layout (run of
+``signoff/ring_amplifier.toml`` on 2026-12-20, commit 20f56a7) gave 91.7 MHz and 62.7 degrees at
+ss_cold, against 56.6 MHz and 52.9 degrees before, and 44.6 to 50.2 dB of loop gain at 10 kHz over
+the four corners. The same bench, run by hand at ss_hot with the kit's mismatch and seeds 1 to 4,
+spread the crossover over 119 to 227 MHz.
+
+The third cut still missed settling at ss_cold: 2.28 % at 18 ns and 0.63 % of ringing (settle
+bench, ``signoff sim`` with the ring amplifier extracted, same commit). The held residue did not
+ring. It crept by 6 mV over about 100 ns while the output common mode rose by 57 mV. A DC run of
+the loop bench with the control gates at their 8 ns levels moved the amplifier's gate by only
+1.4 mV, so the deadzone bias explains little of it. The feedback switches' wells do.
+Their tie pulls the n-well down to the output through a PMOS and the p-well up through an NMOS,
+and at ss_cold each of these goes into weak inversion as its well nears an output at the far end
+of the range. A transient of the tie alone at ss_cold left the n-well 216 mV above a 0.63 V output
+19 ns after P2 rose and still 100 mV above it at 196 ns, and the p-well 148 mV below a 1.23 V
+output at 19 ns. The wells reach the outputs through the 96 um and 32 um switches' junctions on
+both sides of Cf. An NMOS now pulls each n-well and a PMOS each p-well to the output in P2, and
+the same transient puts both wells within 5 mV of the output by 5 ns.
+
 Layout
 ------
 

@@ -9,17 +9,21 @@ during auto-zero and power-down, precharged to the high-bandwidth rails in PQ an
 R_dz toward VDZN and VDZP in P2. The amplifier therefore starts P2 with a small deadzone and ends it
 with a small settled output current, where the loop is a plain dominant-pole loop.
 
-The input inverter (4.5 um a side) is loaded by a diode-connected copy of itself at a sixth of its
-width. That is the resistor-loaded first stage of Ring Amplifier Design Techniques for
-High-Precision and High-Speed Amplification (section 3.4): it holds the first stage's gain near 5 at
-every corner, so its pole stays near 210 MHz at ss_cold, where the bare inverter's trip current
-falls to about 9 uA. The diode's foot opens in power-down, when the gate sits at VSS.
+The input inverter (4.5 um a side) is loaded by a diode-connected copy of itself at 0.42 of its
+width (1.88 um). That is the resistor-loaded first stage of Ring Amplifier Design Techniques for
+High-Precision and High-Speed Amplification (section 3.4): it holds the first stage's gain to
+roughly the width ratio at every corner, so its pole stays well above the crossover at ss_cold,
+where the bare inverter's trip current falls to about 9 uA. The loop's DC gain comes from the
+output stage instead, whose devices are 0.3 um long. The diode's foot opens in power-down, when
+the gate sits at VSS.
 
 The deadzone bias starts from a self-biased copy of the input inverter. A PMOS copy of the middle
 stage's pull-up feeds the NMOS diode that makes VDZN, and an NMOS copy of its pull-down feeds the
-PMOS diode that makes VDZP. The starving devices are 2.85 times these diodes (11.4/0.5 and
-22.8/0.5 um), so the settled middle stage runs slightly stronger than its pull-up and pull-down and
-the two output devices overlap by a few microamperes. Each diode sits on 2 pF of MIM capacitance
+PMOS diode that makes VDZP. The starving devices are 7.1 times these diodes (28.56/0.5 and
+57.12/0.5 um), so at the settled bias they sit in triode and act as source resistors under the
+middle stage's pull-down and pull-up. Those are 1.5 times as wide as the copies of the bias (3 um
+against 2 um), so PGATE settles low and NGATE high and the two output devices overlap by a few
+microamperes. Each diode sits on 2 pF of MIM capacitance
 that stays connected in power-down. C_dz is the starving gate alone, so each P2 dumps as little
 charge as possible into VDZN and VDZP.
 
@@ -84,8 +88,8 @@ output near 0.8 V, and each summing node to VSS. A short transient replays the p
 of the control gates, and the AC is repeated with the control gates forced to the levels they reach
 8 ns into P2.
 
-Figures from ``signoff sim signoff/pilot_ring.toml loop`` on 2026-12-20, with the ring amplifiers
-extracted from their layout and the other blocks as schematics:
+Figures from the loop bench in ``signoff run signoff/ring_amplifier.toml`` on 2026-12-20 (the
+ring amplifier of commit 20f56a7, extracted from its layout, with the other blocks as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -96,36 +100,44 @@ extracted from their layout and the other blocks as schematics:
      - Crossover 8 ns into P2
      - Phase margin 8 ns into P2
      - Loop gain at 1 MHz
+     - Loop gain at 10 kHz
    * - tt
-     - 143 MHz
-     - 72.7 degrees
-     - 186 MHz
-     - 69.0 degrees
-     - 39.4 dB
+     - 175 MHz
+     - 88.1 degrees
+     - 200 MHz
+     - 87.3 degrees
+     - 42.3 dB
+     - 47.9 dB
    * - ss_cold
-     - 56.6 MHz
-     - 52.9 degrees
-     - 123 MHz
-     - 30.7 degrees
-     - 34.1 dB
+     - 91.7 MHz
+     - 62.7 degrees
+     - 139 MHz
+     - 50.8 degrees
+     - 36.0 dB
+     - 50.2 dB
    * - ss_hot
-     - 99.2 MHz
-     - 72.7 degrees
-     - 149 MHz
-     - 66.7 degrees
-     - 39.4 dB
-   * - ff_hot
      - 201 MHz
-     - 76.7 degrees
-     - 217 MHz
-     - 75.7 degrees
-     - 35.7 dB
+     - 82.5 degrees
+     - 236 MHz
+     - 79.2 degrees
+     - 42.7 dB
+     - 48.7 dB
+   * - ff_hot
+     - 196 MHz
+     - 88.0 degrees
+     - 205 MHz
+     - 87.9 degrees
+     - 41.9 dB
+     - 44.6 dB
 
 The plan asked for at least 100 MHz and 65 degrees at the settled bias at every corner. ss_cold
-misses both, and ss_hot sits at the crossover target. With the first cut's MDAC and the summing
-node at VCM, the same bench on the schematic gave 114 MHz and 66 degrees at ss_cold: the larger
-feedback switch and its well capacitance now load the output. The row loop_margin asks 45 degrees
-at the settled bias at every corner.
+still falls short of both (91.7 MHz, 62.7 degrees), against 56.6 MHz and 52.9 degrees before the
+output stage and the starving devices changed. The row loop_margin asks 45 degrees at the settled
+bias at every corner. The loop gain at 10 kHz, where the sweep starts, stands for its DC gain.
+
+With fixed-seed mismatch at ss_hot (seeds 1 to 4, the same bench run by hand with the kit's
+mismatch switched on) the crossover spreads from 119 to 227 MHz at 80 to 91 degrees, against
+201 MHz without mismatch.
 
 Operating point
 ---------------
