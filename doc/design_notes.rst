@@ -122,6 +122,19 @@ output at 19 ns. The wells reach the outputs through the 96 um and 32 um switche
 both sides of Cf. An NMOS now pulls each n-well and a PMOS each p-well to the output in P2, and
 the same transient puts both wells within 5 mV of the output by 5 ns.
 
+The well ties were not the main cause. With them (commit f7c69b1) the settle bench at ss_cold read
+2.23 % and 0.60 % of ringing, against 2.28 % and 0.63 % without, and the held residue crept as
+before. The creep follows the deadzone bias instead. Each P2 kicks VDZN up by about 45 mV
+(bias_ripple_mv 48), and it comes back with a time constant near 40 ns at ss_cold (0.733 V at
+18 ns, 0.7015 V at 195 ns in the held P2). Over the same time the output common mode rises by
+57 mV and the supply current of the ring amplifiers falls from 77 to 60 uA, so the amplifier's
+offset moves with the bias and the halves, at 0.63 V and 1.23 V, follow it by different amounts.
+The loop bench hides this, because it holds both outputs near 0.74 V. The starving gates of the
+third cut are 2.5 times larger than before, and so is the charge that each P2 dumps into the bias.
+What is left to try is a smaller kick or a faster bias: narrower starving devices with the
+crossover recovered elsewhere, more decoupling on VDZN and VDZP (which slows the wake), or more
+current in the bias diodes.
+
 Layout
 ------
 

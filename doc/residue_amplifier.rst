@@ -88,8 +88,9 @@ output near 0.8 V, and each summing node to VSS. A short transient replays the p
 of the control gates, and the AC is repeated with the control gates forced to the levels they reach
 8 ns into P2.
 
-Figures from the loop bench in ``signoff run signoff/ring_amplifier.toml`` on 2026-12-20 (the
-ring amplifier of commit 20f56a7, extracted from its layout, with the other blocks as schematics):
+Figures from ``signoff sim signoff/ring_amplifier.toml loop`` at each corner on 2026-12-20 (the
+ring amplifier of commit 20f56a7, extracted from its layout, with the feedback-well ties of commit
+f7c69b1 and the other blocks as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -102,42 +103,42 @@ ring amplifier of commit 20f56a7, extracted from its layout, with the other bloc
      - Loop gain at 1 MHz
      - Loop gain at 10 kHz
    * - tt
-     - 175 MHz
-     - 88.1 degrees
-     - 200 MHz
-     - 87.3 degrees
+     - 173 MHz
+     - 88.3 degrees
+     - 198 MHz
+     - 87.5 degrees
      - 42.3 dB
      - 47.9 dB
    * - ss_cold
-     - 91.7 MHz
-     - 62.7 degrees
-     - 139 MHz
-     - 50.8 degrees
-     - 36.0 dB
+     - 89.7 MHz
+     - 63.8 degrees
+     - 137 MHz
+     - 52.0 degrees
+     - 35.9 dB
      - 50.2 dB
    * - ss_hot
-     - 201 MHz
-     - 82.5 degrees
-     - 236 MHz
-     - 79.2 degrees
+     - 199 MHz
+     - 82.7 degrees
+     - 234 MHz
+     - 79.5 degrees
      - 42.7 dB
      - 48.7 dB
    * - ff_hot
-     - 196 MHz
+     - 194 MHz
      - 88.0 degrees
-     - 205 MHz
+     - 203 MHz
      - 87.9 degrees
      - 41.9 dB
      - 44.6 dB
 
 The plan asked for at least 100 MHz and 65 degrees at the settled bias at every corner. ss_cold
-still falls short of both (91.7 MHz, 62.7 degrees), against 56.6 MHz and 52.9 degrees before the
+still falls short of both (89.7 MHz, 63.8 degrees), against 56.6 MHz and 52.9 degrees before the
 output stage and the starving devices changed. The row loop_margin asks 45 degrees at the settled
 bias at every corner. The loop gain at 10 kHz, where the sweep starts, stands for its DC gain.
 
 With fixed-seed mismatch at ss_hot (seeds 1 to 4, the same bench run by hand with the kit's
-mismatch switched on) the crossover spreads from 119 to 227 MHz at 80 to 91 degrees, against
-201 MHz without mismatch.
+mismatch switched on, before the feedback-well ties) the crossover spreads from 119 to 227 MHz at
+80 to 91 degrees, against 201 MHz without mismatch.
 
 Operating point
 ---------------
