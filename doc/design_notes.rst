@@ -129,11 +129,16 @@ before. The creep follows the deadzone bias instead. Each P2 kicks VDZN up by ab
 18 ns, 0.7015 V at 195 ns in the held P2). Over the same time the output common mode rises by
 57 mV and the supply current of the ring amplifiers falls from 77 to 60 uA, so the amplifier's
 offset moves with the bias and the halves, at 0.63 V and 1.23 V, follow it by different amounts.
-The loop bench hides this, because it holds both outputs near 0.74 V. The starving gates of the
+The loop bench, an AC run at one fixed bias, cannot show it. The starving gates of the
 third cut are 2.5 times larger than before, and so is the charge that each P2 dumps into the bias.
 What is left to try is a smaller kick or a faster bias: narrower starving devices with the
-crossover recovered elsewhere, more decoupling on VDZN and VDZP (which slows the wake), or more
-current in the bias diodes.
+crossover recovered elsewhere, or more decoupling on VDZN and VDZP (which slows the wake).
+
+Twice the current in both bias branches (copies, diodes and their switches doubled, so VDZN and
+VDZP keep their levels) made ss_cold worse: 2.89 % at 18 ns and 0.97 % of ringing (settle bench,
+ring amplifier extracted), with the kick only down from 48 to 42 mV. The change was not kept. With
+the well ties, the gain bench at ss_cold read -0.64 % (-1.70 % before the third cut), and its
+memory figure 4.0 mV.
 
 Layout
 ------
