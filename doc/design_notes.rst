@@ -100,6 +100,46 @@ ss_cold (2.11 %), where the settled crossover is 56.6 MHz. The same bench on the
 the bandwidth. Both need another pass on the ring amplifier: more gain in the middle or output
 stage, or a smaller diode load, with the crossover brought back above 100 MHz at ss_cold.
 
+The third cut moved the loop's DC gain from the first stage to the output stage. The diode load of
+the input inverter went from a sixth to 0.42 of its width (1.88 um), the output devices from
+0.15 um to 0.3 um (4.5 and 1.5 um wide), and the starving devices from 2.85 to 7.1 times the bias
+diodes, where they sit in triode. The loop bench on the extracted layout (run of
+``signoff/ring_amplifier.toml`` on 2026-12-20, commit 20f56a7) gave 91.7 MHz and 62.7 degrees at
+ss_cold, against 56.6 MHz and 52.9 degrees before, and 44.6 to 50.2 dB of loop gain at 10 kHz over
+the four corners. The same bench, run by hand at ss_hot with the kit's mismatch and seeds 1 to 4,
+spread the crossover over 119 to 227 MHz.
+
+The third cut still missed settling at ss_cold: 2.28 % at 18 ns and 0.63 % of ringing (settle
+bench, ``signoff sim`` with the ring amplifier extracted, same commit). The held residue did not
+ring. It crept by 6 mV over about 100 ns while the output common mode rose by 57 mV. A DC run of
+the loop bench with the control gates at their 8 ns levels moved the amplifier's gate by only
+1.4 mV, so the deadzone bias explains little of it. The feedback switches' wells do.
+Their tie pulls the n-well down to the output through a PMOS and the p-well up through an NMOS,
+and at ss_cold each of these goes into weak inversion as its well nears an output at the far end
+of the range. A transient of the tie alone at ss_cold left the n-well 216 mV above a 0.63 V output
+19 ns after P2 rose and still 100 mV above it at 196 ns, and the p-well 148 mV below a 1.23 V
+output at 19 ns. The wells reach the outputs through the 96 um and 32 um switches' junctions on
+both sides of Cf. An NMOS now pulls each n-well and a PMOS each p-well to the output in P2, and
+the same transient puts both wells within 5 mV of the output by 5 ns.
+
+The well ties were not the main cause. With them (commit f7c69b1) the settle bench at ss_cold read
+2.23 % and 0.60 % of ringing, against 2.28 % and 0.63 % without, and the held residue crept as
+before. The creep follows the deadzone bias instead. Each P2 kicks VDZN up by about 45 mV
+(bias_ripple_mv 48), and it comes back with a time constant near 40 ns at ss_cold (0.733 V at
+18 ns, 0.7015 V at 195 ns in the held P2). Over the same time the output common mode rises by
+57 mV and the supply current of the ring amplifiers falls from 77 to 60 uA, so the amplifier's
+offset moves with the bias and the halves, at 0.63 V and 1.23 V, follow it by different amounts.
+The loop bench, an AC run at one fixed bias, cannot show it. The starving gates of the
+third cut are 2.5 times larger than before, and so is the charge that each P2 dumps into the bias.
+What is left to try is a smaller kick or a faster bias: narrower starving devices with the
+crossover recovered elsewhere, or more decoupling on VDZN and VDZP (which slows the wake).
+
+Twice the current in both bias branches (copies, diodes and their switches doubled, so VDZN and
+VDZP keep their levels) made ss_cold worse: 2.89 % at 18 ns and 0.97 % of ringing (settle bench,
+ring amplifier extracted), with the kick only down from 48 to 42 mV. The change was not kept. With
+the well ties, the gain bench at ss_cold read -0.64 % (-1.70 % before the third cut), and its
+memory figure 4.0 mV.
+
 Layout
 ------
 
