@@ -140,6 +140,20 @@ ring amplifier extracted), with the kick only down from 48 to 42 mV. The change 
 the well ties, the gain bench at ss_cold read -0.64 % (-1.70 % before the third cut), and its
 memory figure 4.0 mV.
 
+More decoupling on VDZN and VDZP did not help either. With 4 pF and 8 pF in place of 2 pF (settle
+bench at ss_cold, ring amplifier extracted, runs of 2026-12-20 on the merged design) the kick fell
+from 48 to 32 mV with 4 pF, but the bias took several conversions to charge after power-up, so the
+first held step read 9.1 % and 13.0 %, and the later steps read 2.5 % and 2.1 % (4 pF) and 2.9 %
+and 2.2 % (8 pF), against 2.23 % and 1.77 % with 2 pF. The change was not kept.
+
+A look at the held P2 of the 2 pF run shows what the creep is. From 18 ns to 100 ns into the held
+P2 at 734.7 ns the output common mode rises from 0.885 to 0.928 V while the difference grows from
+290.0 to 296.6 mV, and VDZN falls from 0.732 to 0.704 V with CTRLN following it. Both halves move
+the same way, by about 9 mV at their inputs, and by 1.3 mV against each other, so the amplifier's
+trip point moves with its middle stage's state. With the first stage's gain held near 2.4 for
+bandwidth, a small change in the middle stage reaches the input almost undivided. The settling row
+at ss_cold stays missed with 2.23 % as its best figure, after the four attempts above.
+
 Layout
 ------
 
