@@ -341,6 +341,40 @@ there rather than the switch. The change has not been through settle, gain or co
 charge injection moves the output CM and may move the gain), so it is not in the design yet, and
 its effect on the sine at ss_hot is not measured.
 
+The wider switch then went through convert, at ss_hot and tt, together with the ring amplifier of
+the third cut with its well ties (runs of ``signoff sim signoff/pilot_ring.toml convert`` on
+2026-12-20, ring amplifiers extracted, not committed). The sine's error against the ramp's fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Summing-node switch and dummy
+     - ss_hot
+     - tt
+     - skew_ns at ss_hot, tt
+   * - 16 and 8 um (the design)
+     - 4.11 mV
+     - 0.58 mV
+     - -0.03, -0.02
+   * - 32 and 16 um
+     - 1.46 mV
+     - not run
+     - -0.01
+   * - 48 and 24 um
+     - 1.11 mV
+     - 2.87 mV
+     - 0.00, 0.00
+   * - 64 and 32 um
+     - 1.49 mV
+     - 3.36 mV
+     - 0.01, 0.01
+
+A wider switch cuts the kick at ss_hot, but at tt its larger channel charge and dummy leave more
+of the moving input in the residue, and no width met the row at both corners. The design keeps
+16 and 8 um, and sine_accuracy stays missed at ss_hot and ss_cold after these three attempts.
+What is left is the auto-zero loop, whose slow recovery at the slow corners lets the gate follow
+the summing node's kick through Coff.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------
