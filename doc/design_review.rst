@@ -185,7 +185,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        MDAC sampled 0.5 to 1 ns after the input while the comparators took about 0.1 ns.
      - The summing-node NMOS to VSS reads 43 to 62 ohm, and the comparators' sampling
        NMOS got switched p-wells, because without them their time constant was 0.95 ns
-       at ss_cold.
+       at ss_cold. The MDAC still sampled 0.12 to 0.21 ns after the comparators, so P1EB
+       now rises one driver stage after P1E falls.
      - ``convert`` fits both sampling instants on the near-Nyquist sine and prints the
        skew (row sampling_skew, 0.1 ns). Convert's sine runs without comparator
        mismatch seeds.
@@ -213,8 +214,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        settled 5 ns before the edge, and the sine's residues were off by up to 15 mV.
      - Stronger auto-zero switch (2/4 um) and input stage. Not enough: the sine's
        residues still miss their fit.
-     - ``acquire`` steps the input 10, 7.5 and 5 ns before the edge. It has no row yet, so
-       CI does not run it, and it has run only at tt and ss_cold on the first MDAC.
+     - ``acquire`` steps the input at two leads before the edge at every corner (rows
+       acquisition_time, 12 ns, and acquisition_error, 1.2 mV).
        ``convert`` prints the sine's worst deviation from the ramp's fit at the best-fit
        sampling instant at every corner (row sine_accuracy, 1.2 mV).
 

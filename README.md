@@ -26,35 +26,37 @@ design failure met so far (doc/design_notes.rst).
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-20 (commit 2ffb1ba,
-the design as committed here), each at the row's corners. The ring amplifiers are extracted from
+The figures below come from the full `signoff run` of the CI run of 2026-12-20 on commit 8b1473d
+(the design as committed here), each at the row's corners. The ring amplifiers are extracted from
 their layout (capacitance only) in every bench, and every other block is a schematic. The
 threshold figures are the lowest mean - 3 sigma and the highest mean + 3 sigma over the six
 slices with 30 mismatch samples, and the mismatch rows give the worst of 4 fixed-seed samples.
 Values marked * miss their row and stand in `signoff/pending`. Rows marked own are the project's
-own. At ss_cold the wake bench found no residue within 0.2 % of its held value (1.0 to 1.9 %), so
-it printed no figure there.
+own. At ss_cold the wake bench found no residue within 0.2 % of its held value (0.89 to 2.98 %),
+so it printed no figure there.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.0241 | 2.11 * | 0.0294 | 0.00661 |
-| stability (settle.ringing_pct) | <= 0.2 % | 0.00671 | 0.237 * | 0.00521 | 9.4e-05 |
-| gain (gain.error_pct) | +-1.5 % | -0.86 | -1.70 * | -0.49 | -1.59 * |
-| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 24.3 | -25.3 to 25.7 | -29.9 to 30.9 |
-| wake (wake.cycles) | <= 4 cycles | 2.28 | none * | 3.29 | 1.28 |
+| settling (settle.error_pct) | <= 0.2 % | 0.0159 | 2.40 * | 0.0205 | 0.00349 |
+| stability (settle.ringing_pct) | <= 0.2 % | 9.3e-05 | 0.648 * | 0.00107 | 0.000187 |
+| gain (gain.error_pct) | +-1.5 % | -0.45 | -0.63 | -0.32 | -0.64 |
+| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.3 to 24.3 | -25.4 to 25.7 | -29.9 to 30.9 |
+| wake (wake.cycles) | <= 4 cycles | 1.28 | none * | 2.29 | 1.28 |
 | function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
-| active_power (convert.power_mw) | <= 1.5 mW | 1.19 |  |  |  |
-| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.22 |
-| noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 213 * | 179 * | 203 * | 249 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.0561 |  |  |  |
+| active_power (convert.power_mw) | <= 1.5 mW | 1.33 |  |  |  |
+| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.25 |
+| noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 217 * | 235 * | 195 * | 232 * |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.124 |  |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
 | handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.73 | 2.13 | 2.19 | 1.47 |
-| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 72.7 | 52.9 | 72.7 | 76.7 |
-| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.428 | 3.14 * | 0.371 | 0.121 |
-| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 1.08 | 15.6 * | 3.36 * | 0.231 |
-| sampling_skew, own (convert.skew_ns) | +-0.1 ns | 0.17 * | 0.19 * | 0.21 * | 0.12 * |
-| settling_mismatch, own (mismatch.error_pct), 4 samples | <= 0.2 % | 0.103 |  | 0.623 * |  |
-| gain_mismatch, own (mismatch.gain_error_pct), 4 samples | +-1.5 % | -0.94 |  | -0.80 |  |
+| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 88.3 | 63.8 | 82.7 | 88.0 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.29 | 3.53 * | 0.83 | 0.063 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.577 | 10.8 * | 4.11 * | 0.65 |
+| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.03 | -0.03 | -0.03 |
+| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.61 | 11.88 | 11.94 | 9.43 |
+| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.059 | 0.421 | 0.142 | 0.012 |
+| settling_mismatch, own (mismatch.error_pct), 4 samples | <= 0.2 % | 0.096 |  | 0.153 |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 4 samples | +-1.5 % | -0.62 |  | -0.74 |  |
 | sndr, model_agreement, logic_bench | | not built (model) | | | |
 | logic_routing and the four slack rows | | not built (flow) | | | |
 
@@ -66,10 +68,10 @@ Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prin
 
 ![Residue and control gates through P2](doc/settle_tt.png)
 
-scripts/plot_settle.py drew the plot from the settle run at tt of the same CI run (`make plot`
-renews it from a fresh run).
+scripts/plot_settle.py drew the plot from the settle run at tt of the CI run of commit 2ffb1ba,
+before the third cut of the ring amplifier (`make plot` renews it from a fresh run).
 
-The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 70.4 x 22.7 um, LVS
+The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 80.1 x 22.7 um, LVS
 matched, no DRC error in the kit's KLayout deck or Magic's full rules; picture by
 layout/plot_layout.py):
 
@@ -92,11 +94,12 @@ layout/plot_layout.py):
 
 No sample-and-hold stands ahead of the stage, so the input moves during all of P1, and the
 stage's summing nodes and auto-zeroed gates must absorb a moving input's kick before the
-sampling edge. The acquisition time is not yet established over the corners. The acquire bench
-(benches/acquire.sp) on the schematic of the first MDAC gave 0.66 mV of residue error at tt for
-an input still from 11.6 ns before the sampling edge and 3.9 mV from 9.1 ns, and no tested lead
-met 1.2 mV at ss_cold. It has not been run on the present MDAC, and the near-Nyquist sine still
-misses its fit (row sine_accuracy).
+sampling edge. The acquire bench (benches/acquire.sp) steps the input by 1.125 V at two leads
+before the clock edge that ends P1 and compares each residue with that of an input still for all
+of P1. In the CI run above an input that has settled 11.94 ns before that edge gives a residue
+within 1.2 mV of its settled value at every corner (row acquisition_time, 12 ns). At tt and ff_hot
+the shorter lead tested (9.61 and 9.43 ns) holds as well, so the acquisition time there is shorter
+still. The near-Nyquist sine still misses its fit at ss_hot and ss_cold (row sine_accuracy).
 
 ## Using it
 
@@ -125,33 +128,32 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 ## CI
 
 `.ci/run` installs what the project uses and runs `make test`. CI aims at 30 minutes on 8 cores
-and 200 CPU minutes and does not reach either: the `signoff run` of 2026-12-20 spent 4,846 s
-(81 minutes) on the rows, on 8 cores, and the runs under it took about 616 minutes between them.
-Bench time-outs allow about twice the longest run measured.
+and 200 CPU minutes and does not reach either. In the CI run of 2026-12-20 on commit 8b1473d,
+`make test` took 2,980 s (50 minutes) on 8 cores, of which the `signoff run` of the stage's rows
+took 2,858 s, and the runs under it took about 363 minutes between them. That is within CI's hard
+limit of 120 minutes on 8 cores, but a machine with 2 cores would need about three hours. Bench
+time-outs allow about twice the longest run measured.
 
 ### CI time
 
-The table gives the CPU minutes of one run of each bench. The CI column is that run's wall time
-divided by its run count, with eight runs sharing the machine. The other columns are the user
-time of single `signoff sim` runs on this tree, timed with `/usr/bin/time` while up to five other
-ngspice runs shared the machine. A blank cell was not run.
+The table gives the minutes of each bench's runs in that CI run, from each run folder's first and
+last file, with eight runs sharing 8 cores, so they stand close to CPU time.
 
-| Bench | Runs in CI | CI run of 2026-12-20, per run | Before, tt | After, tt | After, ss_cold |
-|---|---|---|---|---|---|
-| threshold | 120 | 1.7 | | 1.0 a sample | 1.0 a sample |
-| convert | 4 | 27 | 31.3 | 31.3 (not changed) | |
-| settle | 4 | 21 | | 11.2 | 11.6 |
-| mismatch | 8 | 10 | | 7.9 a sample | |
-| gain | 4 | 20 | 20.4 | 20.4 (not changed) | |
-| wake | 4 | 11 | 12.7 | 12.7 (not changed) | 13.1 (no figure, as in CI) |
-| settle40 | 1 | 18 | | 11.9 | |
-| clock, loop, noise, logic | 13 | under 1 | | | |
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| threshold | 120 | 93.8 | 1.0 |
+| convert | 4 | 75.7 | 20.1 |
+| gain | 4 | 48.4 | 12.5 |
+| mismatch | 8 | 48.2 | 6.8 |
+| settle | 4 | 34.2 | 9.2 |
+| wake | 4 | 30.1 | 7.9 |
+| acquire | 4 | 18.2 | 4.8 |
+| settle40 | 1 | 9.3 | 9.3 |
+| clock, loop, noise, logic | 13 | 5.4 | 1.0 |
 
-Threshold runs 16 trials a slice in place of 24 and starts each bisection on a narrower span.
-Settle, settle40 and mismatch take steps of up to 200 ps in place of 20 ps. Convert, gain and wake
-were not shortened, because every conversion they run is read by a row, and a whole-stage run costs
-about one CPU minute for each conversion at tt (doc/design_notes.rst, section CI time). Taking the
-tt times at every corner, a full run still needs about 500 CPU minutes, so neither aim is met. The
-threshold slowdown since the first cut's CI run has not been explained (the comparators' new well
-ties are one suspect), and a machine with 2 cores would need well over the 120 minutes that CI
-allows.
+Against the CI run of commit 2ffb1ba (81 minutes, about 616 run-minutes), threshold runs 16 trials
+a slice in place of 24 and starts each bisection on a narrower span, settle, settle40 and mismatch
+take steps of up to 200 ps in place of 20 ps, and every whole-stage bench uses the KLU solver,
+which took a fifth off a settle run with the same figures. Convert, gain and wake were not
+shortened, because every conversion they run is read by a row, and a whole-stage run still costs
+about 0.7 CPU minutes for each conversion at tt (doc/design_notes.rst, section CI time).
