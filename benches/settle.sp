@@ -49,10 +49,7 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-* Steps of up to 200 ps move error_pct from 2.11 to 2.12 % at ss_cold and leave tt as it was.
-* The tolerance must stay at 1e-4, because the default moved error_pct by 0.4 % at
-* ss_cold and the residue offset of a mismatch sample by 23 mV.
-* KLU solves the whole stage in about a fifth less CPU time than Sparse, with the same figures.
+* The tolerance must stay at 1e-4, because the default moved error_pct by 0.4 % at ss_cold.
 .option reltol=1e-4 klu
 
 .control

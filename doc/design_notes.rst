@@ -121,6 +121,10 @@ of the range. A transient of the tie alone at ss_cold left the n-well 216 mV abo
 output at 19 ns. The wells reach the outputs through the 96 um and 32 um switches' junctions on
 both sides of Cf. An NMOS now pulls each n-well and a PMOS each p-well to the output in P2, and
 the same transient puts both wells within 5 mV of the output by 5 ns.
+The two devices sit beside the output ties in cells/mdac.spice rather than in mdac_well_tie itself,
+so the input switches' ties, which swing their wells over the same range in P1, still have one
+device a well. Whether those wells creep at ss_cold has not been checked, and moving the devices
+into the tie cell changes the input path, so it waits for a run of its own.
 
 The well ties were not the main cause. With them (commit f7c69b1) the settle bench at ss_cold read
 2.23 % and 0.60 % of ringing, against 2.28 % and 0.63 % without, and the held residue crept as
@@ -253,36 +257,9 @@ comparators' top-plate PMOS on P1EB, but the comparators' front end tracks the i
 top-plate switch as well as its input switch, so its effective instant lies further ahead of
 the edge. P1EB now rises one stage after P1E falls (a NAND of p1e_n with a late copy), and still
 falls with P1E at the start of P1. The convert runs of this change (ring amplifiers extracted,
-every other block a schematic) give:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - MDAC instant
-     - Comparators' instant
-     - skew_ns (limit +-0.1 ns)
-     - sine_error_mv (limit 1.2 mV)
-   * - tt
-     - -0.05 ns
-     - -0.03 ns
-     - -0.02
-     - 0.657
-   * - ss_cold
-     - -0.18 ns
-     - -0.16 ns
-     - -0.02
-     - 12.4 (missed)
-   * - ss_hot
-     - -0.07 ns
-     - -0.05 ns
-     - -0.02
-     - 2.58 (missed)
-   * - ff_hot
-     - -0.03 ns
-     - 0.00 ns
-     - -0.03
-     - 0.638
+every other block a schematic) put the skew at -0.02 to -0.03 ns at every corner (the instants
+are tabled in the residue amplifier document, section Sampling instant). The same runs read the
+sine's error as 0.657 mV at tt, 12.4 mV at ss_cold, 2.58 mV at ss_hot and 0.638 mV at ff_hot.
 
 The clock bench at tt keeps the phase order (AZ, P1E, P1, PQ falls and rises as before), gives
 P1EB a 135 ps rise that ends 0.17 ns after P1E's mid-point, and still starts P2's fall 1.73 ns
