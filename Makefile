@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim python convert test pytest signoff plot layout crossed clean
+.PHONY: all cosim python convert test pytest signoff plot layout crossed threshold-shift clean
 
 all: cosim python
 
@@ -63,3 +63,16 @@ crossed: all
 			--out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1 \
 			|| echo "$$bench at $$corner failed" >> build/crossed/failures.txt; \
 	done; done
+
+# The comparators' common-mode shift, outside CI: the threshold testbench's nominal run
+# at each corner, the only run that also bisects at VCM - 25 mV and VCM + 25 mV.
+SPEC_CORNERS := tt ss_cold ss_hot ff_hot
+
+threshold-shift: all
+	mkdir -p build/threshold-shift
+	for corner in $(SPEC_CORNERS); do \
+		signoff sim signoff/pilot_ring.toml threshold --corner $$corner --samples 0 \
+			--out build/threshold-shift/$$corner > build/threshold-shift/$$corner.log 2>&1 \
+			|| exit 1; \
+	done
+	grep -H "^shift_\|^tap_recovery_ns\|^decision_ns" build/threshold-shift/*/spec/threshold/*/run.log

@@ -42,7 +42,8 @@ VDEC dec_src 0 pwl(0 {vdd} 77.5n {vdd} 77.6n 0 117.5n 0 117.6n {vdd} 157.5n {vdd
 RDLOW dec_src dlow 50
 RDHIGH dec_src dhigh 50
 
-XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dhigh amp vdd vdda 0 residue_stage
+XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dlow dlow dhigh dhigh dhigh amp
++ vdd vdda 0 residue_stage
 XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
@@ -51,6 +52,9 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Putting it back halves the run
+* and moved error_mv by 8 uV at tt.
+set xtrtol=7
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p1) v(xstage.p1e) v(xstage.p2)
 tran 200p 275n
 write acquire.raw

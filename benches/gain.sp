@@ -1,10 +1,13 @@
 gain: two unrelated inputs in every decision segment after the wake, input CM at +25 and -25 mV
-.include $ROOT/cells/pilot_ring.spice
 .include $ROOT/cells/control_logic.spice
 .include $ROOT/benches/next_stage.spice
+.include $ROOT/benches/residue_stage.spice
 
-* supply and references
+* supplies, the ring amplifiers on their own source
 VDD vdd 0 {vdd}
+VAMP vdda 0 {vdd}
+
+* references
 VREFPS vrefp_src 0 {vrefp}
 VREFNS vrefn_src 0 {vrefn}
 VCMS vcm_src 0 {vcm}
@@ -35,17 +38,47 @@ BINN inn_src 0 v = {vcm} + v(cm_offset) - v(step) / 2
 RINP inp_src inp 50
 RINN inn_src inn 50
 
-XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
-+ pilot_ring
-VDDNEXT vdd_next 0 {vdd}
-XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
+* Each conversion's decisions, thermometer coded, 5 ns into its P1: D = 0 for the wake,
+* then the segments of the inputs above.
+VD1 d1_src 0 pwl(0 {vdd} 197.5n {vdd} 197.6n 0 237.5n 0 237.6n {vdd} 637.5n {vdd} 637.6n 0
++ 677.5n 0 677.6n {vdd})
+VD2 d2_src 0 pwl(0 {vdd} 197.5n {vdd} 197.6n 0 237.5n 0 237.6n {vdd} 357.5n {vdd} 357.6n 0
++ 397.5n 0 397.6n {vdd} 517.5n {vdd} 517.6n 0 557.5n 0 557.6n {vdd} 637.5n {vdd} 637.6n 0
++ 677.5n 0 677.6n {vdd})
+VD3 d3_src 0 pwl(0 {vdd} 197.5n {vdd} 197.6n 0 237.5n 0 237.6n {vdd} 277.5n {vdd} 277.6n 0
++ 317.5n 0 317.6n {vdd} 357.5n {vdd} 357.6n 0 397.5n 0 397.6n {vdd} 517.5n {vdd} 517.6n 0
++ 557.5n 0 557.6n {vdd} 637.5n {vdd} 637.6n 0 677.5n 0 677.6n {vdd} 717.5n {vdd} 717.6n 0)
+VD4 d4_src 0 pwl(0 0 237.5n 0 237.6n {vdd} 277.5n {vdd} 277.6n 0 317.5n 0 317.6n {vdd}
++ 357.5n {vdd} 357.6n 0 437.5n 0 437.6n {vdd} 517.5n {vdd} 517.6n 0 557.5n 0 557.6n {vdd}
++ 597.5n {vdd} 597.6n 0 677.5n 0 677.6n {vdd} 717.5n {vdd} 717.6n 0)
+VD5 d5_src 0 pwl(0 0 237.5n 0 237.6n {vdd} 277.5n {vdd} 277.6n 0 317.5n 0 317.6n {vdd}
++ 357.5n {vdd} 357.6n 0 557.5n 0 557.6n {vdd} 597.5n {vdd} 597.6n 0 677.5n 0 677.6n {vdd}
++ 717.5n {vdd} 717.6n 0)
+VD6 d6_src 0 pwl(0 0 317.5n 0 317.6n {vdd} 357.5n {vdd} 357.6n 0 557.5n 0 557.6n {vdd}
++ 597.5n {vdd} 597.6n 0)
+RD1 d1_src d1 50
+RD2 d2_src d2 50
+RD3 d3_src d3 50
+RD4 d4_src d4 50
+RD5 d5_src d5 50
+RD6 d6_src d6 50
 
-.option klu
+XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd d1 d2 d3 d4 d5 d6 amp vdd vdda 0
++ residue_stage
+XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
+
+* The outputs float until the first P2, so they start at VCM.
+.ic v(outp)={vcm} v(outn)={vcm}
+
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)
-+ v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2)
+* Any XSPICE device makes ngspice cut trtol from 7 to 1, and it is put back, as in the
+* settle bench.
+set xtrtol=7
+save v(outp) v(outn) v(inp) v(inn) v(xstage.p2) v(xstage.p1e) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
++ v(xstage.code0) v(xstage.code1) v(xstage.code2)
 tran 200p 760n
 write gain.raw
 .endc

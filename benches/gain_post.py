@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from pilot_ring.conversions import read_conversions
+from pilot_ring.conversions import RESIDUE_PATH, read_conversions
 from pilot_ring.rawfile import read_raw
 from pilot_ring.residue_fit import fit_residues
 from pilot_ring.worst import worst_magnitude
@@ -21,7 +21,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
     (plot,) = read_raw(folder / "gain.raw")
-    conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS)
+    conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS, nodes=RESIDUE_PATH)
     if len(conversions) < WARM_UP + len(SEGMENTS):
         sys.exit(f"found {len(conversions)} conversions, {WARM_UP + len(SEGMENTS)} expected")
     counted = conversions[WARM_UP:WARM_UP + len(SEGMENTS)]

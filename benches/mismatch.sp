@@ -41,7 +41,8 @@ VDHIGH dhigh_src 0 pwl(0 0 157.5n 0 157.6n {vdd} 297.5n {vdd} 297.6n 0)
 RDLOW dlow_src dlow 50
 RDHIGH dhigh_src dhigh 50
 
-XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dhigh amp vdd vdda 0 residue_stage
+XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dlow dlow dhigh dhigh dhigh amp
++ vdd vdda 0 residue_stage
 XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
@@ -50,8 +51,12 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Putting it back, and letting the
+* step grow to 1 ns in the holds, takes 47 % off the run at ss_hot and moved error_pct
+* and gain_error_pct there by 0.5 % and 0.2 % of themselves.
+set xtrtol=7
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p2) v(xstage.p1e)
-tran 200p 520n
+tran 200p 520n 0 1n
 write mismatch.raw
 .endc
 .end

@@ -43,7 +43,8 @@ VDHIGH dhigh_src 0 pwl(0 0 157.5n 0 157.6n {vdd} 437.5n {vdd} 437.6n 0)
 RDLOW dlow_src dlow 50
 RDHIGH dhigh_src dhigh 50
 
-XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dhigh amp vdd vdda 0 residue_stage
+XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dlow dlow dhigh dhigh dhigh amp
++ vdd vdda 0 residue_stage
 XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
@@ -54,9 +55,13 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Putting it back, and letting the
+* step grow to 1 ns in the holds, takes 44 % off the run at ss_cold and moved error_pct
+* and ringing_pct there by 0.2 % and 0.1 % of themselves.
+set xtrtol=7
 save v(outp) v(outn) v(xnext.early) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
 + v(xstage.xampp.ctrlp) v(xstage.xampn.ctrln) v(xstage.xampn.ctrlp) i(vamp)
-tran 200p 1220n
+tran 200p 1220n 0 1n
 write settle.raw
 .endc
 .end

@@ -43,7 +43,8 @@ VDHIGH dhigh_src 0 pwl(0 0 104.5n 0 104.6n {vdd} 354.5n {vdd} 354.6n 0)
 RDLOW dlow_src dlow 50
 RDHIGH dhigh_src dhigh 50
 
-XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dhigh amp vdd vdda 0 residue_stage
+XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd dlow dlow dlow dhigh dhigh dhigh amp
++ vdd vdda 0 residue_stage
 XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.
@@ -52,9 +53,11 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 .control
 set num_threads=1
+* trtol and the step in the holds as in the settle bench
+set xtrtol=7
 save v(outp) v(outn) v(xnext.early) v(xstage.p2) v(xstage.vdzn) v(xstage.vdzp) v(xstage.xampp.ctrln)
 + v(xstage.xampp.ctrlp) v(xstage.xampn.ctrln) v(xstage.xampn.ctrlp) i(vamp)
-tran 200p 1070n
+tran 200p 1070n 0 1n
 write settle40.raw
 .endc
 .end

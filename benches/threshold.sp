@@ -26,6 +26,8 @@ rpq pq_s pq 100
 rpqb pqb_s pqb 100
 vpda pda 0 0
 vpdab pdab 0 {vdd}
+* 1 in a mismatch sample, 0 in a nominal run (the header's switch); read by the control block
+vmismatch mismatch_flag 0 {MC_MM_SWITCH}
 
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 pda pdab vdd 0 reference_ladder
 
@@ -107,12 +109,18 @@ let cms[0] = 0
 let cms[1] = -0.025
 let cms[2] = 0.025
 let search = 0
+* A mismatch sample bisects the thresholds at VCM alone, which is all that the threshold
+* rows read; the common-mode searches run in a nominal run (signoff sim --samples 0).
+let searches = 3
+if @vmismatch[dc] > 0.5
+  let searches = 1
+end
 let widened = 0
 let steps = 6
 set first = 1
 
 * nominal common mode first, then VCM - 25 mV and VCM + 25 mV
-while search < 3
+while search < searches
   let common = cms[search]
   set cm = $&common
   let step = 0
@@ -150,7 +158,7 @@ while search < 3
     alter vinn6 dc = $&n6
     * Each trial ends 0.1 ns before PQ falls. The output latch is transparent in PQ, so
     * D already holds the decision, and the fall of PQ cost a fifth of every trial.
-    tran 200p 19.9n
+    tran 200p 19.9n 0 1n
 
     * tap recovery from the sampling kick, first trial only
     if $first = 1
@@ -293,19 +301,22 @@ let e5 = error[4]
 echo error_5_mv = $&e5
 let e6 = error[5]
 echo error_6_mv = $&e6
-let shift = shift*1000
-let s1 = shift[0]
-echo shift_1_mv = $&s1
-let s2 = shift[1]
-echo shift_2_mv = $&s2
-let s3 = shift[2]
-echo shift_3_mv = $&s3
-let s4 = shift[3]
-echo shift_4_mv = $&s4
-let s5 = shift[4]
-echo shift_5_mv = $&s5
-let s6 = shift[5]
-echo shift_6_mv = $&s6
+* the common-mode shift, printed only where it was searched
+if searches > 1
+  let shift = shift*1000
+  let s1 = shift[0]
+  echo shift_1_mv = $&s1
+  let s2 = shift[1]
+  echo shift_2_mv = $&s2
+  let s3 = shift[2]
+  echo shift_3_mv = $&s3
+  let s4 = shift[3]
+  echo shift_4_mv = $&s4
+  let s5 = shift[4]
+  echo shift_5_mv = $&s5
+  let s6 = shift[5]
+  echo shift_6_mv = $&s6
+end
 
 * taps back within 1 mV, from P1 rising, to one time step
 let tap_recovery_ns = ($latest_s - 0.3e-9)*1e9

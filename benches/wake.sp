@@ -44,10 +44,14 @@ XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Putting it back, and letting the
+* step grow to 1 ns in the holds and in power-down, halves the run and raised
+* pd_current_ua by 4.7 % at ff_hot.
+set xtrtol=7
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) v(ready) v(pd)
 + i(vdd) i(vrefps) i(vrefns) i(vcms)
-tran 200p 1100n
+tran 200p 1100n 0 1n
 write wake.raw
 .endc
 .end

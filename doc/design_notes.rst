@@ -483,3 +483,45 @@ The matrix solver was the next lever. ngspice used Sparse 1.3 in every bench. Th
 the CI run (20 ps steps, tt) took 1,345 s of CPU with Sparse and 1,045 s with ``.option klu``, and
 read error_pct 0.024114 % and 0.024112 %, ringing_pct 0.006705 % and 0.006704 %. Every whole-stage
 bench (settle, settle40, mismatch, gain, wake, convert, acquire) now uses KLU.
+
+The truncation-error tolerance was the lever that was left. ngspice cuts ``trtol`` from 7 to 1 in
+any circuit that holds an XSPICE device, here the d_cosim logic and its bridges, and only the
+control variable ``xtrtol`` puts it back. The table compares single runs with ``set xtrtol=7``
+against the CI run of 720ed8e (trtol 1). CPU seconds are from ``/usr/bin/time`` with up to seven
+other runs sharing the machine, and the CI run's are wall seconds of eight runs on 8 cores.
+
+=========================  ================================  =======================  ==========
+Run                        Figures, CI run                   Figures, xtrtol=7        CPU s
+=========================  ================================  =======================  ==========
+settle, tt                 0.015893 %, ringing 9.3e-05 %     0.015853 %, 9.3e-05 %    480 / 250
+settle, ss_cold, 1 ns      2.3976 %, ringing 0.64755 %       2.3935 %, 0.64696 %      493 / 276
+mismatch, ss_hot, 1 ns     0.052933 %, gain -0.6011 %        0.052658 %, -0.5997 %    320 / 170
+acquire, tt                error 0.061 mV, 9.61 ns           0.053 mV, 9.61 ns        280 / 139
+wake, ff_hot, 1 ns         1.279 cycles, 1.2456 uA           1.280 cycles, 1.3042 uA  450 / 210
+gain, tt                   -0.4527 %, deviation 0.290 mV     -0.5046 %, 0.987 mV      728 / 430
+convert, tt                sine 0.577 mV, skew -0.02 ns      1.487 mV, -0.02 ns       1160 / 641
+=========================  ================================  =======================  ==========
+
+"1 ns" marks runs that also let the step grow to 1 ns, which only helps where the waveform is
+flat (the holds and power-down). The residue-path benches run at ``reltol=1e-4`` and keep their
+figures, so settle, settle40, mismatch and acquire now set ``xtrtol=7``, and settle, settle40 and
+mismatch take steps of up to 1 ns. Wake does both, and its power-down current rose by 4.7 %
+against a limit that it meets by a factor of almost four. Gain and convert run at the default
+``reltol=1e-3``, where ``xtrtol=7`` moved the memory and sine figures by more than half their
+limit. The CI run's figures there are close to converged: gain at ``reltol=1e-4`` read -0.4544 %
+and 0.289 mV, and convert at ``reltol=1e-4`` with ``xtrtol=7`` read a sine error of 0.592 mV, so
+both keep their settings. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
+the charge that the sampling switches move: it shifted gain's residues by up to 0.14 mV, the
+sine error from 0.58 to 1.05 mV and the comparators' thresholds by up to 2 mV.
+
+The gain bench now holds the residue path instead of the whole stage, with its decisions driven
+by the bench as in settle, and the residue path gained the reference ladder, so that the
+references carry its 42 uA through their 10 ohm as in the stage. At tt it reads -0.4364 % and
+0.211 mV against -0.4527 % and 0.290 mV on the whole stage, and the DAC step error -0.512 %
+against -0.504 %. What it leaves out is the comparators' sampling network on the input pins, and
+the convert bench keeps that in every row it reads. The run costs about half as much.
+
+The threshold bench bisects only at VCM in a mismatch sample, since the threshold rows read
+nothing else, and leaves the common-mode searches to nominal runs (``make threshold-shift``). Its
+trials take steps of up to 1 ns, which left the thresholds of two samples at tt unchanged. A
+sample takes about 10 s alone, against 45 s before.

@@ -96,11 +96,16 @@ reference comes through 10 ohm per side, and the phases are pulses with
 100 ps edges at the times of the conversion timing table. Each decision is
 loaded with 10 fF for the MDAC's switch logic and its route.
 
-A trial is one conversion from the operating point, read 0.9 ns into P2. All
-six thresholds are bisected at once over +-128 mV in eight trials at the input
-common mode VCM, then over +-32 mV around that result in seven trials each at
-VCM - 25 mV and VCM + 25 mV. The inputs are changed with ``alter`` on the
-sources, which keeps the mismatch draw and avoids re-reading the models on
+A trial is one conversion from the operating point, read 0.1 ns before PQ
+falls, while the output latch is transparent. All six thresholds are bisected
+at once at the input common mode VCM, over +-32 mV (four sigma of the slices'
+mismatch) to 1 mV in six trials. A search that ends at an edge of its span runs
+again over +-128 mV in eight trials. In a nominal run (``--samples 0``) the
+thresholds are then bisected again at VCM - 25 mV and VCM + 25 mV, over +-2 mV
+around the first result to 0.25 mV. A mismatch sample skips these two
+searches, because the threshold rows read only the figures at VCM, and this
+halves the testbench's share of CI. The inputs are changed with ``alter`` on
+the sources, which keeps the mismatch draw and avoids re-reading the models on
 every trial (``reset`` re-reads them and costs about 3 s a trial).
 
 =================  ===========================================================
@@ -109,18 +114,22 @@ Figure             Meaning
 error_k_mv         Threshold of slice k at VCM minus its ideal value
                    (2k - 7)(VREFP - VREFN)/8, with its sign
 shift_k_mv         Larger of the threshold moves from VCM to VCM - 25 mV and
-                   to VCM + 25 mV, with its sign
+                   to VCM + 25 mV, with its sign (nominal runs only)
 decision_ns        Longest delay from PQ rising to D rising over the six
                    slices, at the last input above each threshold (within
                    1 mV)
 tap_recovery_ns    Time from P1 rising until every tap stays within 1 mV of
                    its value 15 ns into the conversion, to one time step
+                   (up to 1 ns)
 =================  ===========================================================
 
 A transient with the default tolerance and 100 ps steps gave wrong decisions
 with 30 mV across the gates, so the testbench sets ``reltol=1e-4``. The
-decisions then agree with a 10 ps run, and 200 ps steps give the same
-thresholds. A run takes 25 to 31 s.
+decisions then agree with a 10 ps run. The largest time step is 1 ns, which
+leaves the thresholds of two mismatch samples at tt exactly as with 200 ps
+steps and costs two thirds of the time. Loosening ``chgtol`` to 1e-13 moved the
+same thresholds by up to 2 mV, so it stays at its default. A mismatch sample
+takes about 17 s, of which about 7 s is reading the models.
 
 Results
 -------

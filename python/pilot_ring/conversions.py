@@ -82,7 +82,15 @@ class Conversion:
         return found
 
 
-def read_conversions(plot, vdd, settle_ns, code_ns, bits_ns=(1.0, 19.5), input_lead_ns=1.0):
+# vector names of the whole stage (pilot_ring as XDUT) and of the residue path (residue_stage
+# as XSTAGE, its decisions driven from the bench's nodes d1 to d6)
+WHOLE_STAGE = {"p2": "v(xdut.p2)", "p1e": "v(xdut.p1e)", "decision": "v(xdut.d{})", "code": "v(code{})"}
+RESIDUE_PATH = {"p2": "v(xstage.p2)", "p1e": "v(xstage.p1e)", "decision": "v(d{})",
+                "code": "v(xstage.code{})"}
+
+
+def read_conversions(plot, vdd, settle_ns, code_ns, bits_ns=(1.0, 19.5), input_lead_ns=1.0,
+                     nodes=WHOLE_STAGE):
     """Cuts a whole-stage transient into conversions at the rising edges of P2.
 
     Each conversion takes its input input_lead_ns before the P1E edge before P2
@@ -92,8 +100,8 @@ def read_conversions(plot, vdd, settle_ns, code_ns, bits_ns=(1.0, 19.5), input_l
     """
     time = plot["time"]
     half = vdd / 2
-    starts = crossings(time, plot["v(xdut.p2)"], half, rising=True)
-    samples = crossings(time, plot["v(xdut.p1e)"], half, rising=False)
+    starts = crossings(time, plot[nodes["p2"]], half, rising=True)
+    samples = crossings(time, plot[nodes["p1e"]], half, rising=False)
     result = []
     for start in starts:
         before = samples[samples < start]
@@ -103,12 +111,12 @@ def read_conversions(plot, vdd, settle_ns, code_ns, bits_ns=(1.0, 19.5), input_l
         read = start + settle_ns * 1e-9
         if read > time[-1] or start + max(bits_ns + (code_ns,)) * 1e-9 > time[-1]:
             break
-        bits = tuple(int(value_at(time, plot[f"v(xdut.d{k})"], start + bits_ns[0] * 1e-9) > half)
-                     for k in range(1, 7))
-        late = tuple(int(value_at(time, plot[f"v(xdut.d{k})"], start + bits_ns[1] * 1e-9) > half)
-                     for k in range(1, 7))
-        code = sum(int(value_at(time, plot[f"v(code{k})"], start + code_ns * 1e-9) > half) << k
-                   for k in range(3))
+        bits = tuple(int(value_at(time, plot[nodes["decision"].format(k)], start + bits_ns[0] * 1e-9)
+                         > half) for k in range(1, 7))
+        late = tuple(int(value_at(time, plot[nodes["decision"].format(k)], start + bits_ns[1] * 1e-9)
+                         > half) for k in range(1, 7))
+        code = sum(int(value_at(time, plot[nodes["code"].format(k)], start + code_ns * 1e-9) > half)
+                   << k for k in range(3))
         outp = value_at(time, plot["v(outp)"], read)
         outn = value_at(time, plot["v(outn)"], read)
         result.append(Conversion(
