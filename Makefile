@@ -34,8 +34,20 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side: the first prints as it goes, the others into logs
+# that are printed when all have ended. The ring amplifier's runs fit beside the stage's
+# longest benches.
+FIRST_CONFIG := $(firstword $(CONFIGS))
+OTHER_CONFIGS := $(filter-out $(FIRST_CONFIG),$(CONFIGS))
+
 signoff: all layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	pids=""; for config in $(OTHER_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; signoff run $(FIRST_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 plot: all
 	signoff sim signoff/pilot_ring.toml settle --corner tt

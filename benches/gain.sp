@@ -70,13 +70,13 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-.option reltol=1e-4 klu
+.option klu
 
 .control
 set num_threads=1
-* Any XSPICE device makes ngspice cut trtol from 7 to 1, and it is put back, as in the
-* settle bench.
-set xtrtol=7
+* ngspice cuts trtol from 7 to 1 for the XSPICE logic. At 2, with the default reltol, the
+* figures stay within 0.01 % and 0.03 mV of a run at reltol=1e-4 and trtol 7.
+set xtrtol=2
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p2) v(xstage.p1e) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(xstage.code0) v(xstage.code1) v(xstage.code2)
 tran 200p 760n

@@ -509,8 +509,11 @@ mismatch take steps of up to 1 ns. Wake does both, and its power-down current ro
 against a limit that it meets by a factor of almost four. Gain and convert run at the default
 ``reltol=1e-3``, where ``xtrtol=7`` moved the memory and sine figures by more than half their
 limit. The CI run's figures there are close to converged: gain at ``reltol=1e-4`` read -0.4544 %
-and 0.289 mV, and convert at ``reltol=1e-4`` with ``xtrtol=7`` read a sine error of 0.592 mV, so
-both keep their settings. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
+and 0.289 mV, and convert at ``reltol=1e-4`` with ``xtrtol=7`` read a sine error of 0.592 mV.
+Between the two, ``xtrtol=2`` keeps convert at tt within 0.02 mV of those runs (sine 0.575 mV,
+ramp deviation 0.147 mV) for two thirds of the CPU time, while ``xtrtol=3`` moved the sine to
+0.518 mV, so convert now sets 2. At ff_hot it moved the sine error from 0.650 to 0.587 mV and
+left the other figures within 0.4 mV of common mode and 0.002 % of gain. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
 the charge that the sampling switches move: it shifted gain's residues by up to 0.14 mV, the
 sine error from 0.58 to 1.05 mV and the comparators' thresholds by up to 2 mV.
 
@@ -519,9 +522,13 @@ by the bench as in settle, and the residue path gained the reference ladder, so 
 references carry its 42 uA through their 10 ohm as in the stage. At tt it reads -0.4364 % and
 0.211 mV against -0.4527 % and 0.290 mV on the whole stage, and the DAC step error -0.512 %
 against -0.504 %. What it leaves out is the comparators' sampling network on the input pins, and
-the convert bench keeps that in every row it reads. The run costs about half as much.
+the convert bench keeps that in every row it reads. The run costs about half as much. It then
+went from ``reltol=1e-4`` with ``xtrtol=7`` to the default reltol with ``xtrtol=2``, which read
+-0.4432 % and 0.204 mV at tt and -0.6199 % and 0.088 mV at ff_hot, against -0.4364 % and 0.211 mV
+and -0.6215 % and 0.066 mV, for about a sixth less time.
 
 The threshold bench bisects only at VCM in a mismatch sample, since the threshold rows read
 nothing else, and leaves the common-mode searches to nominal runs (``make threshold-shift``). Its
-trials take steps of up to 1 ns, which left the thresholds of two samples at tt unchanged. A
-sample takes about 10 s alone, against 45 s before.
+trials take steps of up to 1 ns, which left the thresholds of two samples at tt unchanged, and
+it bisects to 2 mV in five trials in place of 1 mV in six, which moved those twelve thresholds by
+0.5 mV each, against a sigma of about 8 mV. A sample takes about 12 s alone, against 45 s before.

@@ -99,8 +99,9 @@ loaded with 10 fF for the MDAC's switch logic and its route.
 A trial is one conversion from the operating point, read 0.1 ns before PQ
 falls, while the output latch is transparent. All six thresholds are bisected
 at once at the input common mode VCM, over +-32 mV (four sigma of the slices'
-mismatch) to 1 mV in six trials. A search that ends at an edge of its span runs
-again over +-128 mV in eight trials. In a nominal run (``--samples 0``) the
+mismatch) to 2 mV in five trials, so each threshold is known to +-1 mV. A
+search that ends at an edge of its span runs again over +-128 mV in seven
+trials. In a nominal run (``--samples 0``) the
 thresholds are then bisected again at VCM - 25 mV and VCM + 25 mV, over +-2 mV
 around the first result to 0.25 mV. A mismatch sample skips these two
 searches, because the threshold rows read only the figures at VCM, and this
@@ -117,7 +118,7 @@ shift_k_mv         Larger of the threshold moves from VCM to VCM - 25 mV and
                    to VCM + 25 mV, with its sign (nominal runs only)
 decision_ns        Longest delay from PQ rising to D rising over the six
                    slices, at the last input above each threshold (within
-                   1 mV)
+                   2 mV)
 tap_recovery_ns    Time from P1 rising until every tap stays within 1 mV of
                    its value 15 ns into the conversion, to one time step
                    (up to 1 ns)
@@ -129,7 +130,7 @@ decisions then agree with a 10 ps run. The largest time step is 1 ns, which
 leaves the thresholds of two mismatch samples at tt exactly as with 200 ps
 steps and costs two thirds of the time. Loosening ``chgtol`` to 1e-13 moved the
 same thresholds by up to 2 mV, so it stays at its default. A mismatch sample
-takes about 17 s, of which about 7 s is reading the models.
+takes about 12 s on an idle core, 20 s with eight runs sharing 8 cores.
 
 Results
 -------
@@ -146,9 +147,9 @@ Figure                                        tt      ss_cold  ss_hot  ff_hot
 Worst mean - 3 sigma of error_k_mv            -24.1   -23.6    -22.8   -25.9
 Worst mean + 3 sigma of error_k_mv            22.5    22.0     21.5    24.6
 Largest sigma of error_k_mv                   7.7     7.1      7.4     8.4
-Largest shift_k_mv magnitude                  0.9     0.9      0.9     0.9
-Largest decision_ns                           0.90    1.77     1.31    0.74
-Largest tap_recovery_ns                       13.5    14.2     14.2    12.1
+Largest shift_k_mv magnitude, nominal         0.6     0.6      0.4     0.4
+Largest decision_ns, nominal                  0.84    1.47     1.14    0.63
+tap_recovery_ns, nominal                      12.9    14.0     14.3    12.3
 Supply current per slice (uA)                 6.6
 Ladder current from VREFP (uA)                42
 Power-down current, ladder and slices (uA)                             0.023

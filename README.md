@@ -116,8 +116,9 @@ make test        # the tests: pytest, then signoff run on each configuration in 
 ```
 
 `make convert CORNER=ss_cold` runs another corner, `make layout` builds the ring amplifier's GDS
-under build/gds/, and `make crossed` runs each block's shortest bench at the crossed corners of
-sweeps/crossed.toml. Two benches too long for CI, the memory bench (22 unrelated inputs on the
+under build/gds/, `make crossed` runs each block's shortest bench at the crossed corners of
+sweeps/crossed.toml, and `make threshold-shift` runs the threshold bench's nominal run at each
+corner, the only run that also measures the comparators' common-mode shift. Two benches too long for CI, the memory bench (22 unrelated inputs on the
 residue path) and the correction-loop bench, run from sweeps/long.toml with
 `signoff sim sweeps/long.toml BENCH --corner NAME`.
 
