@@ -45,10 +45,9 @@ XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 for the XSPICE logic. At 2 this run costs a third less. Its
-* figures at tt stay within 0.02 mV of a run at reltol=1e-4, and at ff_hot the sine error
-* moved from 0.650 to 0.587 mV.
-set xtrtol=2
+* ngspice cuts trtol from 7 to 1 for the XSPICE logic. At 3 this run costs 40 % less, and the
+* sine error at tt moved from 0.577 to 0.518 mV, against 0.592 mV at reltol=1e-4.
+set xtrtol=3
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xnext.early) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) i(vdd) i(vrefps) i(vrefns) i(vcms)
 + v(xdut.pq) v(xdut.xcmp4.xp) v(xdut.xcmp4.xn)

@@ -512,8 +512,13 @@ limit. The CI run's figures there are close to converged: gain at ``reltol=1e-4`
 and 0.289 mV, and convert at ``reltol=1e-4`` with ``xtrtol=7`` read a sine error of 0.592 mV.
 Between the two, ``xtrtol=2`` keeps convert at tt within 0.02 mV of those runs (sine 0.575 mV,
 ramp deviation 0.147 mV) for two thirds of the CPU time, while ``xtrtol=3`` moved the sine to
-0.518 mV, so convert now sets 2. At ff_hot it moved the sine error from 0.650 to 0.587 mV and
-left the other figures within 0.4 mV of common mode and 0.002 % of gain. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
+0.518 mV. At ff_hot 2 moved the sine error from 0.650 to 0.587 mV and left the other figures
+within 0.4 mV of common mode and 0.002 % of gain. The CI run of dfb69f4, with convert at 2, took
+28.5 minutes on 8 cores and 206 CPU minutes, so convert now sets 3 and the two mismatch rows run
+three samples in place of four. The fourth sample of that run read 0.020 % and -0.6148 % at tt
+and 0.032 % and -0.7353 % at ss_hot, the worst gain_mismatch figure of the run. Convert at 3 costs
+a tenth less again, and its sine error is about 0.06 mV below the tighter runs at tt, which is the
+accuracy that we give up. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
 the charge that the sampling switches move: it shifted gain's residues by up to 0.14 mV, the
 sine error from 0.58 to 1.05 mV and the comparators' thresholds by up to 2 mV.
 
