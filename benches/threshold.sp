@@ -89,7 +89,7 @@ let ideal = vector(6)
 let ideal = (2*ideal - 5)*(@vrefp_source[dc] - @vrefn_source[dc])/8
 
 * Bisection state for all six slices. The nominal search spans +-32 mV (four sigma of
-* the slices' mismatch) to 2 mV, and each common-mode search +-2 mV to 0.25 mV, on the
+* the slices' mismatch), and each common-mode search +-2 mV to 0.25 mV, on the
 * grids of the wide spans below. A search that ends at an edge of its span runs again
 * over the wide span (+-128 mV nominal, +-32 mV common mode).
 * The trial count is a vector in a while loop, because repeat reads its count once,
@@ -109,14 +109,16 @@ let cms[0] = 0
 let cms[1] = -0.025
 let cms[2] = 0.025
 let search = 0
-* A mismatch sample bisects the thresholds at VCM alone, which is all that the threshold
-* rows read; the common-mode searches run in a nominal run (signoff sim --samples 0).
+* A mismatch sample bisects the thresholds at VCM alone, to 2 mV, which is all that the
+* threshold rows read. A nominal run (signoff sim --samples 0) bisects to 0.5 mV, so that
+* the common-mode searches after it can resolve the shift.
 let searches = 3
+let steps = 7
 if @vmismatch[dc] > 0.5
   let searches = 1
+  let steps = 5
 end
 let widened = 0
-let steps = 5
 set first = 1
 
 * nominal common mode first, then VCM - 25 mV and VCM + 25 mV
@@ -262,7 +264,7 @@ while search < searches
       let lo = ideal - 0.128
       let hi = ideal + 0.128
       let delay_at_hi = vector(6)*0 - 1
-      let steps = 7
+      let steps = steps + 2
     else
       let lo = nominal - 0.032
       let hi = nominal + 0.032

@@ -518,7 +518,8 @@ within 0.4 mV of common mode and 0.002 % of gain. The CI run of dfb69f4, with co
 three samples in place of four. The fourth sample of that run read 0.020 % and -0.6148 % at tt
 and 0.032 % and -0.7353 % at ss_hot, the worst gain_mismatch figure of the run. Convert at 3 costs
 a tenth less again, and its sine error is about 0.06 mV below the tighter runs at tt, which is the
-accuracy that we give up. Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
+accuracy that we give up. The CI run of f4c49d5 then took 25 minutes on 8 cores and 180 CPU
+minutes, within the aim (README, section CI time). Loosening ``chgtol`` to 1e-13 is no way out either, because it blurs
 the charge that the sampling switches move: it shifted gain's residues by up to 0.14 mV, the
 sine error from 0.58 to 1.05 mV and the comparators' thresholds by up to 2 mV.
 

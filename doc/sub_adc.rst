@@ -101,9 +101,9 @@ falls, while the output latch is transparent. All six thresholds are bisected
 at once at the input common mode VCM, over +-32 mV (four sigma of the slices'
 mismatch) to 2 mV in five trials, so each threshold is known to +-1 mV. A
 search that ends at an edge of its span runs again over +-128 mV in seven
-trials. In a nominal run (``--samples 0``) the
-thresholds are then bisected again at VCM - 25 mV and VCM + 25 mV, over +-2 mV
-around the first result to 0.25 mV. A mismatch sample skips these two
+trials. A nominal run (``--samples 0``) bisects to 0.5 mV in seven trials, and
+then again at VCM - 25 mV and VCM + 25 mV, over +-2 mV around the first result
+to 0.25 mV. A mismatch sample skips these two
 searches, because the threshold rows read only the figures at VCM, and this
 halves the testbench's share of CI. The inputs are changed with ``alter`` on
 the sources, which keeps the mismatch draw and avoids re-reading the models on
@@ -135,20 +135,21 @@ takes about 12 s on an idle core, 20 s with eight runs sharing 8 cores.
 Results
 -------
 
-All figures are from the schematic. The threshold testbench figures come from
-one ``signoff sim`` run of the testbench at the four corners with 30 samples
-each, seeded by signoff. The supply, ladder, power-down and time-constant rows
+All figures are from the schematic. The error rows come from the threshold
+testbench in the ``signoff run`` of the CI run of 2026-12-21 on commit
+f4c49d5, with 30 samples at each corner seeded by signoff, and the rows marked
+nominal from ``make threshold-shift`` on the same testbench. The supply, ladder, power-down and time-constant rows
 come from scratch decks built around the same cells, which are not part of
 the project.
 
 ============================================  ======  =======  ======  ======
 Figure                                        tt      ss_cold  ss_hot  ff_hot
 ============================================  ======  =======  ======  ======
-Worst mean - 3 sigma of error_k_mv            -24.1   -23.6    -22.8   -25.9
-Worst mean + 3 sigma of error_k_mv            22.5    22.0     21.5    24.6
-Largest sigma of error_k_mv                   7.7     7.1      7.4     8.4
-Largest shift_k_mv magnitude, nominal         0.6     0.6      0.4     0.4
-Largest decision_ns, nominal                  0.84    1.47     1.14    0.63
+Worst mean - 3 sigma of error_k_mv            -26.7   -25.2    -25.3   -30.2
+Worst mean + 3 sigma of error_k_mv            27.3    23.9     26.1    31.4
+Largest sigma of error_k_mv                   9.0     7.8      8.5     10.3
+Largest shift_k_mv magnitude, nominal         0.4     0.4      0.4     0.1
+Largest decision_ns, nominal                  0.84    1.47     1.16    0.63
 tap_recovery_ns, nominal                      12.9    14.0     14.3    12.3
 Supply current per slice (uA)                 6.6
 Ladder current from VREFP (uA)                42

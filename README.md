@@ -26,37 +26,39 @@ design failure met so far (doc/design_notes.rst).
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-20 on commit 8b1473d
+The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit f4c49d5
 (the design as committed here), each at the row's corners. The ring amplifiers are extracted from
-their layout (capacitance only) in every bench, and every other block is a schematic. The
-threshold figures are the lowest mean - 3 sigma and the highest mean + 3 sigma over the six
-slices with 30 mismatch samples, and the mismatch rows give the worst of 4 fixed-seed samples.
-Values marked * miss their row and stand in `signoff/pending`. Rows marked own are the project's
-own. At ss_cold the wake bench found no residue within 0.2 % of its held value (0.89 to 2.98 %),
-so it printed no figure there.
+their layout (capacitance only) in every bench, and every other block is a schematic. Settle,
+settle40, mismatch, acquire and gain hold the residue path with its decisions driven by the bench
+(benches/residue_stage.spice), and convert and wake hold the whole stage with its logic in
+d_cosim. The threshold figures are the lowest mean - 3 sigma and the highest mean + 3 sigma over
+the six slices with 30 mismatch samples, and the mismatch rows give the worst of 3 fixed-seed
+samples. Values marked * miss their row and stand in `signoff/pending`. Rows marked own are the
+project's own. At ss_cold the wake bench found no residue within 0.2 % of its held value, so it
+printed no figure there.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.0159 | 2.40 * | 0.0205 | 0.00349 |
-| stability (settle.ringing_pct) | <= 0.2 % | 9.3e-05 | 0.648 * | 0.00107 | 0.000187 |
-| gain (gain.error_pct) | +-1.5 % | -0.45 | -0.63 | -0.32 | -0.64 |
-| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.3 to 24.3 | -25.4 to 25.7 | -29.9 to 30.9 |
+| settling (settle.error_pct) | <= 0.2 % | 0.0158 | 2.39 * | 0.0202 | 0.00349 |
+| stability (settle.ringing_pct) | <= 0.2 % | 9.3e-05 | 0.647 * | 0.00107 | 0.000187 |
+| gain (gain.error_pct) | +-1.5 % | -0.44 | -0.59 | -0.31 | -0.62 |
+| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 23.9 | -25.3 to 26.1 | -30.2 to 31.4 |
 | wake (wake.cycles) | <= 4 cycles | 1.28 | none * | 2.29 | 1.28 |
 | function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
 | active_power (convert.power_mw) | <= 1.5 mW | 1.33 |  |  |  |
-| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.25 |
+| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.30 |
 | noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 217 * | 235 * | 195 * | 232 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.124 |  |  |  |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.122 |  |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
 | handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.73 | 2.13 | 2.19 | 1.47 |
 | loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 88.3 | 63.8 | 82.7 | 88.0 |
-| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.29 | 3.53 * | 0.83 | 0.063 |
-| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.577 | 10.8 * | 4.11 * | 0.65 |
-| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.03 | -0.03 | -0.03 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.204 | 3.37 * | 0.824 | 0.088 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.518 | 10.8 * | 3.94 * | 0.584 |
+| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.05 | -0.03 | -0.03 |
 | acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.61 | 11.88 | 11.94 | 9.43 |
-| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.059 | 0.421 | 0.142 | 0.012 |
-| settling_mismatch, own (mismatch.error_pct), 4 samples | <= 0.2 % | 0.096 |  | 0.153 |  |
-| gain_mismatch, own (mismatch.gain_error_pct), 4 samples | +-1.5 % | -0.62 |  | -0.74 |  |
+| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.053 | 0.431 | 0.136 | 0.016 |
+| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.105 |  | 0.170 |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.59 |  | -0.68 |  |
 | sndr, model_agreement, logic_bench | | not built (model) | | | |
 | logic_routing and the four slack rows | | not built (flow) | | | |
 
@@ -128,12 +130,12 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## CI
 
-`.ci/run` installs what the project uses and runs `make test`. CI aims at 30 minutes on 8 cores
-and 200 CPU minutes and does not reach either. In the CI run of 2026-12-20 on commit 8b1473d,
-`make test` took 2,980 s (50 minutes) on 8 cores, of which the `signoff run` of the stage's rows
-took 2,858 s, and the runs under it took about 363 minutes between them. That is within CI's hard
-limit of 120 minutes on 8 cores, but a machine with 2 cores would need about three hours. Bench
-time-outs allow about twice the longest run measured.
+`.ci/run` installs what the project uses, runs `make test` and prints the wall time and the CPU
+time (user and system) of everything that it ran. `make test` runs pytest and then `signoff run` on
+each configuration, the two configurations side by side. In the CI run of 2026-12-21 on commit
+f4c49d5, `make test` took 1,516 s (25 minutes) on 8 cores and 180 CPU minutes, against the 30
+minutes and 200 CPU minutes that CI aims at. A machine with 2 cores would need about 90 minutes,
+within CI's hard limit of 120. Bench time-outs allow about twice the longest run measured.
 
 ### CI time
 
@@ -142,19 +144,22 @@ last file, with eight runs sharing 8 cores, so they stand close to CPU time.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| threshold | 120 | 93.8 | 1.0 |
-| convert | 4 | 75.7 | 20.1 |
-| gain | 4 | 48.4 | 12.5 |
-| mismatch | 8 | 48.2 | 6.8 |
-| settle | 4 | 34.2 | 9.2 |
-| wake | 4 | 30.1 | 7.9 |
-| acquire | 4 | 18.2 | 4.8 |
-| settle40 | 1 | 9.3 | 9.3 |
-| clock, loop, noise, logic | 13 | 5.4 | 1.0 |
+| convert | 4 | 50.0 | 13.3 |
+| threshold | 120 | 28.9 | 0.4 |
+| gain | 4 | 25.7 | 6.7 |
+| settle | 4 | 23.7 | 6.4 |
+| mismatch | 6 | 21.2 | 4.1 |
+| wake | 4 | 13.1 | 3.5 |
+| acquire | 4 | 10.2 | 2.9 |
+| settle40 | 1 | 4.8 | 4.8 |
+| clock, loop, noise, logic | 12 | 4.6 | 0.8 |
 
-Against the CI run of commit 2ffb1ba (81 minutes, about 616 run-minutes), threshold runs 16 trials
-a slice in place of 24 and starts each bisection on a narrower span, settle, settle40 and mismatch
-take steps of up to 200 ps in place of 20 ps, and every whole-stage bench uses the KLU solver,
-which took a fifth off a settle run with the same figures. Convert, gain and wake were not
-shortened, because every conversion they run is read by a row, and a whole-stage run still costs
-about 0.7 CPU minutes for each conversion at tt (doc/design_notes.rst, section CI time).
+Against the CI run of commit 8b1473d (50 minutes, about 363 run-minutes), four changes brought CI
+within its aim (doc/design_notes.rst, section CI time). ngspice cuts its truncation-error tolerance
+(trtol) from 7 to 1 in any circuit with an XSPICE device, and the decks now set it back with
+`xtrtol`: to 7 in the residue-path benches at `reltol=1e-4`, where the figures moved by under 0.5 %
+of themselves, and to 3 in convert and 2 in gain at the default tolerance, where the figures moved
+by less than 0.07 mV. The step may grow to 1 ns in the held phases and in power-down. The gain
+bench holds the residue path with the reference ladder, as settle does, instead of the whole stage.
+The threshold bench bisects to 2 mV in five trials and only at VCM in a mismatch sample, and the
+mismatch rows run three samples.
