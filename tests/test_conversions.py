@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from pilot_ring.conversions import (Conversion, average_power, crossings, first_after,
-                                    thermometer_ok)
+from pilot_ring.conversions import (RESIDUE_PATH, Conversion, average_power, crossings,
+                                    first_after, read_conversions, thermometer_ok)
+from pilot_ring.rawfile import Plot as RawPlot
 
 
 def test_crossings_rising_and_falling():
@@ -107,3 +108,21 @@ def test_first_after_fails_without_an_edge_in_time():
         first_after([1e-9, 20e-9], 2e-9, 10e-9)
     with pytest.raises(ValueError):
         first_after([1e-9], 2e-9, 10e-9)
+
+
+def test_residue_path_names():
+    time = np.arange(0, 100.05, 0.1) * 1e-9
+    low, high = np.zeros_like(time), np.full_like(time, 1.8)
+    p1e = np.where(((time > 15e-9) & (time < 40e-9)) | (time > 55e-9), 0.0, 1.8)
+    p2 = np.where(((time > 16e-9) & (time < 40e-9)) | (time > 56e-9), 1.8, 0.0)
+    data = {"time": time, "v(xstage.p1e)": p1e, "v(xstage.p2)": p2,
+            "v(outp)": np.full_like(time, 1.0), "v(outn)": np.full_like(time, 0.8),
+            "v(inp)": np.full_like(time, 0.95), "v(inn)": np.full_like(time, 0.85),
+            "v(xstage.code0)": high, "v(xstage.code1)": high, "v(xstage.code2)": low}
+    data.update({f"v(d{k})": high if k <= 3 else low for k in range(1, 7)})
+    plot = RawPlot("bench", "tran", "real", list(data), data)
+    found = read_conversions(plot, 1.8, 18.0, 15.0, nodes=RESIDUE_PATH)
+    assert len(found) == 2
+    assert found[0].decision == 0 and found[0].code == 3 and found[0].faults(0.6) == []
+    assert found[1].residue_v == pytest.approx(0.2)
+    assert found[1].input_v == pytest.approx(0.1)

@@ -91,7 +91,7 @@ RESIDUE_PATH = {"p2": "v(xstage.p2)", "p1e": "v(xstage.p1e)", "decision": "v(d{}
 
 def read_conversions(plot, vdd, settle_ns, code_ns, bits_ns=(1.0, 19.5), input_lead_ns=1.0,
                      nodes=WHOLE_STAGE):
-    """Cuts a whole-stage transient into conversions at the rising edges of P2.
+    """Cuts a stage transient (nodes names its vectors) into conversions at the rising edges of P2.
 
     Each conversion takes its input input_lead_ns before the P1E edge before P2
     (the opening switches kick the pins at the edge itself), its residue
