@@ -47,6 +47,9 @@ def main():
               f"slope {slopes[segment]:.5f}")
 
     print(f"error_pct = {100 * (with_memory.gain / 4 - 1):.4f}")
+    # While the residue is still moving at the read, the gain depends on the input
+    # sequence, so the plain fit's gain is printed beside the judged one.
+    print(f"plain_error_pct = {100 * (plain.gain / 4 - 1):.4f}")
     print(f"segment_error_pct = {worst_magnitude(100 * (s / 4 - 1) for s in slopes.values()):.4f}")
     print(f"dac_step_error_pct = {100 * (-with_memory.dac_step_v / vref - 1):.4f}")
     print(f"deviation_mv = {plain.worst_deviation_v * 1e3:.3f}")
