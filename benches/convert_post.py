@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pilot_ring.conversions import average_power, crossings, first_after, read_conversions
+from pilot_ring.conversions import (WHOLE_STAGE, average_power, crossings, first_after,
+                                    read_conversions)
 from pilot_ring.rawfile import read_raw
 from pilot_ring.residue_fit import fit_residues
 from pilot_ring.settling import value_at
@@ -24,6 +25,28 @@ CODE_NS = 15.0
 HANDOVER_LEVEL = 0.1
 # best-fit sampling instant searched from 3 ns before to 1 ns after the P1E edge
 OFFSETS_NS = np.arange(-3.0, 1.0001, 0.01)
+
+
+def counted_conversions(plot, vdd, nodes=WHOLE_STAGE):
+    """The conversions that the figures count, each checked against its place in the stimulus."""
+    conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS, nodes=nodes)
+    if len(conversions) < WARM_UP + STEPS + SINE:
+        sys.exit(f"only {len(conversions)} conversions, {WARM_UP + STEPS + SINE} expected")
+    counted = conversions[WARM_UP:WARM_UP + STEPS + SINE]
+
+    # The input steps are placed from the logic's start tick, so a drift here voids the run
+    for index, conversion in enumerate(counted, start=WARM_UP):
+        expected = (FIRST_START_NS + PERIOD_NS * index + SAMPLE_NS) * 1e-9
+        if abs(conversion.sample_time - expected) > 3e-9:
+            sys.exit(f"conversion {index} sampled at {conversion.sample_time * 1e9:.2f} ns, "
+                     f"expected near {expected * 1e9:.2f} ns")
+    return counted
+
+
+def power_window(counted):
+    """Whole conversion periods around the counted conversions, from 20.2 ns before the first
+    one's P2 to 19.8 ns after the last one's."""
+    return counted[0].amplify_start - 20.2e-9, counted[-1].amplify_start + 19.8e-9
 
 
 def best_instant(time, differential, conversions, measured, model, what):
@@ -55,17 +78,7 @@ def main():
     time = plot["time"]
     residue = plot["v(outp)"] - plot["v(outn)"]
     differential = plot["v(inp)"] - plot["v(inn)"]
-    conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS)
-    if len(conversions) < WARM_UP + STEPS + SINE:
-        sys.exit(f"only {len(conversions)} conversions, {WARM_UP + STEPS + SINE} expected")
-    counted = conversions[WARM_UP:WARM_UP + STEPS + SINE]
-
-    # The input steps are placed from the logic's start tick, so a drift here voids the run
-    for index, conversion in enumerate(counted, start=WARM_UP):
-        expected = (FIRST_START_NS + PERIOD_NS * index + SAMPLE_NS) * 1e-9
-        if abs(conversion.sample_time - expected) > 3e-9:
-            sys.exit(f"conversion {index} sampled at {conversion.sample_time * 1e9:.2f} ns, "
-                     f"expected near {expected * 1e9:.2f} ns")
+    counted = counted_conversions(plot, vdd)
 
     # residue on the next stage's capacitors, read where its switches have opened
     handover_edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
@@ -117,8 +130,7 @@ def main():
                               lambda inputs: slope * inputs + intercept,
                               "the comparators' sampling instant")
 
-    begin = counted[0].amplify_start - 20.2e-9
-    end = counted[-1].amplify_start + 19.8e-9
+    begin, end = power_window(counted)
     power = average_power(plot, {"i(vdd)": vdd, "i(vrefps)": vrefp, "i(vrefns)": vrefn,
                                  "i(vcms)": vcm}, begin, end)
     worst_cm = max(abs(c.common_mode_v - vcm) for c in counted)

@@ -21,8 +21,8 @@ a stable output stage. The stage sleeps between bursts and wakes within four con
 
 The design is described in doc/: the residue amplifier (doc/residue_amplifier.rst), the
 sub-ADC (doc/sub_adc.rst), the control logic and clock driver (doc/control.rst), the crossed
-corners (doc/corners.rst), the findings of the design review (doc/design_review.rst) and every
-design failure met so far (doc/design_notes.rst).
+corners (doc/corners.rst), the active power by block (doc/power.rst), the findings of the design
+review (doc/design_review.rst) and every design failure met so far (doc/design_notes.rst).
 
 ## Results
 
@@ -120,8 +120,9 @@ make test        # the tests: pytest, then signoff run on each configuration in 
 `make convert CORNER=ss_cold` runs another corner, `make layout` builds the ring amplifier's GDS
 under build/gds/, `make crossed` runs each block's shortest bench at the crossed corners of
 sweeps/crossed.toml, and `make threshold-shift` runs the threshold bench's nominal run at each
-corner, the only run that also measures the comparators' common-mode shift. Two benches too long for CI, the memory bench (22 unrelated inputs on the
-residue path) and the correction-loop bench, run from sweeps/long.toml with
+corner, the only run that also measures the comparators' common-mode shift. Three benches too
+long for CI, the memory bench (22 unrelated inputs on the residue path), the correction-loop bench
+and the power bench (each block on its own supply), run from sweeps/long.toml with
 `signoff sim sweeps/long.toml BENCH --corner NAME`.
 
 signoff is the project's sign-off. `signoff run signoff/pilot_ring.toml` judges every row of the
