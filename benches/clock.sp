@@ -17,8 +17,9 @@ Rdecision decision_src decision 1k
 
 * logic and driver
 Xlogic clkg reset_n pdl decision decision decision decision decision decision
-+ l1 lq l2 code0 code1 code2 ready amp vdd 0 control_logic
-Xdriver clk pd l1 lq l2 clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0 clock_driver
++ l1 lq l2 code0 code1 code2 ready amp awake vdd 0 control_logic
+Xdriver clk pd reset_n l1 lq l2 awake clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0
++ clock_driver
 
 * estimated switch gate loads and wiring
 Cclkg clkg 0 10f

@@ -62,9 +62,9 @@ RD5 d5_src d5 50
 RD6 d6_src d6 50
 
 * residue path, wired as in the top level
-XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp vdd 0
+XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp awake vdd 0
 + control_logic
-XCLOCK clk pd l1 lq l2 clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0
+XCLOCK clk pd reset_n l1 lq l2 awake clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0
 + clock_driver
 XMDAC inp inn vrefp vrefn sump sumn outp outn d1 d2 d3 d4 d5 d6 p1 p1b p1e p1eb p2 p2b
 + vdd 0 mdac

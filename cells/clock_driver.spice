@@ -2,7 +2,8 @@
 * Every gate is static in power-down, so the logic devices use L = 0.25 um: at 0.15 um
 * they leaked 5.3 uA at ff and 85 C, more than the whole stage may draw.
 
-.subckt clock_driver CLK PD L1 LQ L2 CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS
+.subckt clock_driver CLK PD RESET_N L1 LQ L2 AWAKE CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB
++ VDD VSS
 
 * power-down buffers
 * pd_b also feeds the phase gates, so it is twice the unit size.
@@ -12,25 +13,46 @@ XMn_pd_i pd_i pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.46
 XMp_pd_i pd_i pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMn_pdl PDL pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_pdl PDL pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMn_pda PDA pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMp_pda PDA pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
-XMn_pdab PDAB pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMp_pdab PDAB pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+
+* analog power-down: PD, or the logic not yet awake
+* The logic asserts no phase in reset, and without AWAKE the ring amplifiers' gates would
+* float with their input inverters conducting.
+XMn_pda_1 PDA pd_b pda_s VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
+XMn_pda_2 pda_s AWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
+XMp_pda_1 PDA pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+XMp_pda_2 PDA AWAKE VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+XMn_sleep_1 sleep pd_b sleep_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMn_sleep_2 sleep_s AWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMp_sleep_1 sleep pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMp_sleep_2 sleep AWAKE VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMn_pdab PDAB sleep VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMp_pdab PDAB sleep VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+
+* clock stop: PD or reset
+* The clock stops in reset as it does in power-down, because a clock running into a held
+* logic drew 31 uA at ff_hot. Neither stop nor run waits for AWAKE, since the clock must
+* run for the logic to release it.
+XMn_stop_1 stop pd_b stop_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMn_stop_2 stop_s RESET_N VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMp_stop_1 stop pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMp_stop_2 stop RESET_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMn_run run stop VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_run run stop VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 
 * clock buffers
-* The first gate is a NAND with pd_b, so a clock that keeps running in power-down
+* The first gate is a NAND with run, so a clock that keeps running in power-down or reset
 * toggles nothing inside. A release while CLK is high can give CLKG one short first
 * pulse, which the logic's release synchronizer absorbs.
 XMn_clk_b clk_b CLK clk_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMn_clk_s clk_s pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMn_clk_s clk_s run VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
 XMp_clk_b clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMp_clk_s clk_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMp_clk_s clk_b run VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMn_clk_i clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_clk_i clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 
-* power-down latch, transparent while CLK is low
-XMn_latch_pass latch clk_b pd_i VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
-XMp_latch_pass latch clk_i pd_i VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
+* stop latch, transparent while CLK is low
+XMn_latch_pass latch clk_b stop VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
+XMp_latch_pass latch clk_i stop VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
 XMn_latch_b latch_b latch VSS VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.25 ad=0.194 as=0.194 pd=1.92 ps=1.92 m=1
 XMp_latch_b latch_b latch VDD VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.25 ad=0.389 as=0.389 pd=3.26 ps=3.26 m=1
 XMn_hold_1 hold_n latch_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.25 ad=0.194 as=0.194 pd=1.92 ps=1.92 m=1
@@ -39,12 +61,12 @@ XMp_hold_1 hold_p latch_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.25 ad=0.389
 XMp_hold_2 latch clk_b hold_p VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.25 ad=0.389 as=0.389 pd=3.26 ps=3.26 m=1
 
 * clock gate
-* PD also enters the gate directly, so CLKG falls at once. That can only shorten a
-* high pulse, never start one, and PDL resets the logic at the same moment.
+* stop also enters the gate directly, so CLKG falls at once. That can only shorten a
+* high pulse, never start one, and PDL or RESET_N resets the logic at the same moment.
 XMn_enable_1 enable latch VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XMn_enable_2 enable pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMn_enable_2 enable stop VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_enable_1 enable_p latch VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMp_enable_2 enable pd_i enable_p VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMp_enable_2 enable stop enable_p VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMn_gate_1 gate_n clk_i gate_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
 XMn_gate_2 gate_s enable VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
 XMp_gate_1 gate_n clk_i VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1

@@ -3,9 +3,9 @@
 + VDD VSS
 
 * clocks, power-down and logic
-XCLOCK CLK PD L1 LQ L2 CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS
+XCLOCK CLK PD RESET_N L1 LQ L2 AWAKE CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS
 + clock_driver
-XLOGIC CLKG RESET_N PDL D1 D2 D3 D4 D5 D6 L1 LQ L2 CODE0 CODE1 CODE2 READY AMP VDD VSS
+XLOGIC CLKG RESET_N PDL D1 D2 D3 D4 D5 D6 L1 LQ L2 CODE0 CODE1 CODE2 READY AMP AWAKE VDD VSS
 + control_logic
 
 * sub-ADC
@@ -36,6 +36,7 @@ CWPQ PQ VSS 20f
 CWPQB PQB VSS 20f
 CWP2 P2 VSS 30f
 CWP2B P2B VSS 30f
+CWAWAKE AWAKE VSS 10f
 CWSUMP SUMP VSS 5f
 CWSUMN SUMN VSS 5f
 CWOUTP OUTP VSS 20f

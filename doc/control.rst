@@ -4,13 +4,15 @@ Control logic and clock driver
 The control logic counts eight ticks of CLKG per conversion and drives the phase
 requests L1, LQ and L2 from flops. The clock driver turns them into the switch phases
 with transistor delays, and it holds the power-down path, which acts without the clock.
+The analog blocks run only while the logic runs, so reset holds them in power-down too.
 
 Logic
 -----
 
 rtl/pilot_ring_control.sv holds a two-flop release synchronizer, the tick counter, the
-phase flops, CODE and READY. Reset (RESET_N low or PDL high) clears every flop at once.
-After release, L1 rises on the third rising edge of CLKG, which starts tick 0.
+phase flops, CODE, READY and AWAKE. Reset (RESET_N low or PDL high) clears every flop at
+once. After release, AWAKE rises on the second rising edge of CLKG and L1 on the third,
+which starts tick 0.
 
 ========= ========== =================================================================
 Signal    Ticks      Notes
@@ -20,6 +22,8 @@ LQ        3          quantize request
 L2, AMP   4 to 7     amplify request, and its copy for the next stage
 CODE[2:0] from 5     count of ones among D1 to D6, taken on the edge that starts tick 5
 READY     from 5     rises with the third CODE after release, cleared at once by PDL
+AWAKE     before 0   the synchronizer's second flop, which lets the analog out of
+                     power-down a tick ahead of tick 0, cleared at once by reset
 ========= ========== =================================================================
 
 In ngspice the logic runs through d_cosim. ``make cosim`` builds
@@ -33,12 +37,45 @@ project file that a deck includes, so the model line stays in that file.
 Clock driver
 ------------
 
-PD is buffered to PDA, PDAB and PDL, and it enters the last gate of every phase, so the
-phases go low within 1.5 ns whatever the phase (1.42 ns at ss_hot). CLK first meets a
-NAND with the inverted PD, so a clock that runs on in power-down toggles nothing inside.
-It then passes a latch that is transparent while CLK is low and then an AND with the
-latched and the direct power-down, so CLKG is low in power-down and its first edge after
-wake is a whole one.
+PD is buffered to PDL, and it enters the last gate of every phase, so the phases go low
+within 1.5 ns whatever the phase (1.42 ns at ss_hot). PDA and PDAB, which put the analog
+blocks into power-down, are high and low while PD is high or AWAKE is low.
+
+The clock stops while PD is high or RESET_N is low. CLK first meets a NAND with the
+inverse of that stop signal, so a clock that runs on in power-down or reset toggles
+nothing inside. It then passes a latch that is transparent while CLK is low and then an
+AND with the latched and the direct stop signal, so CLKG is low in power-down and reset
+and its first edge after release is a whole one. AWAKE never enters the clock path,
+because the clock must run for the logic to raise it.
+
+Reset, power-down and wake
+--------------------------
+
+Whenever the logic is not running, the analog blocks sit in power-down: with RESET_N low,
+with PD high, and after either is released until the release has passed the
+synchronizer. The logic asserts no phase in that state. Without the power-down the
+auto-zero switches and the gate clamps of the ring amplifiers would be open, their gates
+and control gates would float, and the diode-loaded input inverters would conduct.
+PD and reset differ only in how the phases end. PD ends them at once in the clock
+driver, and reset ends them through the logic's cleared requests.
+
+A release (PD falling with RESET_N high, or RESET_N rising with PD low) goes in this
+order:
+
+#. The latch passes the release while CLK is low, and CLKG starts with a whole pulse.
+#. The first CLKG edge sets the synchronizer's first flop.
+#. The second edge raises AWAKE. PDA falls and PDAB rises, so the deadzone bias, the
+   ladder and the correction loop turn on, and the ring amplifiers' clamps let go.
+#. The third edge starts tick 0 (L1), one tick after AWAKE.
+
+If CLK is stopped at the release, nothing moves until it runs, and the analog stays in
+power-down meanwhile. The reset bench (benches/reset.sp) holds the whole stage in reset
+with CLK running and then releases PD with CLK stopped, and row reset_current takes the
+worse supply plus reference current of the two states at ff_hot (5 uA, the same limit as
+power-down).
+
+Phase order
+-----------
 
 Each phase request is gated by the falling edge of the phase before it: the sample
 phases by P2, PQ by P1 and P2 by PQ. The non-overlap therefore follows the actual
@@ -54,8 +91,9 @@ waits for P2, so P1 is about 1 ns shorter than before.
 Results
 -------
 
-From one ``signoff sim`` run of benches/clock.sp at the four corners, on the schematic,
-with the logic in d_cosim at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
+From ``signoff sim`` runs of benches/clock.sp at the four corners on 2026-12-21, with the
+clock stop and AWAKE in place (uncommitted), on the schematic, with the logic in d_cosim
+at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
 P1E and PQ 150 fF, AZ 30 fF). These loads predate the larger feedback switches of the
 second cut, which add about 250 fF of gate to P2 and P2B. The whole-stage benches carry
 the real loads.
@@ -63,16 +101,16 @@ the real loads.
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot      
 ================================== ============ ============ ============ ============
-P1E fall after AZ (ns)             0.34         0.43         0.43         0.28
+P1E fall after AZ (ns)             0.37         0.47         0.48         0.31
 P1 fall after AZ (ns)              0.84         1.00         1.10         0.74
 PQ rise after P1 fall (ns)         0.55         0.66         0.68         0.47
-P2 rise after PQ fall (ns)         0.68         0.82         0.83         0.59
+P2 rise after PQ fall (ns)         0.69         0.83         0.84         0.60
 AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.89 0.79 to 1.06 0.78 to 1.10 0.53 to 0.78
 Least non-overlap at 10 % (ns)     0.43         0.53         0.53         0.37
 Worst 10-90 % edge (ps)            152          187          183          137
-P2 low after PD in P2 (ns)         1.19         1.38         1.42         1.06
-Highest phase in power-down (mV)   0.0051       0.22         1.3          0.00078
-CLKG in power-down (mV)            0.04         0.036        0.051        0.048
+P2 low after PD in P2 (ns)         1.13         1.28         1.42         1.02
+Highest phase in power-down (mV)   0.0016       0.036        1.2          0.0017
+CLKG in power-down (mV)            0.042        0.037        0.052        0.051
 ================================== ============ ============ ============ ============
 
 The handover to the next stage, from ``signoff sim`` runs of the same bench on
@@ -87,7 +125,7 @@ P2 fall (50 %) after AMP (ns)      1.91         2.33         2.40         1.63
 P2 fall start after the edge (ns)  1.73         2.13         2.19         1.47
 ================================== ============ ============ ============ ============
 
-The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
+The runs of 2026-12-21 above give the same three figures. The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
 1 ns later than the bench's.
 
 Not built yet

@@ -352,6 +352,69 @@ of the moving input in the residue, and no width met the row at both corners. Th
 What is left is the auto-zero loop, whose slow recovery at the slow corners lets the gate follow
 the summing node's kick through Coff.
 
+The analog floated while the logic was held. RESET_N reached only the logic, and with
+RESET_N low and PD low, or after PD fell with CLK stopped, no phase was asserted. The
+auto-zero switches and the gate clamps were open, the ring amplifiers' gates and control
+gates floated, and the diode-loaded input inverters conducted. The reset bench
+(benches/reset.sp) holds the whole stage in each state for 200 ns and averages the supply
+plus reference current over the last 100 ns. The logic now has an output AWAKE, the
+synchronizer's second flop, and the clock driver makes PDA and PDAB from PD or not AWAKE,
+so the analog stays in power-down until the release has passed the synchronizer.
+
+That left 31.2 uA at ff_hot in reset with CLK running, in spikes on every CLK edge. The
+clock driver's clock path was toggling into a held logic, and in silicon the logic's own
+clock tree would add to it. The clock stop (the first NAND, the latch and the clock gate)
+now takes PD or not RESET_N, so the clock stops in reset as it does in power-down. The
+phase gates and PDL still take PD alone.
+
+Runs of ``signoff sim signoff/pilot_ring.toml reset`` on 2026-12-21 (ring amplifiers
+extracted, every other block a schematic), before on commit 9f9f042 and after
+uncommitted, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - In reset, CLK running
+     - PD released, CLK stopped
+   * - before
+     - ff_hot
+     - 1199
+     - 1169
+   * - before
+     - tt
+     - 932
+     - 904
+   * - AWAKE alone
+     - ff_hot
+     - 31.2
+     - 1.05
+   * - AWAKE and clock stop
+     - ff_hot
+     - 1.13
+     - 1.05
+   * - AWAKE and clock stop
+     - tt
+     - 0.082
+     - 0.011
+
+The bias, the ladder and the correction loop now start one tick before tick 0, which in
+the wake bench is 5 ns instead of 11.5 ns ahead of it. Runs of ``signoff sim
+signoff/pilot_ring.toml wake`` on the same day (ring amplifiers extracted, every other block
+a schematic, after uncommitted) give 1.284 cycles at tt, 2.294 at ss_hot and 1.280 at
+ff_hot, against 1.28, 2.29 and 1.28 in the CI run of f4c49d5, and 1.309 uA in power-down at
+ff_hot against 1.30. The first residue at tt is 0.180 % off its held value, against
+0.139 % before the change (wake at tt on 9f9f042, same day), still inside the settling row.
+The clock bench at tt gives the same phase figures before and after within 0.1 ps, and at
+the four corners the same handover figures as the CI run (1.73, 2.13, 2.19 and 1.47 ns).
+P2 falls 1.13 ns after PD in P2 at tt, against 1.31 ns before, because pd_i no longer
+drives the latch and the clock gate.
+On the residue path, where the analog now starts after RESET_N rather than PD, acquire at
+tt gives 9.61 ns and 0.060 mV (CI 9.61 ns and 0.053 mV) and settle at ss_hot 0.0202 % (CI
+0.0202 %), from runs of the same day. Gain, mismatch, settle40, convert and the two long
+benches were not run on this change.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------

@@ -3,8 +3,9 @@
 // (ticks 4-7) phase requests from flops, and the clock driver turns them into the
 // non-overlapping switch phases. Reset and power-down clear every flop at once, and
 // their release passes a two-flop synchronizer, so the first tick after wake is tick 0.
-// CODE is the count of ones among the frozen decisions, and READY rises with the
-// third conversion after release.
+// AWAKE holds the analog in power-down until the release is through the synchronizer,
+// one tick before tick 0. CODE is the count of ones among the frozen decisions, and
+// READY rises with the third conversion after release.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +19,8 @@ module pilot_ring_control (
     output logic       phase_amplify,
     output logic [2:0] code,
     output logic       ready,
-    output logic       amplify_marker
+    output logic       amplify_marker,
+    output logic       awake
 );
 
   localparam logic [2:0] LAST_SAMPLE_TICK = 3'd2;
@@ -41,6 +43,9 @@ module pilot_ring_control (
     if (!clear_n) release_sync <= 2'b00;
     else          release_sync <= {release_sync[0], 1'b1};
   end
+
+  // The analog leaves power-down a tick ahead of tick 0, which gives the bias a head start.
+  assign awake = release_sync[1];
 
   // Tick counter and phase flops
   assign next_tick = running ? tick + 3'd1 : 3'd0;

@@ -2,7 +2,7 @@
 
 module pilot_ring_control_cosim (
     input  logic [8:0] inputs,
-    output logic [7:0] outputs
+    output logic [8:0] outputs
 );
 
   logic       clk;
@@ -15,6 +15,7 @@ module pilot_ring_control_cosim (
   logic [2:0] code;
   logic       ready;
   logic       amplify_marker;
+  logic       awake;
 
   // d_cosim hands the first node of each list to the most significant bit, so the
   // concatenations below follow the node order of the control_logic subcircuit.
@@ -23,7 +24,7 @@ module pilot_ring_control_cosim (
           decision[4], decision[5], decision[6]} = inputs;
 
   assign outputs = {phase_sample, phase_quantize, phase_amplify,
-                    code[0], code[1], code[2], ready, amplify_marker};
+                    code[0], code[1], code[2], ready, amplify_marker, awake};
 
   pilot_ring_control control (
       .clk,
@@ -35,7 +36,8 @@ module pilot_ring_control_cosim (
       .phase_amplify,
       .code,
       .ready,
-      .amplify_marker
+      .amplify_marker,
+      .awake
   );
 
 endmodule

@@ -7,7 +7,7 @@ module reset_tb;
   logic       reset_n = 1'bx;
   logic       power_down = 1'b0;
   logic [6:1] decision = 6'b010110;
-  logic [7:0] outputs;
+  logic [8:0] outputs;
   integer     unknown = 0;
   integer     checks = 0;
 
@@ -21,14 +21,15 @@ module reset_tb;
       .phase_amplify (outputs[5]),
       .code          (outputs[4:2]),
       .ready         (outputs[1]),
-      .amplify_marker(outputs[0])
+      .amplify_marker(outputs[0]),
+      .awake         (outputs[8])
   );
 
   always #2.5 clk = ~clk;
 
   task automatic check(input string where);
     checks += 1;
-    for (int bit_index = 0; bit_index < 8; bit_index++) begin
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++) begin
       if ($isunknown(outputs[bit_index])) begin
         unknown += 1;
         $display("unknown output bit %0d %s at %0t", bit_index, where, $time);
