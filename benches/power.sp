@@ -51,9 +51,9 @@ RINP inp_src inp 50
 RINN inn_src inn 50
 
 * clocks, power-down and logic
-XCLOCK clk pd l1 lq l2 clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd_clock 0
+XCLOCK clk pd reset_n l1 lq l2 awake clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd_clock 0
 + clock_driver
-XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp vdd_logic 0
+XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp awake vdd_logic 0
 + control_logic
 
 * sub-ADC
@@ -85,6 +85,7 @@ CWPQ pq 0 20f
 CWPQB pqb 0 20f
 CWP2 p2 0 30f
 CWP2B p2b 0 30f
+CWAWAKE awake 0 10f
 CWSUMP sump 0 5f
 CWSUMN sumn 0 5f
 CWOUTP outp 0 20f
