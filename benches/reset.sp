@@ -31,7 +31,8 @@ RINN vcm_src inn 50
 
 XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
 + pilot_ring
-* the next stage has its own supply, so the figures hold this stage alone
+* the next stage has its own supply, so of its current only what it takes from the references
+* is counted with this stage
 VDDNEXT vdd_next 0 {vdd}
 XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
