@@ -4,22 +4,31 @@
 * supply header, off in power-down
 XMHEAD SUPPLY PDA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrator inverter, about 5 uA at tt; L = 0.5 for gain above 80 at every corner
-XMIN INT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIP INT GATE SUPPLY VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCINT GATE INT sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+* bias reference
+* The resistor sets the current, so it holds at ss_cold: about 2.4 uA at tt and 1.9 uA at
+* ss_cold.
+XRBIAS SUPPLY NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=450
+XMBIAS NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica at its trip point: the sense capacitors' reference in P2, so the
-* integrator's trip point does not become an output common-mode error
-XMRN TRIP TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP TRIP TRIP SUPPLY VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* integrator amplifier, an NMOS pair against VCM
+* The tail is twice the reference, at least 3.8 uA at every corner. P1 adds six times the
+* reference, because that is where the amplifier recharges the correction capacitors.
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOOST BOOST NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBSW TAIL P1 BOOST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN INT GATE TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near weak inversion, 17 fF on GATE
+XMREF MIRROR VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLOAD INT MIRROR SUPPLY VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDIODE MIRROR MIRROR SUPPLY VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCINT GATE INT sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 
 * integrator cleared in power-down
 XMCLR GATE PDA INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense capacitors, 62.5 fF each
-* Both dump into the 62.5 fF integrator, which steps by 2 Csense/Cint = 2 times the output CM
-* error. The correction returns Ccorr/Cf = 0.5 of that step, so the loop gain is 1.0 a conversion.
+* Both are reset to VCM in P1 and dump into the 62.5 fF integrator in P2, which falls by
+* 2 Csense/Cint = 2 times the output CM error. The correction returns Ccorr/Cf = 0.5 of that
+* step, so the loop gain is 1.0 a conversion.
 XCSP SENSEP_OUT SENSEP_IN sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 XCSN SENSEN_OUT SENSEN_IN sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 
@@ -30,18 +39,19 @@ XTSOP OUTP SENSEP_OUT P2 P2B VDD VSS cm_switch wn=4
 XTSON OUTN SENSEN_OUT P2 P2B VDD VSS cm_switch wn=4
 XTSVP VCM SENSEP_OUT P1 P1B VDD VSS cm_switch wn=4
 XTSVN VCM SENSEN_OUT P1 P1B VDD VSS cm_switch wn=4
-XTSRP TRIP SENSEP_IN P2 P2B VDD VSS cm_switch wn=4
-XTSRN TRIP SENSEN_IN P2 P2B VDD VSS cm_switch wn=4
-XTSGP GATE SENSEP_IN P1 P1B VDD VSS cm_switch wn=4
-XTSGN GATE SENSEN_IN P1 P1B VDD VSS cm_switch wn=4
+XTSRP VCM SENSEP_IN P1 P1B VDD VSS cm_switch wn=4
+XTSRN VCM SENSEN_IN P1 P1B VDD VSS cm_switch wn=4
+XTSGP GATE SENSEP_IN P2 P2B VDD VSS cm_switch wn=4
+XTSGN GATE SENSEN_IN P2 P2B VDD VSS cm_switch wn=4
 
-* correction capacitors, one 125 fF unit a side: on VCM outside P2, on the integrator in P2
-* The sense step raises the integrator by 2 Csense/Cint times the output CM error, so the
-* correction must step the capacitors from VCM up to it to lower the output.
+* correction capacitors, one 125 fF unit a side: on the integrator in P1, on VCM in P2
+* The summing nodes are held in P1, so recharging the capacitors there moves nothing, and the
+* correction is a step from a stiff node at the start of P2. CORR floats in PQ, after the
+* summing nodes have taken their sample.
 XCCP CORR SUMP sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
 XCCN CORR SUMN sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
-XTCI INT CORR P2 P2B VDD VSS cm_switch wn=16 $ 4.6 ns worst at ss_cold with both correction capacitors
-XTCV VCM CORR P2B P2 VDD VSS cm_switch wn=16
+XTCI INT CORR P1 P1B VDD VSS cm_switch wn=16 $ 4.6 ns worst at ss_cold with both correction capacitors
+XTCV VCM CORR P2 P2B VDD VSS cm_switch wn=32 $ half that, so the step is over well before the read
 .ends common_mode_correction
 
 * CMOS switch, on while EN is high
