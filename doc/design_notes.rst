@@ -438,6 +438,59 @@ and the real next stage slow the last part of the settling (settle at tt reads
 0.088 % at 18 ns on the same circuit in the CI run, against 0.001 % in the first
 bench).
 
+The correction's integrator was an inverter self-biased at its trip point, which drew 0.30 uA
+at ss_cold, and it drove the correction capacitors in P2. At ss_cold the correction was still
+arriving long after the read. To see how much of the held residue's creep it made, we ran the
+settle bench at ss_cold on 2026-12-21 (ring amplifiers extracted, every other block a
+schematic) on commit 9f9f042 and on a copy with the integrator's switch to the correction
+capacitors opened, so that nothing moves in P2 and nothing is corrected. The held P2 at
+734.7 ns read:
+
+==========================  =========  ========  ======================  ========================
+Circuit                     error_pct  ringing   output CM, 18..100 ns   difference, 18..100 ns
+==========================  =========  ========  ======================  ========================
+as committed                2.392 %    0.647 %   0.879 to 0.932 V        287.83 to 294.80 mV
+correction held still       1.927 %    0.504 %   0.799 to 0.797 V        289.26 to 294.87 mV
+==========================  =========  ========  ======================  ========================
+
+The late correction made about 1.4 mV of the 7 mV creep and 0.47 of the 2.39 %, and the rest
+belongs to the ring amplifier. The copy also showed the stage's own output CM offset, which
+the correction returns every conversion: 0.809 V at tt, 0.800 V at ss_cold and 0.793 V at
+ff_hot (same copy, settle bench).
+
+The correction is now a step from VCM at the start of P2 (residue amplifier document, section
+Output common-mode correction). The first integrator for it, a five-transistor amplifier with a
+fixed tail of 12 uA at tt, gave a loop gain per conversion of 0.81, 0.86, 0.56 and 0.77 at tt,
+ss_cold, ss_hot and ff_hot (correction bench), and with half that tail 0.43, 0.52, 0.26 and
+0.43. At the start of P1 the correction capacitors, still at VCM, share charge with INT and pull
+INT and GATE down by about 0.2 V, and an amplifier of this kind recovers only at its tail
+current, so too little of the update reached CORR by the sampling edge. The tail is now twice
+the reference, with six times the reference added in P1 alone, which gives 0.70 to 0.92 for
+14.4 uA of average supply current at tt, against 15 uA drawn still with the fixed tail. The old
+inverter, kept with the phases swapped, read about 0.2 at ss_cold against 0.8 to 0.9 at the
+other corners (an early version of the correction bench), and an inverter ten times wider, for
+3 uA at ss_cold, would draw about ten times its 16 uA at ff_hot.
+
+The correction bench, which the rows correction_gain and correction_settling read, holds the
+block alone. On the old inverter at ss_cold it reads 25 % of the correction still missing at
+18 ns, against the 56 % of finding RV-8 of the design review, whose outputs stood 200 mV above
+VCM instead of 25 mV.
+
+Two faults of the correction bench were met on the way. Its first charge figures were off by
+several femtocoulombs in the held P2, because the trapezoidal rule leaves the capacitor
+currents ringing from point to point, and ngspice now integrates with Gear there. Its first
+loop gain took the step of one CM error alone and so counted the integrator's offset (-3 to
+-7 mV) as part of the gain. The error now steps from -25 to +25 mV and the gain comes from the
+change of the step.
+
+With the new correction (commit 18506b0, settle at ss_cold, run of 2026-12-21) the held P2 at
+734.7 ns keeps its output CM within 2.4 mV of 0.891 V from 18 to 100 ns, while the difference
+still creeps from 288.43 to 294.92 mV. The bench reads 2.211 % and 0.483 % of ringing, so the
+settling and stability rows stay missed at ss_cold by the ring amplifier's own creep. Runs of
+the same day on the same commit read 0.003427 % and 9.2e-05 % at tt in settle (0.0158 % and
+9.3e-05 % in the CI run of f4c49d5), and -0.903 % of gain error and 2.976 mV of deviation at
+ss_cold in gain (-0.59 % and 3.37 mV), where the residue has not settled by the read.
+
 CI time
 -------
 

@@ -202,6 +202,159 @@ From the same loop bench on the schematic, before the MDAC's switches changed:
 Both ring amplifiers draw about 280 uA at tt averaged over a conversion (an estimate from a 300 ns
 transient of the settle circuit), against an estimated 190 uA in the first cut.
 
+Output common-mode correction
+-----------------------------
+
+Nothing in the pseudo-differential pair holds the output common mode in P2. It follows the charge that the
+summing nodes carry into P2, and left alone it sits about 100 mV below VCM (0.79 to 0.81 V at tt,
+ss_cold and ff_hot in the settle bench with the correction held still). An input CM 25 mV off
+VCM moves it by another 100 mV, because all eight units of a side sample the input and only Cf
+gives it back. cells/common_mode_correction.spice returns that charge in every conversion with a
+switched-capacitor integrator shared by both halves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Sense capacitors (62.5 fF each)
+     - Correction capacitors (node CORR, 125 fF to each summing node)
+     - Integrator
+   * - P1
+     - both plates on VCM
+     - on INT, while the summing nodes are held at VSS
+     - recharges CORR, with extra tail current
+   * - PQ
+     - floating
+     - floating, after the summing nodes have taken their sample
+     - idle
+   * - P2
+     - OUTP and OUTN onto GATE
+     - on VCM
+     - integrates the output CM
+   * - power-down
+     - floating
+     - floating
+     - off, GATE shorted to INT
+
+In P2 the sense capacitors put the output CM error e on GATE, and INT falls by 2 Csense/Cint e
+= 2e. CORR holds INT from the sampling edge on, and its step to VCM at the start of P2 puts
+Ccorr (VCM - INT) on each summing node, which moves the output by (INT - VCM) Ccorr/Cf. With
+Ccorr/Cf = 0.5 the error comes back as -e in the next conversion, a loop gain of 1.0 by the
+capacitor ratios. For example, an output CM 20 mV low lifts INT by 40 mV, and the next P2 starts
+20 mV higher.
+
+The step comes from VCM through a 32/64 um switch (about 2 ns at ss_cold), so the correction is
+complete long before the 18 ns read and does not move the output after it. How fast the
+integrator is only decides how much of its update reaches CORR by the sampling edge, which
+lowers the loop gain at a slow corner but moves no residue. The integrator is an NMOS pair with
+VCM on its other input and a PMOS mirror, so GATE rests at VCM and the sense capacitors need no
+replica. Its tail is twice a reference set by a res_high_po resistor, and in P1 six times the
+reference more is switched in, because CORR's 250 fF come back to INT from VCM there, up to
+100 fC a conversion.
+
+After power-down, GATE and INT wake together near VSS, and lifting GATE to VCM charges GATE's
+own capacitance through Cint. The first sample therefore finds INT 0.1 to 0.3 V above VCM,
+and the first correction lifts the output by 40 to 130 mV, against the stage's own 100 mV
+below VCM.
+
+Figures from ``signoff sim signoff/pilot_ring.toml correction`` at each corner on 2026-12-21
+(commit 18506b0, schematic). The bench holds the block alone with its phases from sources, its
+outputs 25 mV below and then above VCM through 1 kOhm, and its summing nodes at VSS. The gain
+is the change of the correction at the output between conversions over the sensed error, against
+two of the MDAC's MIM units stepped in the same run. The offset is the output CM at which the
+loop would rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain (row 0.3 to 1.2)
+     - Missing at 18 ns (row 0.25 %)
+     - Offset
+     - Bias, still
+     - Supply, average
+   * - tt
+     - 0.924
+     - 0.0000 %
+     - -7.3 mV
+     - 7.1 uA
+     - 14.4 uA
+   * - ss_cold
+     - 0.883
+     - 0.0014 %
+     - -5.3 mV
+     - 5.8 uA
+     - 11.5 uA
+   * - ss_hot
+     - 0.696
+     - 0.0000 %
+     - -5.1 mV
+     - 5.9 uA
+     - 12.6 uA
+   * - ff_hot
+     - 0.880
+     - 0.0000 %
+     - -3.4 mV
+     - 8.8 uA
+     - 17.5 uA
+
+The still bias is the reference and the tail (3.8 uA of tail at ss_cold). The average over a
+conversion adds the P1 tail and the charge for CORR. The self-biased inverter that this
+replaced drew 7.9 uA on average at tt in the same bench and missed both rows: 25 % missing at
+ss_cold, 5.3 % at ss_hot and 2.3 % at tt, and a loop gain of 1.28 at tt and 1.22 at ff_hot.
+
+The correction-loop bench (benches/cmloop.sp, outside CI) runs the residue path with its logic
+for 25 conversions of a still 100 mV input and steps the input CM to +25 mV at conversion 7,
+back at 13 and to -25 mV at 19, each step moving the uncorrected output CM by about 100 mV. In
+the table, cm_gain is the part of that move that the next conversion removes, cm_error the worst
+output CM error four and five conversions after the step, and residue_shift the worst move of
+the residue over the six conversions after it against the residue before the steps (the last
+two of the six in parentheses). Figures from ``signoff sim sweeps/long.toml cmloop --corner
+NAME --out build/cmloop.NAME`` on 2026-12-21 (commit 18506b0, ring amplifiers extracted, every
+other block a schematic), each run about 11 to 12 CPU minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm_gain, +25 / -25 mV
+     - cm_error, +25 / -25 mV
+     - residue_shift, +25 mV
+     - residue_shift, -25 mV
+   * - tt
+     - 0.915 / 0.879
+     - 12.3 / 7.3 mV
+     - -0.015 (-0.015) mV
+     - 0.026 (0.021) mV
+   * - ss_cold
+     - 0.578 / 0.773
+     - 10.7 / -8.0 mV
+     - -0.190 (0.119) mV
+     - 0.563 (0.096) mV
+   * - ss_hot
+     - 0.773 / 0.712
+     - 13.1 / 6.6 mV
+     - 0.034 (0.026) mV
+     - -0.021 (-0.017) mV
+   * - ff_hot
+     - 0.964 / 0.942
+     - 21.2 / 15.6 mV
+     - -0.022 (-0.001) mV
+     - -0.045 (-0.017) mV
+
+At ss_cold the loop removes only a third to a half of the error in each conversion, against a
+loop gain of 0.88 in the correction bench, whose outputs stand still. Here the outputs are still
+moving when the sense capacitors take them, and the output CM takes four to five conversions to
+come within 10 mV.
+Elsewhere the output CM rests 10 to 21 mV above VCM at the read (9.9 mV at tt, 10.2 mV at
+ss_hot and 18.4 mV at ff_hot with the input CM at VCM), because the loop holds the CM that the
+sense capacitors take as P2 falls, and the outputs fall by that much between the read and the
+end of P2. Every corner stays within the plan's 25 mV.
+
+The same bench on the self-biased inverter that this replaced (commit 9f9f042, same day) read
+a cm_gain of 0.953 and cm_error of -15.3 and -20.0 mV at tt, and 0.992 with -34.2 and -40.1 mV
+at ff_hot, where its rest point was outside the 25 mV.
+
 Results
 -------
 
