@@ -258,7 +258,8 @@ and the first correction lifts the output by 40 to 130 mV, against the stage's o
 below VCM.
 
 Figures from ``signoff sim signoff/pilot_ring.toml correction`` at each corner on 2026-12-21
-(commit 18506b0, schematic). The bench holds the block alone with its phases from sources, its
+(uncommitted, the design of commit 18506b0 with the bench's phases through 200 ohm, schematic).
+The bench holds the block alone with its phases from sources through 200 ohm, its
 outputs 25 mV below and then above VCM through 1 kOhm, and its summing nodes at VSS. The gain
 is the change of the correction at the output between conversions over the sensed error, against
 two of the MDAC's MIM units stepped in the same run. The offset is the output CM at which the
@@ -274,27 +275,27 @@ loop would rest.
      - Bias, still
      - Supply, average
    * - tt
-     - 0.924
+     - 0.919
      - 0.0000 %
-     - -7.3 mV
+     - -7.5 mV
      - 7.1 uA
      - 14.4 uA
    * - ss_cold
-     - 0.883
+     - 0.882
      - 0.0014 %
-     - -5.3 mV
+     - -5.6 mV
      - 5.8 uA
      - 11.5 uA
    * - ss_hot
-     - 0.696
+     - 0.685
      - 0.0000 %
-     - -5.1 mV
+     - -5.5 mV
      - 5.9 uA
      - 12.6 uA
    * - ff_hot
-     - 0.880
+     - 0.876
      - 0.0000 %
-     - -3.4 mV
+     - -4.0 mV
      - 8.8 uA
      - 17.5 uA
 
