@@ -492,7 +492,7 @@ the same day on the same commit read 0.003427 % and 9.2e-05 % at tt in settle (0
 ss_cold in gain (-0.59 % and 3.37 mV), where the residue has not settled by the read. Settle
 read 0.009026 % at ss_hot and 0.004066 % at ff_hot (0.0202 % and 0.00349 %), and the loop
 bench 87.8 and 65.3 degrees of phase margin at tt and ss_cold (88.3 and 63.8). Convert at tt
-counted no bad conversion and drew 1.3424 mW (1.33 mW), the 12 uW that the correction now adds,
+counted no bad conversion and drew 1.3424 mW (1.33 mW), about the 12 uW that the correction now adds,
 and wake at ff_hot read 1.28 cycles and 1.2506 uA in power-down (1.30 uA). Wake at ss_cold and
 the crossed corners were not rerun.
 
