@@ -343,10 +343,10 @@ other block a schematic), each run about 11 to 12 CPU minutes:
      - -0.022 (-0.001) mV
      - -0.045 (-0.017) mV
 
-At ss_cold the loop removes only a third to a half of the error in each conversion, against a
-loop gain of 0.88 in the correction bench, whose outputs stand still. Here the outputs are still
-moving when the sense capacitors take them, and the output CM takes four to five conversions to
-come within 10 mV.
+At ss_cold the next conversion removes 58 % and 77 % of the move, against a loop gain of 0.88
+in the correction bench, whose outputs stand still. Here the outputs are still moving when the
+sense capacitors take them, and the output CM takes four to five conversions to come within
+10 mV.
 Elsewhere the output CM rests 10 to 21 mV above VCM at the read (9.9 mV at tt, 10.2 mV at
 ss_hot and 18.4 mV at ff_hot with the input CM at VCM), because the loop holds the CM that the
 sense capacitors take as P2 falls, and the outputs fall by that much between the read and the
