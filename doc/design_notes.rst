@@ -556,8 +556,29 @@ ss_cold in gain (-0.59 % and 3.37 mV), where the residue has not settled by the 
 read 0.009026 % at ss_hot and 0.004066 % at ff_hot (0.0202 % and 0.00349 %), and the loop
 bench 87.8 and 65.3 degrees of phase margin at tt and ss_cold (88.3 and 63.8). Convert at tt
 counted no bad conversion and drew 1.3424 mW (1.33 mW), about the 12 uW that the correction now adds,
-and wake at ff_hot read 1.28 cycles and 1.2506 uA in power-down (1.30 uA). Wake at ss_cold and
-the crossed corners were not rerun.
+and wake at ff_hot read 1.28 cycles and 1.2506 uA in power-down (1.30 uA).
+
+The same held P2 of the merged design (settle at ss_cold on 2026-12-21, with the reset changes
+of section Control logic and clock driver, ring amplifiers extracted) shows what is left. CORR
+sits on VCM for the whole of P2, and the output CM stays between 0.891 and 0.888 V from 18 to
+195 ns. The difference creeps from 288.43 mV at 18 ns to 293.52 mV at 50 ns and 294.92 mV at
+100 ns, and in the same time VDZN falls from 0.731 to 0.712 and 0.704 V, with CTRLN following it
+within 1 mV, while VDZP rises from 0.525 to 0.536 V. The held step of the other sign (at
+454.7 ns) creeps from 599.68 to 605.05 mV with the same VDZN. So the creep now follows the
+deadzone bias alone, as it comes back from the kick of each P2 with a time constant of about
+35 ns at ss_cold, and moves the ring amplifier's trip point through its middle stage. Settling
+reads 2.211 % and stability 0.483 % there, gain -0.886 % (the plain fit's gain -1.109 %) and
+memory 2.895 mV (gain bench, same day).
+
+Wake at ss_cold on the merged design reads residues 19.98 % and 27.06 % off for the first two
+conversions and 0.77 to 1.41 % for the six after (0.88 to 2.99 % before), so no residue meets
+the settling row. The first two are further off than before for two reasons. The analog now
+leaves power-down with AWAKE, 5 ns ahead of tick 0 instead of 11.5 ns, so the bias has less time,
+and the first correction after power-down comes from an integrator that woke near VSS, which
+lifts the output by 40 to 130 mV (section Output common-mode correction of the residue amplifier
+document). At tt the first residue is now 0.206 % off and the second meets the row, so wake
+reads 2.284 cycles (1.28 before), and ss_hot 2.294 cycles (2.29). Both stay within the row's
+four.
 
 CI time
 -------

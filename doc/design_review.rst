@@ -9,7 +9,9 @@ from a second reading of the plan and were checked against the circuits as built
 rows marked C record where the first cut departs from the reviewed plan. The rows
 marked RV come from a reading of the first cut's netlists, benches and notes. Their
 switch figures come from operating-point runs of the kit's devices, and RV-6 and RV-7
-from whole-stage transient runs of the first cut at tt, ss_hot and ff_hot.
+from whole-stage transient runs of the first cut at tt, ss_hot and ff_hot. RV-8 and RV-9
+come from a reading of the drawn stage, with short transients of single blocks on the kit's
+models.
 
 The last column names the run or test that covers each finding. Where that run
 belongs to a part that is not built yet, it says so, and the part stands in
@@ -218,4 +220,28 @@ belongs to a part that is not built yet, it says so, and the part stands in
        acquisition_time, 12 ns, and acquisition_error, 1.2 mV).
        ``convert`` prints the sine's worst deviation from the ramp's fit at the best-fit
        sampling instant at every corner (row sine_accuracy, 1.2 mV).
-
+   * - RV-8
+     - high
+     - The correction integrator, an inverter self-biased at its trip point, drew 0.30 uA
+       at ss_cold and drove the correction capacitors in P2, so 56 % of the correction was
+       still missing at the 18 ns read and the output CM moved by about 10 mV after it.
+     - The correction capacitors hold the integrator's output through P1 and step to VCM
+       at the start of P2, and the sense capacitors integrate the output CM in P2. The
+       integrator is an NMOS pair against VCM whose tail, set by a res_high_po reference,
+       is 3.8 uA or more at every corner. A settle run with the old correction held still
+       put 0.47 of the 2.39 % at ss_cold on it, so settling still misses there from the
+       ring amplifier's own creep.
+     - ``correction`` at every corner (rows correction_gain, 0.3 to 1.2, and
+       correction_settling, 0.25 %). ``cmloop`` outside CI. settle, gain, wake and the
+       crossed corners rerun at ss_cold (design notes, section Common-mode correction and
+       the whole stage).
+   * - RV-9
+     - medium
+     - RESET_N reached only the logic. In reset with PD low, or after PD release with CLK
+       stopped, no phase was asserted and the ring amplifiers' gates floated with their
+       input inverters conducting: 0.93 mA at tt and 1.2 mA at ff_hot for the stage.
+     - The logic's AWAKE output, high once the release is through its synchronizer, holds
+       the analog in power-down until then, and reset stops CLK at the macro input as PD
+       does.
+     - ``reset`` at ff_hot (row reset_current, 5 uA), in reset with CLK running and after
+       PD release with CLK stopped. ``wake`` at every corner.
