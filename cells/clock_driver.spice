@@ -43,12 +43,13 @@ XMp_run run stop VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 
 * The first gate is a NAND with run, so a clock that keeps running in power-down or reset
 * toggles nothing inside. A release while CLK is high can give CLKG one short first
 * pulse, which the logic's release synchronizer absorbs.
-XMn_clk_b clk_b CLK clk_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMn_clk_s clk_s run VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMp_clk_b clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMp_clk_s clk_b run VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMn_clk_i clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XMp_clk_i clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+* Half the unit width, because the chain drives only the stop latch and the clock gate.
+XMn_clk_b clk_b CLK clk_s VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMn_clk_s clk_s run VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_clk_b clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
+XMp_clk_s clk_b run VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
+XMn_clk_i clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
+XMp_clk_i clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
 
 * stop latch, transparent while CLK is low
 XMn_latch_pass latch clk_b stop VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
@@ -63,16 +64,18 @@ XMp_hold_2 latch clk_b hold_p VDD sky130_fd_pr__pfet_01v8 w=1.34 l=0.25 ad=0.389
 * clock gate
 * stop also enters the gate directly, so CLKG falls at once. That can only shorten a
 * high pulse, never start one, and PDL or RESET_N resets the logic at the same moment.
+* CLKG drives one cell input, the root of the logic's clock tree, and its wire, so the gate
+* and the CLKG inverter are at half the unit width too.
 XMn_enable_1 enable latch VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMn_enable_2 enable stop VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_enable_1 enable_p latch VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMp_enable_2 enable stop enable_p VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMn_gate_1 gate_n clk_i gate_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMn_gate_2 gate_s enable VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMp_gate_1 gate_n clk_i VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMp_gate_2 gate_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
-XMn_clkg CLKG gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
-XMp_clkg CLKG gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=1
+XMn_gate_1 gate_n clk_i gate_s VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMn_gate_2 gate_s enable VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_gate_1 gate_n clk_i VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
+XMp_gate_2 gate_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
+XMn_clkg CLKG gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_clkg CLKG gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 
 * phase request inverters
 XMn_l1_b l1_b L1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1

@@ -46,7 +46,9 @@ inverse of that stop signal, so a clock that runs on in power-down or reset togg
 nothing inside. It then passes a latch that is transparent while CLK is low and then an
 AND with the latched and the direct stop signal, so CLKG is low in power-down and reset
 and its first edge after release is a whole one. AWAKE never enters the clock path,
-because the clock must run for the logic to raise it.
+because the clock must run for the logic to raise it. The CLK NAND, its inverter, the
+clock gate and the CLKG inverter are at half the unit width, because CLKG drives a single
+cell input, the root of the logic's clock tree.
 
 Reset, power-down and wake
 --------------------------
@@ -92,11 +94,12 @@ Results
 -------
 
 From ``signoff sim`` runs of benches/clock.sp at the four corners on 2026-12-21, with the
-clock stop and AWAKE in place (uncommitted), on the schematic, with the logic in d_cosim
+clock path at half width (uncommitted), on the schematic, with the logic in d_cosim
 at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
 P1E and PQ 150 fF, AZ 30 fF). These loads predate the larger feedback switches of the
 second cut, which add about 250 fF of gate to P2 and P2B. The whole-stage benches carry
-the real loads.
+the real loads. Runs of the same day before the trim (commit 7fa3c2a) gave the same
+edges and delays within 0.3 ps, and only the two power-down figures differ.
 
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot      
@@ -109,8 +112,8 @@ AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.89 0.79 to 1.06 0.78 to 1.10 0.53 t
 Least non-overlap at 10 % (ns)     0.43         0.53         0.53         0.37
 Worst 10-90 % edge (ps)            152          187          183          137
 P2 low after PD in P2 (ns)         1.13         1.28         1.42         1.02
-Highest phase in power-down (mV)   0.0016       0.036        1.2          0.0017
-CLKG in power-down (mV)            0.042        0.037        0.052        0.051
+Highest phase in power-down (mV)   0.0015       0.044        1.2          0.0017
+CLKG in power-down (mV)            0.030        0.029        0.040        0.033
 ================================== ============ ============ ============ ============
 
 The handover to the next stage, from ``signoff sim`` runs of the same bench on
@@ -125,8 +128,15 @@ P2 fall (50 %) after AMP (ns)      1.91         2.33         2.40         1.63
 P2 fall start after the edge (ns)  1.73         2.13         2.19         1.47
 ================================== ============ ============ ============ ============
 
-The runs of 2026-12-21 above give the same three figures. The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
-1 ns later than the bench's.
+The runs of 2026-12-21 above give the same three figures. The row handover asks 1 ns for
+the last figure, which allows a next stage that samples up to 1 ns later than the bench's.
+
+CLKG follows CLK by 0.30 ns at tt on rising edges (0.26 ns before the trim), from copies
+of the bench with the driver's supplies split (uncommitted, same day), with the bench's
+10 fF on CLKG. Every phase follows CLKG. The phases' real loads differ from
+the bench's. In a copy of the power testbench (uncommitted, same day) P1B rises in 233 ps
+at tt and 288 ps at ss_cold, over the 200 ps target, and every other phase edge stays
+under 170 ps (Design notes, Control logic and clock driver).
 
 Not built yet
 -------------

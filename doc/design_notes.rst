@@ -415,6 +415,16 @@ tt gives 9.61 ns and 0.060 mV (CI 9.61 ns and 0.053 mV) and settle at ss_hot 0.0
 0.0202 %), from runs of the same day. Gain, mismatch, settle40, convert and the two long
 benches were not run on this change.
 
+P1B rises too slowly on its real load. The clock bench drives 400 fF on P1B, but in a copy
+of the power testbench (2026-12-21, uncommitted, ring amplifiers extracted and every other
+block a schematic) the switches on P1B draw as much charge as 573 fF. Most of that gate
+width is in the PMOS sampling switches of the MDAC and the comparators. There P1B rises in
+233 ps at tt and 288 ps at ss_cold, against 152 and 186 ps in the clock bench and the 200 ps
+target, while every other phase edge stays under 170 ps. The loads on PQ, P1E and P2 are
+lighter than the bench's. This is not fixed yet. P1B's final stage would need about 1.5
+times its PMOS width, about 8 uW more at tt by estimate, and the clock bench's loads should
+first follow the measured ones (Active power, section What the currents are made of).
+
 
 Common-mode correction and the whole stage
 ------------------------------------------

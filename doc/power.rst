@@ -22,10 +22,10 @@ configuration:
 Power by block
 --------------
 
-The figures come from the power testbench at tt on 2026-12-21, uncommitted (the design of commit
-9f9f042, unchanged since f4c49d5). The ring amplifiers were extracted from their layout
-(capacitance only) and every other block was a schematic. The run took 7.6 CPU minutes. The
-budgets are those of pilot-ring architecture, section Budgets.
+The figures come from the power testbench at tt on 2026-12-21, uncommitted (commit 7fa3c2a with
+the clock path at half width, as described in Room to trim). The ring amplifiers were extracted
+from their layout (capacitance only) and every other block was a schematic. The run took
+6.6 CPU minutes. The budgets are those of pilot-ring architecture, section Budgets.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +51,9 @@ budgets are those of pilot-ring architecture, section Budgets.
      - 60
      - 10
    * - Clock driver
-     - 364.9
+     - 342.4
      - 70 (with the MDAC's VDD)
-     - 327
+     - 272
    * - MDAC decode and well ties (VDD)
      - 31.9
      -
@@ -75,30 +75,29 @@ budgets are those of pilot-ring architecture, section Budgets.
      -
      -
    * - Sum
-     - 1326.6
+     - 1304.2
      - 817
-     - 510
+     - 487
 
-The sum is 1.3266 mW. A convert run at tt from the same worktree on the same day read
-1.3267 mW, and the CI run of 2026-12-21 on commit f4c49d5 read 1.33 mW. The zero-volt sources and
-the split supplies leave the circuit as it was, so we put the 0.1 uW down to the time steps, which
-differ slightly between the two netlists (21,450 against 21,421 points).
+The sum is 1.3042 mW, and a convert run at tt of the same design on the same day read 1.3042 mW
+too. Before the clock path was trimmed, the same testbench read 1.3266 mW with 364.9 uW in the
+clock driver (the design of commit 9f9f042, on the same day), and the CI run of 2026-12-21 on
+commit f4c49d5 read 1.33 mW. The other blocks moved by less than 0.02 uW each.
 
-The stage is over the budgeted 0.82 mW by 0.51 mW (62 %). Nearly all of it is in two lines: the
-ring amplifiers (257 uW) and the clock driver with the switches it drives (327 uW). The
+The stage is over the budgeted 0.82 mW by 0.49 mW (60 %). Nearly all of it is in two lines: the
+ring amplifiers (257 uW) and the clock driver with the switches it drives (272 uW). The
 comparators and the ladder are over by 10 and 14 uW, and the bias, the correction and the
-reference charge are together 98 uW under. The row's 1.5 mW leaves 173 uW for the logic, against
+reference charge are together 98 uW under. The row's 1.5 mW leaves 196 uW for the logic, against
 the 0.2 mW budgeted for it.
 
 What the currents are made of
 -----------------------------
 
-The power testbench also prints each block's power drawn while P2 is high (P2 is high for 51.3 %
+The power testbench also prints each block's power drawn while P2 is high (P2 is high for 51.4 %
 of the window), the ladder's power in P2 and the clock driver's power in the half periods of CLK
-that hold no phase edge. The gate loads below are estimates from the netlists, with about
-8.3 fF/um2 of gate area and 0.5 fF/um of overlap, plus the estimated wire loads.
+that hold no phase edge.
 
-The ring amplifiers draw 443.6 uW of their 687.0 uW in P2, so the pair takes about 480 uA on
+The ring amplifiers draw 443.7 uW of their 687.0 uW in P2, so the pair takes about 480 uA on
 average while P2 is high and 280 uA outside it. Outside P2 only the input inverters and their diode
 loads conduct, held near their trip point by the auto-zero. In P2 each half's
 middle stage (its two starved inverters) adds about 100 uA, with the slewing at the start of P2 on
@@ -114,9 +113,96 @@ The ladder's string draws 22.7 uW in P2, when no slice takes charge from the tap
 14.1 uW is the charge of the slices' reference plates, which every P1 takes from the taps after
 they were held at ground.
 
-The clock driver draws 51.6 uW at 200 MHz in its CLK buffers, clock gate and CLKG driver. The
-other 313 uW comes with the phase edges, once a conversion each way. The switches put about
-3.2 pF on the phases:
+The clock driver draws 342.4 uW. We split it by stage in a copy of the power testbench
+(uncommitted, same day and design), in which every PMOS of the driver that meets VDD takes its
+current through a zero-volt source of its own. A stage's figure is what its PMOS draw, so it holds
+the charge of the stage's output node (the next stage's gates, its own drains, the wire) and any
+crossover current. The CLK path is the CLK NAND, its inverter and the clock gate's NAND, with the
+CLKG inverter as its final stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Gates and first stages (uW)
+     - Pre-drivers (uW)
+     - Final stages (uW)
+     - Sum (uW)
+   * - CLK path
+     - 23.4
+     -
+     - 4.0
+     - 27.5
+   * - P1 and P1B
+     - 9.1
+     - 32.3
+     - 82.3
+     - 123.7
+   * - P2 and P2B, with P2's fall delay
+     - 12.9
+     - 26.5
+     - 49.0
+     - 88.4
+   * - P1E and P1EB
+     - 10.7
+     - 14.4
+     - 17.0
+     - 42.0
+   * - PQ and PQB
+     - 7.0
+     - 13.4
+     - 13.9
+     - 34.3
+   * - AZ and AZB
+     - 1.9
+     - 3.6
+     - 7.7
+     - 13.2
+   * - Phase requests, sample gate, P1E and P1 delays
+     - 13.4
+     -
+     -
+     - 13.4
+   * - Sum
+     - 78.3
+     - 90.2
+     - 173.9
+     - 342.4
+
+The CLK path's 27.5 uW agrees with the testbench's own estimate from the half periods without a
+phase edge (27.8 uW). Before the trim below, the same copy on commit 7fa3c2a gave 50.0 uW in the
+CLK path (13.2 in the NAND, 12.6 in the inverter, 17.8 in the clock gate and 6.4 in CLKG), and the
+phase chains drew the same as now.
+
+The phases' final stages carry the switches' gate charge, the wire loads and their own drains
+and overlap. The clock testbench drives fixed capacitors, so there the final stages' own share is
+their power less C V^2 f of the load, 43 uW in all. That leaves about 127 uW for the switches and
+wires, which is 1.56 pF at C V^2 f. Per phase, the load that draws the same charge is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Measured load (fF)
+     - Clock testbench (fF)
+   * - P1, P1B
+     - 253, 573
+     - 400, 400
+   * - P2, P2B
+     - 187, 253
+     - 300, 300
+   * - P1E, P1EB
+     - 57, 77
+     - 150, 150
+   * - PQ, PQB
+     - 32, 57
+     - 150, 150
+   * - AZ, AZB
+     - 37, 38
+     - 30, 30
+
+The gate-area estimate from the netlists (about 8.3 fF/um2 of gate area and 0.5 fF/um of
+overlap, plus the estimated wire loads) put about 3.2 pF on the phases:
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +226,17 @@ other 313 uW comes with the phase edges, once a conversion each way. The switche
      - 220
      - 60
 
-At C V^2 f these 3.2 pF take about 260 uW, and the drivers' own stages and their crossover
-current the other 53 uW or so. The budget's 70 uW for the clock driver and the switches would allow
-about 0.86 pF in all, so that line cannot be met by trimming the driver.
+It counts the whole gate area over the whole swing, while a switch's channel forms only over the
+part of the swing beyond its threshold from the signal, so the switches draw about half that
+charge. The drivers' own stages therefore take the larger share: 90 uW in the pre-drivers, nearly
+all of it the final stages' gates, 43 uW in the final stages' drains and 55 uW in the gates, first
+stages and delays. Crossover current is small. A copy of the clock testbench with every device's
+rail on its own source, integrating each PMOS's current while its output falls and each NMOS's
+while it rises, puts it at about 12 uW in the whole driver before the trim and 7 uW in the phase
+chains, close to that method's resolution.
+
+The switches and wires alone take 127 uW, so the budget's 70 uW for the clock driver and the
+switches cannot be met by trimming the driver.
 
 The MDAC draws 31.9 uW from VDD, almost all outside P2. Each switch well returns to VDD when its
 switch opens (the input wells as P1 falls, the feedback wells as P2 falls) and swings back to the
@@ -155,8 +249,50 @@ Room to trim
 ------------
 
 The ring amplifiers are not redesigned now, so their 257 uW stays. The clock driver's line cannot
-reach its budget, as shown above. The candidates below leave the ring amplifier alone. None has
-been simulated, and the savings are estimates from the figures above.
+reach its budget, as shown above.
+
+The clock path has been trimmed. The CLK NAND, its inverter, the clock gate's NAND and the CLKG
+inverter are at half their former width, because they drive only the stop latch, the clock gate
+and CLKG, which on silicon is one cell input at the root of the logic's clock tree. The clock
+driver went from 364.9 to 342.4 uW (power testbench at tt, same day, before on commit 7fa3c2a
+and after uncommitted), a saving of 22.5 uW, and the stage from 1.3266 to 1.3042 mW.
+
+The smaller gates delay CLKG by 41 ps more at tt (0.30 ns after CLK on rising edges, in the clock
+testbench with its 10 fF on CLKG), and every phase moves with CLKG. No edge or delay between
+phases in the clock testbench moved by more than 0.3 ps at any of the four corners (Control logic
+and clock driver, section Results). Row acquisition_time does move. Its testbench steps the input
+at fixed times from CLK and reports the lead measured to the actual sampling edge, so the same
+inputs now read as still for longer before the edge, with smaller errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Acquire testbench, 10 ns lead
+     - acquisition_ns before
+     - acquisition_ns after
+     - error_mv before
+     - error_mv after
+   * - ss_hot
+     - 11.94
+     - 11.97
+     - 0.094
+     - 0.069
+   * - ss_cold
+     - 11.88
+     - 11.93
+     - 0.505
+     - 0.474
+
+Both runs are of 2026-12-21, before on commit 7fa3c2a and after uncommitted. The row's limit is
+12 ns, so the trim takes 0.03 ns of its margin at ss_hot. Keeping the CLK NAND and its inverter
+at full width would hold the delay at 0.26 ns and save about 15 uW instead of 22 (15.5 against
+22.7 uW in the clock testbench at tt).
+
+The phase pre-drivers were not resized. The measurement above leaves them almost no crossover
+current to cut, and a lower fan-out would only add gate charge.
+
+The candidates below leave the ring amplifier alone. None has been simulated, and the savings are
+estimates from the figures above.
 
 .. list-table::
    :header-rows: 1
@@ -164,17 +300,13 @@ been simulated, and the savings are estimates from the figures above.
    * - Change
      - Saving (uW)
      - Rows that could move
-   * - CLK NAND, its inverter, the clock gate's NAND and the CLKG inverter at half width
-     - 20 to 25
-     - handover, wake and the logic's timing. CLKG must still drive the logic's clock tree,
-       whose load comes with the flow
-   * - Phase pre-drivers resized to cut crossover current, after a clock driver testbench with
-       the stages on separate sources has measured the 53 uW
-     - 10 to 25
-     - handover, sampling_skew, acquisition_time, settling
+   * - PQ, PQB, P1E and P1EB final stages and pre-drivers at half width
+     - about 20
+     - sampling_skew (P1E and P1EB). The clock testbench's 150 fF on these phases is two to five
+       times the measured load, and with it the halved stages would miss the 200 ps edge target
    * - Comparators' sampling switches (4/12 um) and their well ties at half width, with the P1
        and P1B drivers scaled to match
-     - about 45
+     - about 45 on the gate-area estimate, nearer 25 on the measured loads
      - sampling_skew, because the slices' input time constant was set to track the MDAC's
        (1.26 ns at mid-scale at ss_cold in Sub-ADC: comparators and reference ladder, section
        Results), and threshold_1..6
@@ -188,9 +320,9 @@ been simulated, and the savings are estimates from the figures above.
      - settling and gain at ss_cold, because the correction charge reaches the summing nodes
        more slowly (4.6 ns at ss_cold by the cell's own estimate)
 
-The clock gate is the least risky of these. With it and the pre-drivers the stage would save about
-30 to 50 uW, more than the 27 uW that the logic needs if it draws the budgeted 0.2 mW. The
-comparators' switches give more but put the skew row at risk at ss_cold.
+With the clock path trimmed, the row's 1.5 mW leaves the logic 196 uW, 4 uW short of the 0.2 mW
+budgeted for it. The PQ and P1E stages would cover that, but the clock testbench's loads must
+first follow the switches (Design notes, Control logic and clock driver).
 
 The deadzone bias is under its budget, but its VDZN and VDZP branches at half width (with their
 diodes halved too, so that VDZN and VDZP stay where they are) would save about 40 uW, if the
