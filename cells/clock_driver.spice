@@ -43,13 +43,14 @@ XMp_run run stop VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 
 * The first gate is a NAND with run, so a clock that keeps running in power-down or reset
 * toggles nothing inside. A release while CLK is high can give CLKG one short first
 * pulse, which the logic's release synchronizer absorbs.
-* Half the unit width, because the chain drives only the stop latch and the clock gate.
-XMn_clk_b clk_b CLK clk_s VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XMn_clk_s clk_s run VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XMp_clk_b clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
-XMp_clk_s clk_b run VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
-XMn_clk_i clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XMp_clk_i clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=1
+* Kept at the unit width: at half width CLKG followed CLK 41 ps later, which the acquisition
+* time at ss_hot reads one for one.
+XMn_clk_b clk_b CLK clk_s VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMn_clk_s clk_s run VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=1
+XMp_clk_b clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMp_clk_s clk_b run VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
+XMn_clk_i clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XMp_clk_i clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 
 * stop latch, transparent while CLK is low
 XMn_latch_pass latch clk_b stop VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.25 ad=0.302 as=0.302 pd=2.66 ps=2.66 m=1
