@@ -94,7 +94,8 @@ Results
 -------
 
 From ``signoff sim`` runs of benches/clock.sp at the four corners on 2026-12-21, with the
-clock path at half width (uncommitted), on the schematic, with the logic in d_cosim
+clock gate and the CLKG inverter at half width (the design as committed), on the schematic,
+with the logic in d_cosim
 at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
 P1E and PQ 150 fF, AZ 30 fF). These loads predate the larger feedback switches of the
 second cut, which add about 250 fF of gate to P2 and P2B. The whole-stage benches carry
@@ -112,8 +113,8 @@ AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.89 0.79 to 1.06 0.78 to 1.10 0.53 t
 Least non-overlap at 10 % (ns)     0.43         0.53         0.53         0.37
 Worst 10-90 % edge (ps)            152          187          183          137
 P2 low after PD in P2 (ns)         1.13         1.28         1.42         1.02
-Highest phase in power-down (mV)   0.0015       0.044        1.2          0.0017
-CLKG in power-down (mV)            0.030        0.029        0.040        0.033
+Highest phase in power-down (mV)   0.0016       0.036        1.2          0.0008
+CLKG in power-down (mV)            0.040        0.038        0.051        0.047
 ================================== ============ ============ ============ ============
 
 The handover to the next stage, from ``signoff sim`` runs of the same bench on
@@ -131,9 +132,11 @@ P2 fall start after the edge (ns)  1.73         2.13         2.19         1.47
 The runs of 2026-12-21 above give the same three figures. The row handover asks 1 ns for
 the last figure, which allows a next stage that samples up to 1 ns later than the bench's.
 
-CLKG follows CLK by 0.30 ns at tt on rising edges (0.26 ns before the trim), from copies
-of the bench with the driver's supplies split (uncommitted, same day), with the bench's
-10 fF on CLKG. Every phase follows CLKG. The phases' real loads differ from
+CLKG follows CLK by 0.26 ns at tt on rising edges, from copies of the bench with the
+driver's supplies split (uncommitted, same day), with the bench's 10 fF on CLKG. With the CLK
+NAND and its inverter at half width as well, it followed by 0.30 ns, and the acquisition time
+at ss_hot grew from 11.94 to 11.97 ns against its 12 ns row, so those two gates keep the unit
+width. Every phase follows CLKG. The phases' real loads differ from
 the bench's. In a copy of the power testbench (uncommitted, same day) P1B rises in 233 ps
 at tt and 288 ps at ss_cold, over the 200 ps target, and every other phase edge stays
 under 170 ps (Design notes, Control logic and clock driver).

@@ -88,7 +88,7 @@ layout/plot_layout.py):
 | INP, INN | input | signal, CM within VCM +-25 mV, +-0.6 V differential full scale; see the acquisition note below |
 | OUTP, OUTN | output | residue, valid 18 ns after P2 rises (about 19 ns after AMP rises) until P2 falls, 1.6 to 2.4 ns after AMP falls |
 | CLK | input | 8 times the sample rate (200 MHz at 25 MS/s); may run or stop in power-down |
-| RESET_N | input | asynchronous reset of the logic |
+| RESET_N | input | asynchronous reset, active low: it holds the logic, stops CLK at the macro input and keeps the analog in power-down until the release has passed the logic's synchronizer |
 | PD | input | power-down request, asynchronous |
 | CODE2..CODE0 | output | decision of the last conversion plus 3, changes on the CLK edge that starts tick 5 |
 | READY | output | high from the third CODE after reset or power-down release |
