@@ -70,8 +70,9 @@ Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prin
 
 ![Residue and control gates through P2](doc/settle_tt.png)
 
-scripts/plot_settle.py drew the plot from the settle run at tt of the CI run of commit 2ffb1ba,
-before the third cut of the ring amplifier (`make plot` renews it from a fresh run).
+scripts/plot_settle.py drew the plot from a `signoff sim` settle run at tt of 2026-12-21 on the
+design of commit 7c99239, with the ring amplifiers extracted (`make plot` renews it from a fresh
+run).
 
 The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 80.1 x 22.7 um, LVS
 matched, no DRC error in the kit's KLayout deck or Magic's full rules; picture by
