@@ -425,6 +425,13 @@ lighter than the bench's. This is not fixed yet. P1B's final stage would need ab
 times its PMOS width, about 8 uW more at tt by estimate, and the clock bench's loads should
 first follow the measured ones (Active power, section What the currents are made of).
 
+Halving the whole CLK path (the CLK NAND, its inverter, the clock gate's NAND and the CLKG
+inverter) saved 22.5 uW at tt, but CLKG then followed CLK 41 ps later, and the acquire bench,
+which steps the input at fixed times from CLK, read 11.97 ns at ss_hot against the row's 12 ns
+(11.94 ns before). The CLK NAND and its inverter went back to the unit width. The clock gate and
+CLKG stay halved, which saves 12.2 uW (power bench at tt) and reads 11.92 ns at ss_hot (acquire
+bench, commit 7c99239, 2026-12-21, ring amplifiers extracted).
+
 
 Common-mode correction and the whole stage
 ------------------------------------------

@@ -22,10 +22,11 @@ configuration:
 Power by block
 --------------
 
-The figures come from the power testbench at tt on 2026-12-21, uncommitted (commit 7fa3c2a with
-the clock path at half width, as described in Room to trim). The ring amplifiers were extracted
-from their layout (capacitance only) and every other block was a schematic. The run took
-6.6 CPU minutes. The budgets are those of pilot-ring architecture, section Budgets.
+The figures come from the power testbench at tt on 2026-12-21, on the design of commit 7c99239
+(the correction delivered from VCM, the analog held down in reset, and the clock gate and CLKG
+inverter at half width, as described in Room to trim). The ring amplifiers were extracted from
+their layout (capacitance only) and every other block was a schematic. The budgets are those of
+pilot-ring architecture, section Budgets.
 
 .. list-table::
    :header-rows: 1
@@ -35,39 +36,39 @@ from their layout (capacitance only) and every other block was a schematic. The 
      - Budget (uW)
      - Over budget (uW)
    * - Ring amplifiers, both halves
-     - 687.0
+     - 692.9
      - 430
-     - 257
+     - 263
    * - Deadzone bias
-     - 117.3
+     - 117.4
      - 144
      - -27
-   * - Common-mode correction (VDD 15.2, VCM 1.0)
-     - 16.2
+   * - Common-mode correction (VDD 24.7, VCM -1.6)
+     - 23.1
      - 70
-     - -54
+     - -47
    * - Comparators, all six
      - 70.2
      - 60
      - 10
    * - Clock driver
-     - 342.4
+     - 352.7
      - 70 (with the MDAC's VDD)
-     - 272
+     - 314
    * - MDAC decode and well ties (VDD)
-     - 31.9
+     - 31.8
      -
      -
-   * - Reference ladder (string 22.7, comparators' tap charge 14.1)
-     - 36.8
+   * - Reference ladder (string 22.7, comparators' tap charge 13.9)
+     - 36.6
      - 23
      - 14
    * - MDAC reference charge
-     - 2.8
+     - 3.1
      - 20 (with the next stage's share)
-     - -18
+     - -17
    * - Next stage's reference share
-     - -0.4
+     - -0.8
      -
      -
    * - Logic (d_cosim)
@@ -75,19 +76,20 @@ from their layout (capacitance only) and every other block was a schematic. The 
      -
      -
    * - Sum
-     - 1304.2
+     - 1327.0
      - 817
-     - 487
+     - 510
 
-The sum is 1.3042 mW, and a convert run at tt of the same design on the same day read 1.3042 mW
-too. Before the clock path was trimmed, the same testbench read 1.3266 mW with 364.9 uW in the
-clock driver (the design of commit 9f9f042, on the same day), and the CI run of 2026-12-21 on
-commit f4c49d5 read 1.33 mW. The other blocks moved by less than 0.02 uW each.
+On the design of commit 9f9f042 the same testbench read 1.3266 mW, and the CI run of 2026-12-21
+on commit f4c49d5 read 1.33 mW in convert. Against 9f9f042 the clock driver draws 12.2 uW less,
+and the correction 6.9 uW more, because its integrator now has a tail of its own with more
+current in P1 (Residue amplifier, section Output common-mode correction). The ring amplifiers
+draw 5.9 uW more and the MDAC 3.0 uW more, which we have not traced. The sum is unchanged.
 
-The stage is over the budgeted 0.82 mW by 0.49 mW (60 %). Nearly all of it is in two lines: the
-ring amplifiers (257 uW) and the clock driver with the switches it drives (272 uW). The
+The stage is over the budgeted 0.82 mW by 0.51 mW (62 %). Nearly all of it is in two lines: the
+ring amplifiers (263 uW) and the clock driver with the switches it drives (314 uW). The
 comparators and the ladder are over by 10 and 14 uW, and the bias, the correction and the
-reference charge are together 98 uW under. The row's 1.5 mW leaves 196 uW for the logic, against
+reference charge are together 91 uW under. The row's 1.5 mW leaves 173 uW for the logic, against
 the 0.2 mW budgeted for it.
 
 What the currents are made of
@@ -97,14 +99,15 @@ The power testbench also prints each block's power drawn while P2 is high (P2 is
 of the window), the ladder's power in P2 and the clock driver's power in the half periods of CLK
 that hold no phase edge.
 
-The ring amplifiers draw 443.7 uW of their 687.0 uW in P2, so the pair takes about 480 uA on
+The ring amplifiers draw 446.4 uW of their 692.9 uW in P2, so the pair takes about 480 uA on
 average while P2 is high and 280 uA outside it. Outside P2 only the input inverters and their diode
 loads conduct, held near their trip point by the auto-zero. In P2 each half's
 middle stage (its two starved inverters) adds about 100 uA, with the slewing at the start of P2 on
 top.
 
 The deadzone bias draws a steady 65 uA in its replica and its two diode branches. The correction
-draws about 8.5 uA in its integrator and the replica of it, and 1.0 uW from VCM.
+draws about 13.7 uA from VDD on average in its reference, its tail and the tail's extra current
+in P1, and returns 1.6 uW to VCM.
 
 The comparators draw 69.8 of their 70.2 uW outside P2, when the StrongARMs fire in PQ and are
 precharged as PQ ends, and in their latch clock buffers. That is about 6.5 uA a slice.
@@ -113,8 +116,9 @@ The ladder's string draws 22.7 uW in P2, when no slice takes charge from the tap
 14.1 uW is the charge of the slices' reference plates, which every P1 takes from the taps after
 they were held at ground.
 
-The clock driver draws 342.4 uW. We split it by stage in a copy of the power testbench
-(uncommitted, same day and design), in which every PMOS of the driver that meets VDD takes its
+The clock driver draws 352.7 uW. We split it by stage in a copy of the power testbench
+(uncommitted, same day) on the design with the whole CLK path at half width, which drew
+342.4 uW (Room to trim), in which every PMOS of the driver that meets VDD takes its
 current through a zero-volt source of its own. A stage's figure is what its PMOS draw, so it holds
 the charge of the stage's output node (the next stage's gates, its own drains, the wire) and any
 crossover current. The CLK path is the CLK NAND, its inverter and the clock gate's NAND, with the
@@ -170,9 +174,10 @@ CLKG inverter as its final stage.
      - 342.4
 
 The CLK path's 27.5 uW agrees with the testbench's own estimate from the half periods without a
-phase edge (27.8 uW). Before the trim below, the same copy on commit 7fa3c2a gave 50.0 uW in the
-CLK path (13.2 in the NAND, 12.6 in the inverter, 17.8 in the clock gate and 6.4 in CLKG), and the
-phase chains drew the same as now.
+phase edge (27.8 uW). Before any trim, the same copy on commit 7fa3c2a gave 50.0 uW in the CLK path
+(13.2 in the NAND, 12.6 in the inverter, 17.8 in the clock gate and 6.4 in CLKG), and the phase
+chains drew the same as with the trim. On the committed design, with the CLK NAND and its inverter
+back at the unit width, the testbench's own estimate of the CLK path reads 37.5 uW.
 
 The phases' final stages carry the switches' gate charge, the wire loads and their own drains
 and overlap. The clock testbench drives fixed capacitors, so there the final stages' own share is
@@ -238,55 +243,52 @@ chains, close to that method's resolution.
 The switches and wires alone take 127 uW, so the budget's 70 uW for the clock driver and the
 switches cannot be met by trimming the driver.
 
-The MDAC draws 31.9 uW from VDD, almost all outside P2. Each switch well returns to VDD when its
+The MDAC draws 31.8 uW from VDD, almost all outside P2. Each switch well returns to VDD when its
 switch opens (the input wells as P1 falls, the feedback wells as P2 falls) and swings back to the
 signal when it closes, so every conversion recharges the n-wells' estimated 85 and 55 fF and the
 junctions of the PMOS switches in them from VDD. The decode gates add a little. The layout will
-replace the estimated well capacitance. The unit capacitors' reference charge is 2.8 uW. The next
-stage takes 9.9 uW from the references outside P2 and returns 10.3 uW while it samples in P2.
+replace the estimated well capacitance. The unit capacitors' reference charge is 3.1 uW. The next
+stage returns 10.9 uW to the references while it samples in P2 and takes a little more than that
+outside P2 (9.9 and 10.3 uW on the design of commit 9f9f042).
 
 Room to trim
 ------------
 
-The ring amplifiers are not redesigned now, so their 257 uW stays. The clock driver's line cannot
+The ring amplifiers are not redesigned now, so their 263 uW over budget stays. The clock driver's line cannot
 reach its budget, as shown above.
 
-The clock path has been trimmed. The CLK NAND, its inverter, the clock gate's NAND and the CLKG
-inverter are at half their former width, because they drive only the stop latch, the clock gate
-and CLKG, which on silicon is one cell input at the root of the logic's clock tree. The clock
-driver went from 364.9 to 342.4 uW (power testbench at tt, same day, before on commit 7fa3c2a
-and after uncommitted), a saving of 22.5 uW, and the stage from 1.3266 to 1.3042 mW.
-
-The smaller gates delay CLKG by 41 ps more at tt (0.30 ns after CLK on rising edges, in the clock
-testbench with its 10 fF on CLKG), and every phase moves with CLKG. No edge or delay between
-phases in the clock testbench moved by more than 0.3 ps at any of the four corners (Control logic
-and clock driver, section Results). Row acquisition_time does move. Its testbench steps the input
-at fixed times from CLK and reports the lead measured to the actual sampling edge, so the same
-inputs now read as still for longer before the edge, with smaller errors:
+The clock path has been trimmed. The clock gate's NAND and the CLKG inverter are at half their
+former width, because they drive only CLKG, which on silicon is one cell input at the root of the
+logic's clock tree. A first trim halved the CLK NAND and its inverter too, and the clock driver went
+from 364.9 to 342.4 uW (power testbench at tt, same day, before on commit 7fa3c2a and after
+uncommitted). The smaller gates delayed CLKG by 41 ps more at tt (0.30 ns after CLK on rising
+edges, in the clock testbench with its 10 fF on CLKG), and every phase moves with CLKG. No edge or
+delay between phases in the clock testbench moved by more than 0.3 ps at any of the four corners
+(Control logic and clock driver, section Results), but row acquisition_time did move. Its
+testbench steps the input at fixed times from CLK and reports the lead measured to the actual
+sampling edge, so the same inputs read as still for longer before the edge:
 
 .. list-table::
    :header-rows: 1
 
    * - Acquire testbench, 10 ns lead
      - acquisition_ns before
-     - acquisition_ns after
-     - error_mv before
-     - error_mv after
+     - acquisition_ns, whole CLK path halved
+     - acquisition_ns, as committed
    * - ss_hot
      - 11.94
      - 11.97
-     - 0.094
-     - 0.069
+     - 11.92
    * - ss_cold
      - 11.88
      - 11.93
-     - 0.505
-     - 0.474
+     - not run
 
-Both runs are of 2026-12-21, before on commit 7fa3c2a and after uncommitted. The row's limit is
-12 ns, so the trim takes 0.03 ns of its margin at ss_hot. Keeping the CLK NAND and its inverter
-at full width would hold the delay at 0.26 ns and save about 15 uW instead of 22 (15.5 against
-22.7 uW in the clock testbench at tt).
+The row's limit is 12 ns, so the whole trim took 0.03 ns of its margin at ss_hot. The CLK NAND and
+its inverter are therefore back at the unit width, which holds CLKG's delay at 0.26 ns. The clock
+driver now draws 352.7 uW (power testbench at tt, commit 7c99239), 12.2 uW less than before the
+trim. The runs before are of commit 7fa3c2a, the whole trim uncommitted, and the committed design
+of commit 7c99239, all of 2026-12-21.
 
 The phase pre-drivers were not resized. The measurement above leaves them almost no crossover
 current to cut, and a lower fan-out would only add gate charge.
@@ -320,9 +322,10 @@ estimates from the figures above.
      - settling and gain at ss_cold, because the correction charge reaches the summing nodes
        more slowly (4.6 ns at ss_cold by the cell's own estimate)
 
-With the clock path trimmed, the row's 1.5 mW leaves the logic 196 uW, 4 uW short of the 0.2 mW
-budgeted for it. The PQ and P1E stages would cover that, but the clock testbench's loads must
-first follow the switches (Design notes, Control logic and clock driver).
+With the clock gate trimmed and the correction's own tail added, the row's 1.5 mW leaves the
+logic 173 uW, 27 uW short of the 0.2 mW budgeted for it. The PQ and P1E stages would cover most of
+that, but the clock testbench's loads must first follow the switches (Design notes, Control logic
+and clock driver), and the flow's power report will tell what the logic draws.
 
 The deadzone bias is under its budget, but its VDZN and VDZP branches at half width (with their
 diodes halved too, so that VDZN and VDZP stay where they are) would save about 40 uW, if the
