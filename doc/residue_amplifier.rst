@@ -258,7 +258,7 @@ and the first correction lifts the output by 40 to 130 mV, against the stage's o
 below VCM.
 
 Figures from ``signoff sim signoff/pilot_ring.toml correction`` at each corner on 2026-12-21
-(uncommitted, the design of commit 18506b0 with the bench's phases through 200 ohm, schematic).
+(commit b8c8f9e, the bench's phases through 200 ohm, schematic).
 The bench holds the block alone with its phases from sources through 200 ohm, its
 outputs 25 mV below and then above VCM through 1 kOhm, and its summing nodes at VSS. The gain
 is the change of the correction at the output between conversions over the sensed error, against
