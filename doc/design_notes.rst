@@ -593,9 +593,28 @@ the settling row. The first two are further off than before for two reasons. The
 leaves power-down with AWAKE, 5 ns ahead of tick 0 instead of 11.5 ns, so the bias has less time,
 and the first correction after power-down comes from an integrator that woke near VSS, which
 lifts the output by 40 to 130 mV (section Output common-mode correction of the residue amplifier
-document). At tt the first residue is now 0.206 % off and the second meets the row, so wake
-reads 2.284 cycles (1.28 before), and ss_hot 2.294 cycles (2.29). Both stay within the row's
-four.
+document). At tt a run on commit fbbc3bb read the first residue 0.206 % off, so wake read
+2.284 cycles (1.28 before), while the CI run of commit 11d1795, with the clock gate trimmed, read
+it 0.124 % off and 1.285 cycles. The first residue at tt therefore sits close to the settling row,
+and wake there may read either figure, both within the row's four. ss_hot reads 2.294 cycles
+(2.29) in both.
+
+The gain bench prints the plain fit's gain (a Vin + b D + c) beside the fit with a memory term
+that the gain row judges, because the gain at the read depends on the input sequence while the
+residue still moves. In the CI run of commit 11d1795 they read -0.414 % and -0.426 % at tt,
+-1.090 % and -0.853 % at ss_cold, -0.473 % and -0.320 % at ss_hot and -0.621 % and -0.627 % at
+ff_hot. They differ by 0.24 % at the most (ss_cold), so nowhere by more than 0.5 %.
+
+The acquisition error at ss_cold rose from 0.431 mV (CI run of f4c49d5) to 1.178 mV in the CI run
+of commit 11d1795, against the row's 1.2 mV. The acquire bench compares conversions 4 and 5 with
+conversions 2 and 3, which start about 100 ns after power-down ends, and at ss_cold the new
+correction is still bringing the output CM in there (loop gain 0.58 to 0.77 a conversion in the
+correction-loop bench, from a first correction 40 to 130 mV off). A scratch copy of the bench with
+the input still for all of P1 in every conversion (signoff sim at ss_cold, 2026-12-21, uncommitted,
+ring amplifiers extracted) read conversion 4 0.541 mV off and conversion 5 0.102 mV off their
+references. So about half of the figure is the correction's wake, not acquisition. The row is met,
+but with 0.02 mV to spare at ss_cold. Reference conversions later after wake would measure
+acquisition alone, at the cost of two more conversions a run. That change has not been made.
 
 CI time
 -------

@@ -26,45 +26,55 @@ review (doc/design_review.rst) and every design failure met so far (doc/design_n
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit f4c49d5
+The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit 11d1795
 (the design as committed here), each at the row's corners. The ring amplifiers are extracted from
 their layout (capacitance only) in every bench, and every other block is a schematic. Settle,
 settle40, mismatch, acquire and gain hold the residue path with its decisions driven by the bench
-(benches/residue_stage.spice), and convert and wake hold the whole stage with its logic in
-d_cosim. The threshold figures are the lowest mean - 3 sigma and the highest mean + 3 sigma over
-the six slices with 30 mismatch samples, and the mismatch rows give the worst of 3 fixed-seed
-samples. Values marked * miss their row and stand in `signoff/pending`. Rows marked own are the
-project's own. At ss_cold the wake bench found no residue within 0.2 % of its held value, so it
-printed no figure there.
+(benches/residue_stage.spice), convert, wake and reset hold the whole stage with its logic in
+d_cosim, and correction holds the common-mode correction alone. The threshold figures are the
+lowest mean - 3 sigma and the highest mean + 3 sigma over the six slices with 30 mismatch
+samples, and the mismatch rows give the worst of 3 fixed-seed samples. Values marked * miss their
+row and stand in `signoff/pending`. Rows marked own are the project's own. At ss_cold the wake
+bench found no residue within 0.2 % of its held value, so it printed no figure there.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.0158 | 2.39 * | 0.0202 | 0.00349 |
-| stability (settle.ringing_pct) | <= 0.2 % | 9.3e-05 | 0.647 * | 0.00107 | 0.000187 |
-| gain (gain.error_pct) | +-1.5 % | -0.44 | -0.59 | -0.31 | -0.62 |
+| settling (settle.error_pct) | <= 0.2 % | 0.0034 | 2.21 * | 0.0090 | 0.0041 |
+| stability (settle.ringing_pct) | <= 0.2 % | 9.2e-05 | 0.483 * | 0.00098 | 0.000181 |
+| gain (gain.error_pct) | +-1.5 % | -0.43 | -0.85 | -0.32 | -0.63 |
 | threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 23.9 | -25.3 to 26.1 | -30.2 to 31.4 |
-| wake (wake.cycles) | <= 4 cycles | 1.28 | none * | 2.29 | 1.28 |
+| wake (wake.cycles) | <= 4 cycles | 1.29 | none * | 2.29 | 1.28 |
 | function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
 | active_power (convert.power_mw) | <= 1.5 mW | 1.33 |  |  |  |
-| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.30 |
+| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.25 |
 | noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 217 * | 235 * | 195 * | 232 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.122 |  |  |  |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.118 |  |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
 | handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.73 | 2.13 | 2.19 | 1.47 |
-| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 88.3 | 63.8 | 82.7 | 88.0 |
-| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.204 | 3.37 * | 0.824 | 0.088 |
-| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.518 | 10.8 * | 3.94 * | 0.584 |
+| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 87.8 | 65.3 | 82.7 | 87.3 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.202 | 3.00 * | 0.863 | 0.065 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.468 | 10.1 * | 3.89 * | 0.600 |
 | sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.05 | -0.03 | -0.03 |
-| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.61 | 11.88 | 11.94 | 9.43 |
-| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.053 | 0.431 | 0.136 | 0.016 |
-| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.105 |  | 0.170 |  |
-| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.59 |  | -0.68 |  |
+| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.59 | 11.86 | 11.92 | 9.41 |
+| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.054 | 1.178 | 0.134 | 0.018 |
+| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.035 |  | 0.085 |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.49 |  | -0.60 |  |
+| correction_gain, own (correction.loop_gain) | 0.3 to 1.2 | 0.919 | 0.882 | 0.685 | 0.876 |
+| correction_settling, own (correction.missing_pct) | <= 0.25 % | 0 | 0.0014 | 0 | 0 |
+| reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.10 |
 | sndr, model_agreement, logic_bench | | not built (model) | | | |
 | logic_routing and the four slack rows | | not built (flow) | | | |
 
+The acquisition error at ss_cold holds a drift of about 0.54 mV that is not acquisition: with the
+input still for all of P1 in every conversion, a copy of the acquire bench read 0.541 mV there,
+because its reference conversions fall early in the correction's wake (doc/design_notes.rst,
+section Common-mode correction and the whole stage).
+
 The logic runs in d_cosim, which draws no current, so the power figures hold the analog blocks and
-the clock driver only. The logic's own power and leakage wait for its OpenROAD flow. The power-down
-figure is the worse of CLK running and CLK stopped.
+the clock driver only. The logic's own power and leakage wait for its OpenROAD flow, and the
+1.5 mW row leaves it 173 uW (doc/power.rst). The power-down figure is the worse of CLK running and
+CLK stopped, and the reset figure the worse of reset with CLK running and PD released with CLK
+stopped.
 
 Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -135,26 +145,30 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 `.ci/run` installs what the project uses, runs `make test` and prints the wall time and the CPU
 time (user and system) of everything that it ran. `make test` runs pytest and then `signoff run` on
 each configuration, the two configurations side by side. In the CI run of 2026-12-21 on commit
-f4c49d5, `make test` took 1,516 s (25 minutes) on 8 cores and 180 CPU minutes, against the 30
-minutes and 200 CPU minutes that CI aims at. A machine with 2 cores would need about 90 minutes,
-within CI's hard limit of 120. Bench time-outs allow about twice the longest run measured.
+11d1795, with no other runs on the machine, `make test` took 899 s (15 minutes) on 8 cores and
+113 CPU minutes (user 111.4 and system 1.5), against the 30 minutes and 200 CPU minutes that CI
+aims at. The CI run of commit f4c49d5, with nearly the same benches, had taken 1,516 s and 180 CPU
+minutes, and we have not traced the difference, so the budget should be read against the larger
+figure. A machine with 2 cores would need about 60 to 95 minutes, within CI's hard limit of 120.
+Bench time-outs allow about twice the longest run measured.
 
 ### CI time
 
-The table gives the minutes of each bench's runs in that CI run, from each run folder's first and
-last file, with eight runs sharing 8 cores, so they stand close to CPU time.
+The table gives the minutes of each bench's runs in the CI run of commit 11d1795, from each run
+folder's first and last file, with eight runs sharing 8 cores, so they stand close to CPU time.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| convert | 4 | 50.0 | 13.3 |
-| threshold | 120 | 28.9 | 0.4 |
-| gain | 4 | 25.7 | 6.7 |
-| settle | 4 | 23.7 | 6.4 |
-| mismatch | 6 | 21.2 | 4.1 |
-| wake | 4 | 13.1 | 3.5 |
-| acquire | 4 | 10.2 | 2.9 |
-| settle40 | 1 | 4.8 | 4.8 |
-| clock, loop, noise, logic | 12 | 4.6 | 0.8 |
+| convert | 4 | 36.2 | 9.2 |
+| threshold | 120 | 14.0 | 0.2 |
+| wake | 4 | 13.6 | 3.5 |
+| gain | 4 | 12.6 | 3.2 |
+| mismatch | 6 | 12.2 | 2.5 |
+| settle | 4 | 11.8 | 3.2 |
+| acquire | 4 | 3.8 | 1.0 |
+| settle40 | 1 | 3.0 | 3.0 |
+| clock, loop, noise, reset, correction | 17 | 3.9 | 0.8 |
+| loop of the ring amplifier's configuration | 4 | 2.2 | 0.6 |
 
 Against the CI run of commit 8b1473d (50 minutes, about 363 run-minutes), four changes brought CI
 within its aim (doc/design_notes.rst, section CI time). ngspice cuts its truncation-error tolerance
