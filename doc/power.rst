@@ -265,8 +265,8 @@ uncommitted). The smaller gates delayed CLKG by 41 ps more at tt (0.30 ns after 
 edges, in the clock testbench with its 10 fF on CLKG), and every phase moves with CLKG. No edge or
 delay between phases in the clock testbench moved by more than 0.3 ps at any of the four corners
 (Control logic and clock driver, section Results), but row acquisition_time did move. Its
-testbench steps the input at fixed times from CLK and reports the lead measured to the actual
-sampling edge, so the same inputs read as still for longer before the edge:
+testbench steps the input at fixed times from CLK and reports the time from the input's last
+move to the actual sampling edge, so the same inputs read as still for longer before the edge:
 
 .. list-table::
    :header-rows: 1
