@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pilot_ring.conversions import crossings
+from pilot_ring.conversions import crossings, integral
 from pilot_ring.rawfile import read_raw
 
 # output CM errors as applied by the deck: the first two conversions sense the first, the
@@ -22,14 +22,6 @@ HOLD_END_NS = 199.0
 SUPPLY_WINDOW_NS = (300.0, 355.0)
 
 
-def charge(time, current, begin, end):
-    """Charge carried by current from begin to end, by the trapezoid rule."""
-    inside = (time > begin) & (time < end)
-    points = np.concatenate(([begin], time[inside], [end]))
-    values = np.interp(points, time, current)
-    return np.trapezoid(values, points)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -38,7 +30,7 @@ def main():
     into_sum = (plot["i(vsump)"] + plot["i(vsumn)"]) / 2
 
     begin, end = (t * 1e-9 for t in CF_WINDOW_NS)
-    feedback = abs(charge(time, plot["i(vcftop)"], begin, end)) / CF_STEP
+    feedback = abs(integral(time, plot["i(vcftop)"], begin, end)) / CF_STEP
     if not 200e-15 < feedback < 300e-15:
         sys.exit(f"feedback capacitance {feedback * 1e15:.1f} fF, about 250 fF expected")
     print(f"feedback capacitance {feedback * 1e15:.2f} fF")
@@ -53,7 +45,7 @@ def main():
 
     # Charge into a summing node from its sampling instant to P2's normal end. A positive
     # output CM error must make it grow, which lowers the output.
-    delivered = np.array([charge(time, into_sum, sample, start + length)
+    delivered = np.array([integral(time, into_sum, sample, start + length)
                           for sample, start in zip(samples, starts)])
     for index, value in enumerate(delivered):
         print(f"conversion {index + 1}: {value * 1e15:+.3f} fC by the end of P2, "
@@ -69,8 +61,8 @@ def main():
     print(f"offset of the loop's output CM: {offset * 1e3:+.2f} mV")
 
     held, start = samples[-1], starts[-1]
-    at_read = charge(time, into_sum, held, start + READ_NS * 1e-9)
-    final = charge(time, into_sum, held, start + HOLD_END_NS * 1e-9)
+    at_read = integral(time, into_sum, held, start + READ_NS * 1e-9)
+    final = integral(time, into_sum, held, start + HOLD_END_NS * 1e-9)
     if abs(final) < 0.1 * feedback * CM_ERRORS[1]:
         sys.exit(f"held conversion took only {final * 1e15:.3f} fC, too little to compare")
     missing = abs(1 - at_read / final)
@@ -79,9 +71,9 @@ def main():
 
     # supply current, still in a held P2 and on average over two conversions
     begin, end = (t * 1e-9 for t in SUPPLY_WINDOW_NS)
-    still = -charge(time, plot["i(vdd)"], begin, end) / (end - begin)
+    still = -integral(time, plot["i(vdd)"], begin, end) / (end - begin)
     begin, end = samples[1], samples[3]
-    average = -charge(time, plot["i(vdd)"], begin, end) / (end - begin)
+    average = -integral(time, plot["i(vdd)"], begin, end) / (end - begin)
 
     print(f"loop_gain = {gain:.4f}")
     print(f"missing_pct = {missing * 100:.4f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from convert_post import counted_conversions, power_window
-from pilot_ring.conversions import average_power, crossings
+from pilot_ring.conversions import average_power, crossings, integral
 from pilot_ring.rawfile import read_raw
 
 FLAT = {"p2": "v(p2)", "p1e": "v(p1e)", "decision": "v(d{})", "code": "v(code{})"}
@@ -40,12 +40,10 @@ SLOT_LEAD_NS = 0.05
 TOLERANCE_UW = 0.01
 
 
-def running_energy(plot, sources):
-    """Energy delivered by the named sources from the start, as a function of two instants."""
-    time = plot["time"]
-    power = -sum(volts * plot[branch] for branch, volts in sources.items())
-    running = np.concatenate([[0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(time))])
-    return lambda begin, end: float(np.interp(end, time, running) - np.interp(begin, time, running))
+def energy(plot, sources, begin, end):
+    """Energy delivered by the named sources between two instants."""
+    return -sum(volts * integral(plot["time"], plot[branch], begin, end)
+                for branch, volts in sources.items())
 
 
 def main():
@@ -89,19 +87,16 @@ def main():
     amplify_time = sum(high - low for low, high in amplify)
     in_p2 = {}
     for name, branches in sources.items():
-        drawn = running_energy(plot, branches)
-        in_p2[name] = sum(drawn(low, high) for low, high in amplify) / (end - begin)
+        in_p2[name] = sum(energy(plot, branches, low, high) for low, high in amplify) / (end - begin)
 
     # The comparators draw nothing from the taps in P2, so the ladder's P2 power is the string's.
-    ladder = running_energy(plot, shares["ladder"])
-    string = sum(ladder(low, high) for low, high in amplify) / amplify_time
+    string = sum(energy(plot, shares["ladder"], low, high) for low, high in amplify) / amplify_time
 
     # Most half periods of CLK hold no phase edge, so the median one is the CLK buffers', the
     # clock gate's and CLKG's alone.
-    clock = running_energy(plot, sources["clock"])
     first = np.ceil(begin * 1e9 / SLOT_NS) * SLOT_NS - SLOT_LEAD_NS
     edges = np.arange(first, end * 1e9 - SLOT_NS, SLOT_NS) * 1e-9
-    slots = [clock(low, low + SLOT_NS * 1e-9) for low in edges]
+    slots = [energy(plot, sources["clock"], low, low + SLOT_NS * 1e-9) for low in edges]
     chain = float(np.median(slots)) / (SLOT_NS * 1e-9)
 
     print(f"window from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, P2 high for {amplify_time / (end - begin) * 100:.1f} %")

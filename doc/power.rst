@@ -177,7 +177,7 @@ The CLK path's 27.5 uW agrees with the testbench's own estimate from the half pe
 phase edge (27.8 uW). Before any trim, the same copy on commit 7fa3c2a gave 50.0 uW in the CLK path
 (13.2 in the NAND, 12.6 in the inverter, 17.8 in the clock gate and 6.4 in CLKG), and the phase
 chains drew the same as with the trim. On the committed design, with the CLK NAND and its inverter
-back at the unit width, the testbench's own estimate of the CLK path reads 37.5 uW.
+back at the unit width, the testbench's own estimate of the CLK path reads 37.8 uW.
 
 The phases' final stages carry the switches' gate charge, the wire loads and their own drains
 and overlap. The clock testbench drives fixed capacitors, so there the final stages' own share is

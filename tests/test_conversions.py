@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.conversions import (RESIDUE_PATH, Conversion, average_power, crossings,
+from pilot_ring.conversions import (RESIDUE_PATH, Conversion, average_power, crossings, integral,
                                     first_after, read_conversions, thermometer_ok)
 from pilot_ring.rawfile import Plot as RawPlot
 
@@ -126,3 +126,19 @@ def test_residue_path_names():
     assert found[0].decision == 0 and found[0].code == 3 and found[0].faults(0.6) == []
     assert found[1].residue_v == pytest.approx(0.2)
     assert found[1].input_v == pytest.approx(0.1)
+
+
+def test_integral_of_a_ramp_between_time_points():
+    time = np.linspace(0, 10e-9, 11)
+    current = time * 1e3
+    # 1e3 t integrated from 2.5 to 7.5 ns is 500 (7.5^2 - 2.5^2) 1e-18
+    assert integral(time, current, 2.5e-9, 7.5e-9) == pytest.approx(2.5e-14)
+    assert integral(time, current, 0.5e-9, 1.5e-9) == pytest.approx(1e-15)
+
+
+def test_integral_window_reversed_or_outside_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        integral(time, np.ones(11), 5e-9, 4e-9)
+    with pytest.raises(ValueError):
+        integral(time, np.ones(11), 5e-9, 11e-9)

@@ -149,3 +149,15 @@ def average_power(plot, sources, begin, end):
         current = plot[branch]
         total += -volts * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return total
+
+
+def integral(time, signal, begin, end):
+    """Trapezoidal integral of a waveform from begin to end, with the waveform
+    interpolated at both instants, so a window need not fall on time points."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window {begin:g} to {end:g} s is empty or outside the run")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    return float(np.trapezoid(np.interp(points, time, signal), points))
