@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim python convert test pytest signoff plot layout crossed threshold-shift clean
+.PHONY: all cosim python convert test pytest signoff datasheet layout crossed threshold-shift clean
 
 all: cosim python
 
@@ -49,9 +49,14 @@ signoff: all layout
 	for config in $(OTHER_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-plot: all
-	signoff sim signoff/pilot_ring.toml settle --corner tt
-	$(PYTHON) scripts/plot_settle.py
+# The datasheet's table and plots, from the folder of a full signoff run (make test
+# leaves one in build/signoff/pilot_ring), named by RUN_LABEL.
+SIGNOFF_RUN ?= build/signoff/pilot_ring
+RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD)
+
+datasheet: python layout
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) --label "$(RUN_LABEL)"
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/ring_amplifier.gds doc/ring_amplifier_layout.png
 
 # Magic reports a script error and still exits 0, so the GDS is checked
 layout:
