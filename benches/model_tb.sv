@@ -38,9 +38,20 @@ module model_tb #(
 
   always #2.5 clk = ~clk;
 
+  // Release, and a second power-down when the run asks for one
+  real sleep_from = 0.0;
+  real sleep_until = 0.0;
+
   initial begin
+    if ($value$plusargs("sleep_from=%f", sleep_from) != $value$plusargs("sleep_until=%f", sleep_until)
+        || sleep_until < sleep_from || (sleep_from != 0.0 && sleep_from < 20.0))
+      $fatal(1, "+sleep_from and +sleep_until must come together, in order, after the release");
     #10 power_down = 1'b0;
     #10 reset_n = 1'b1;
+    if (sleep_until > sleep_from) begin
+      #(sleep_from - $realtime) power_down = 1'b1;
+      #(sleep_until - sleep_from) power_down = 1'b0;
+    end
   end
 
   // Input points
@@ -79,7 +90,7 @@ module model_tb #(
 
   initial begin
     #1;
-    #(80.0 + 40.0 * conversions);
+    #(80.0 + 40.0 * conversions + sleep_until - sleep_from);
     $fatal(1, "only %0d of %0d conversions after %.1f ns", printed, conversions, $realtime);
   end
 

@@ -11,8 +11,12 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl/pilot_ring_control.sv", ROOT / "rtl/model/pilot_ring_model.sv",
            ROOT / "benches/model_tb.sv"]
 
-# Whole-stage bench timing: conversion n samples on the CLK edge at 47.5 + 40 n ns
-FIRST_SAMPLE_NS = 47.5
+# Whole-stage bench timing: CLK rises at 2.5 + 5 k ns and RESET_N at 20 ns. The sampling edge
+# of the first conversion comes 25 ns after the first CLK edge that follows a release.
+CLOCK_NS = 5.0
+FIRST_EDGE_NS = 2.5
+RELEASE_NS = 20.0
+RELEASE_TO_SAMPLE_NS = 25.0
 CONVERSION_NS = 40.0
 ACQUIRE_NS = 10.0
 GRID_NS = 0.001
@@ -29,9 +33,10 @@ class Conversion:
     residue: float
 
 
-def sample_edges(conversions):
-    """Nominal CLK edges (ns) on which the runner's conversions sample."""
-    return FIRST_SAMPLE_NS + CONVERSION_NS * np.arange(conversions)
+def sample_edges(conversions, release_ns=RELEASE_NS):
+    """CLK edges (ns) on which the conversions after a release sample, 47.5 + 40 n after RESET_N."""
+    first_edge = FIRST_EDGE_NS + CLOCK_NS * np.floor((release_ns - FIRST_EDGE_NS) / CLOCK_NS + 1)
+    return first_edge + RELEASE_TO_SAMPLE_NS + CONVERSION_NS * np.arange(conversions)
 
 
 def parameter(parameters, name):
@@ -76,16 +81,20 @@ def waveform_at(times, volts, instants):
     return values
 
 
-def write_points(path, parameters, waveform, conversions):
+def write_points(path, parameters, waveform, conversions, sleep=None):
     """Writes the testbench's updates of vin.
 
     The model holds vin between updates, so the runner adds an update at every instant that
     the model reads (each sampling instant and 10 ns before it), on the 1 ps grid at or just
-    before it, where the staircase then equals the waveform.
+    before it, where the staircase then equals the waveform. With a sleep, the instants of
+    both releases are added over the whole run, since an update that is not read does no harm.
     """
     times, volts = waveform_points(waveform)
     delay = parameter(parameters, "sample_delay_ns")
-    sampling = sample_edges(conversions + 1) - delay
+    edges = [sample_edges(conversions + 1)]
+    if sleep is not None:
+        edges.append(sample_edges(conversions + 1, sleep[1]))
+    sampling = np.concatenate(edges) - delay
     read = np.concatenate([sampling, sampling - ACQUIRE_NS])
     read = np.floor(read[read >= 0] / GRID_NS + 1e-6) * GRID_NS
     grid = np.round(times / GRID_NS) * GRID_NS
@@ -120,12 +129,14 @@ def parse_conversions(text, conversions):
     return found
 
 
-def run_model(parameters, folder, waveform, conversions, seed=1):
+def run_model(parameters, folder, waveform, conversions, seed=1, sleep=None):
     """Runs the model on a vin waveform and returns its conversions.
 
-    The waveform is a list of (time_ns, volts) points, linear between points. Raises
-    RuntimeError when Icarus fails to compile or the run stops with an error, and
-    ValueError on garbled output or fewer conversions than asked.
+    The waveform is a list of (time_ns, volts) points, linear between points. A sleep of
+    (from_ns, until_ns) asserts PD once more in that span. The conversion it cuts short
+    prints no line, so the indices run on over it. Raises RuntimeError when Icarus fails to
+    compile or the run stops with an error, and ValueError on garbled output or fewer
+    conversions than asked.
     """
     parameters = Path(parameters).resolve()
     folder = Path(folder)
@@ -133,7 +144,13 @@ def run_model(parameters, folder, waveform, conversions, seed=1):
     if conversions < 1:
         raise ValueError("at least one conversion must be asked for")
     points = folder / "vin.points"
-    write_points(points, parameters, waveform, conversions)
+    write_points(points, parameters, waveform, conversions, sleep)
+    sleep_arguments = []
+    if sleep is not None:
+        start, end = map(float, sleep)
+        if not RELEASE_NS < start < end:
+            raise ValueError(f"a sleep from {start} to {end} ns must follow the release at 20 ns")
+        sleep_arguments = [f"+sleep_from={start}", f"+sleep_until={end}"]
 
     image = folder / "model_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "model_tb",
@@ -145,7 +162,7 @@ def run_model(parameters, folder, waveform, conversions, seed=1):
         raise RuntimeError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
 
     ran = subprocess.run(["vvp", "-n", str(image), f"+points={points.resolve()}",
-                          f"+conversions={int(conversions)}"],
+                          f"+conversions={int(conversions)}", *sleep_arguments],
                          capture_output=True, text=True, timeout=600, cwd=folder)
     output = ran.stdout + ran.stderr
     (folder / "model.log").write_text(output)
