@@ -616,6 +616,23 @@ references. So about half of the figure is the correction's wake, not acquisitio
 but with 0.02 mV to spare at ss_cold. Reference conversions later after wake would measure
 acquisition alone, at the cost of two more conversions a run. That change has not been made.
 
+Real-number model
+-----------------
+
+Icarus Verilog 13 cannot hand a string parameter on from a parameter of the parent. Passing the
+model's ``PARAMETERS`` from a testbench parameter, or by ``defparam``, stopped elaboration with
+"Unable to bind variable", while a literal string worked. The model's testbench therefore takes
+the file name as a macro (``-DMODEL_PARAMETERS="..."``), which reaches the model as a literal. Any
+other testbench around the model must do the same or write the literal.
+
+The SNDR row is not met at ss_cold with the settling that the settle bench reads there. Before
+the block simulations existed, a hand-written ss_cold parameter file (the figures of the CI run of
+11d1795, with the settling error proportional to the residue step) gave 51.2 dB in model_sndr,
+against 60.4 dB from the tt file. The near-Nyquist sine makes a large residue step in most
+conversions, so the 2.21 % settling error lands in nearly every sample. Copies with 1.0 % and
+1.2 % read 56.4 and 55.4 dB. No fix is in the model, since the error is the stage's own, and the
+row waits on the settling fix at ss_cold (Real-number model, section SNDR with an ideal back end).
+
 CI time
 -------
 
