@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim python convert test pytest signoff plot layout crossed threshold-shift clean
+.PHONY: all cosim python convert test pytest signoff plot layout logic-flow crossed threshold-shift clean
 
 all: cosim python
 
@@ -59,6 +59,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/ring_amplifier.tcl </dev/null
 	test -s build/gds/ring_amplifier.gds
+
+# The control logic through the stock OpenROAD flow, into build/flow
+logic-flow:
+	scripts/logic_flow.sh build/flow
 
 clean:
 	rm -rf build

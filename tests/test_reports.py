@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import pytest
+
+from pilot_ring.reports import read_figures, route_violations, unannotated_pins
+
+CASES = Path(__file__).parent / "cases/logic_flow"
+NAMES = ["setup_slack_ns", "hold_slack_ns", "total_power_uw", "leakage_na"]
+
+
+def test_figures_of_a_timing_log():
+    figures = read_figures((CASES / "timing_slow.log").read_text(), NAMES)
+    assert figures == {"setup_slack_ns": 0.4865, "hold_slack_ns": 0.551,
+                       "total_power_uw": 553.0, "leakage_na": 0.3951}
+
+
+def test_negative_slack_keeps_its_sign():
+    assert read_figures("setup_slack_ns = -0.25\n", ["setup_slack_ns"]) == {"setup_slack_ns": -0.25}
+
+
+@pytest.mark.parametrize("case", ["timing_garbled.log", "timing_repeated.log", "timing_missing.log"])
+def test_bad_timing_log_fails(case):
+    with pytest.raises(ValueError):
+        read_figures((CASES / case).read_text(), NAMES)
+
+
+@pytest.mark.parametrize("case, violations", [("route_clean.log", 0), ("route_dirty.log", 3)])
+def test_last_count_of_the_router(case, violations):
+    assert route_violations((CASES / case).read_text()) == violations
+
+
+def test_router_log_without_count_fails():
+    with pytest.raises(ValueError):
+        route_violations((CASES / "route_cut.log").read_text())
+
+
+def test_unannotated_pins():
+    assert unannotated_pins((CASES / "annotated.log").read_text()) == 5
+
+
+def test_missing_annotation_fails():
+    with pytest.raises(ValueError):
+        unannotated_pins((CASES / "unannotated_missing.log").read_text())
