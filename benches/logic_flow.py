@@ -19,7 +19,7 @@ TYPICAL = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 LEAKY = LIBERTY / "sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 TIMING_FIGURES = ["setup_slack_ns", "hold_slack_ns", "total_power_uw", "leakage_na"]
-FLOW_MINUTES = 20
+FLOW_MINUTES = 12
 
 
 def run(command, log, environment=None, minutes=2, cwd=None):

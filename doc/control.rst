@@ -141,8 +141,93 @@ the bench's. In a copy of the power testbench (uncommitted, same day) P1B rises 
 at tt and 288 ps at ss_cold, over the 200 ps target, and every other phase edge stays
 under 170 ps (Design notes, Control logic and clock driver).
 
-Not built yet
--------------
+Logic bench
+-----------
 
-The self-checking bench around the model (figure logic.failures) does not exist, so the
-logic bench prints unknown_outputs alone.
+tests/logic/logic_tb.sv runs the stage model (rtl/model/pilot_ring_model.sv), which holds
+the control logic unchanged, with an ideal parameter file (tests/cases/logic/ideal.params:
+gain 4, ideal levels and thresholds, no error terms). The bench judges the logic and the
+relation between the model's decisions and CODE, not the model's analog numbers. It counts
+the CLK edges since each release, derives from that count what every output must show, and
+compares 1 ns after each rising edge and 1 ns before the next one. Each conversion takes the
+next of seven input levels, one inside each decision segment, so every code comes up.
+
+The stimulus goes through an ordinary run of ten conversions, PD asserted 2 ns into each of
+the eight ticks, a 2 ns PD pulse between two edges, reset in tick 1 and in tick 6, and PD with
+CLK stopped, released before CLK runs again. The checks fall into groups:
+
+=============== =========================================================================
+Group           Checks
+=============== =========================================================================
+phase_state     each phase request against the tick, twice a tick
+phase_order     sample for 3 ticks, then quantize for 1, then amplify for 4, then sample
+phase_overlap   no two phase requests high together, after every change
+amp             AMP equal to the amplify request, after every change and twice a tick
+awake           AWAKE from the second edge after release
+code            CODE equal to the count of ones in the decisions on the edge that starts
+                tick 5, and held until the same edge of the next conversion
+code_coverage   every code from 0 to 6 registered at least once
+ready           READY from the third CODE after release
+clear           every output low 0.1 ns after PD or RESET_N is asserted, whatever the tick
+wake            AWAKE on the second edge and tick 0 on the third after each release
+clock_stopped   every output low in PD with CLK stopped, and after the release until CLK runs
+residue_clear   the model's residue at 0 V at the end of every power-down and reset
+=============== =========================================================================
+
+Every failed check prints one line with its group and time. A group in which no check ran
+counts as a failure too. tests/logic/run_logic.py runs this bench and the reset test
+(tests/logic/reset_tb.sv) and prints both figures, ``unknown_outputs`` and ``failures``, for
+the ``logic`` bench. Any compile error, ``$fatal`` or run-time error of vvp stops the script
+with no figures.
+
+Place and route
+---------------
+
+scripts/logic_flow.sh runs pilot_ring_control through the stock OpenROAD flow scripts of the
+kit (sky130hd) with flow/config.mk and flow/constraint.sdc, and writes everything under the
+folder that it is given. ``make logic-flow`` runs it into build/flow. The design has 14 flops
+and about 100 cells on an 80 um square die, and the whole flow takes about 1.5 CPU minutes.
+
+The SDC clocks CLK at 200 MHz with 0.1 ns of uncertainty and derates every cell and wire by
+5 % (1.05 late, 0.95 early). The decisions arrive 2 ns after the edge at most and 0.3 ns at
+least. Every output has 2 ns of the tick left for the clock driver or the next stage. RESET_N
+and PD are false paths, because they clear the flops asynchronously while CLKG is held low.
+The flow repairs both corners at once with a hold margin of 0.1 ns.
+
+========= ================================= =====================================
+Use       Liberty view                      Why
+========= ================================= =====================================
+slow      ss, 1.60 V, 100 C                 the nearest view below the specification's 1.71 V
+fast      ff, 1.95 V, -40 C                 the nearest view above 1.89 V, at the cold end
+power     tt, 1.80 V, 25 C                  the typical corner of the active power row
+leakage   ff, 1.95 V, 100 C                 the nearest view to the fast corner at 85 C
+========= ================================= =====================================
+
+The logic_flow bench (benches/logic_flow.py) runs the flow in its own folder and then reads
+the routed design. ``violations`` is the sum of the detailed router's last count, the antenna
+violations of check_antennas and the signal nets without wires. OpenSTA loads one Liberty view
+at a time with the flow's extracted parasitics (OpenRCX) and the SDC above. The power comes from
+a gate-level simulation of the routed netlist with the kit's cell models (flow/activity_tb.v):
+28 conversions after READY, with the decisions low in P1 and set in PQ to the next code each
+conversion. The leakage is taken from the same activity, so it holds for the states of the
+running logic. A copy of the simulation with RESET_N held low (uncommitted, same day) gave
+595 nA in place of 606 nA, so the reset state leaks about the same.
+
+Figures from ``signoff sim signoff/pilot_ring.toml logic_flow --corner tt`` on 2026-12-21 at
+commit 6556996, on the routed layout with extracted parasitics:
+
+=================================== ============
+Figure                              Value
+=================================== ============
+violations                          0
+setup slack, slow (ns)              0.546
+hold slack, slow (ns)               0.564
+setup slack, fast (ns)              2.114
+hold slack, fast (ns)               0.104
+active power at tt, 200 MHz (uW)    248
+leakage at ff, 1.95 V, 100 C (nA)   606
+=================================== ============
+
+The active power is over the 0.2 mW of the logic's budget (pilot-ring architecture, section
+Budgets) and the 0.17 mW that the active power row leaves it (Design notes, Control logic and
+clock driver). The leakage adds about 0.6 uA to the power-down current.

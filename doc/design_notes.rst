@@ -432,6 +432,25 @@ which steps the input at fixed times from CLK, read 11.97 ns at ss_hot against t
 CLKG stay halved, which saves 12.2 uW (power bench at tt) and reads 11.92 ns at ss_hot (acquire
 bench, commit 7c99239, 2026-12-21, ring amplifiers extracted).
 
+The first run of the OpenROAD flow missed setup at the slow corner by 2.17 ns. Yosys mapped
+the count of ones onto the kit's full-adder cells, through the flow's default adder map, and
+each adder took about 1 ns at ss, 1.60 V and 100 C. The decisions also had a 3 ns input delay.
+The flow now leaves the count to abc as plain gates, and the input delay is 2 ns, because the
+decisions freeze when PQ falls about 1 ns after the edge that starts tick 4. The slow corner
+then kept 0.49 ns of setup slack (flow runs in a scratch folder, 2026-12-21).
+
+The logic draws 248 uW at tt (logic_flow bench, Control logic and clock driver, section Place
+and route), against 0.2 mW in the budget. The 14 flops take 138 uW, nearly all of it internal
+power, and the clock tree 53 uW. With the flow's own clkbuf_8 tree it was 287 uW, so the tree
+now uses clkbuf_2. Gating the clock of the flops that load once a conversion (CODE, the
+conversion count and READY) would save part of the rest, and was not tried.
+
+Icarus 13 compiles a ``case`` on a string variable and then prints "VVP ERROR: %cmp/u
+operand width mismatch" at every pass while the run goes on and ends normally. The logic
+bench's phase order first used strings and ran this way. It now uses an enumeration, and the
+runner fails on any vvp error line. Icarus also would not bind a string parameter of the
+testbench to the model's PARAMETERS, so the parameter file's path comes in a define.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------
