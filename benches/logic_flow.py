@@ -19,6 +19,7 @@ TYPICAL = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 LEAKY = LIBERTY / "sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 TIMING_FIGURES = ["setup_slack_ns", "hold_slack_ns", "total_power_uw", "leakage_na"]
+PERIOD_NS = 5.0
 FLOW_MINUTES = 12
 
 
@@ -68,7 +69,13 @@ def corner(folder, results, vcd, name, liberty):
                  folder / f"timing_{name}.log", environment)
     if unannotated_pins(output) != 0:
         sys.exit(f"the VCD leaves pins without activity at the {name} corner")
-    return read_figures(output, TIMING_FIGURES)
+    figures = read_figures(output, TIMING_FIGURES)
+
+    # OpenSTA gives an infinite slack when no path is timed.
+    for slack in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(figures[slack]) >= PERIOD_NS:
+            sys.exit(f"{slack} of {figures[slack]} ns at the {name} corner: no path was timed")
+    return figures
 
 
 def main():

@@ -1,6 +1,4 @@
 # Slack and power of the routed pilot_ring_control at one corner (OpenSTA)
-# Inputs from the environment: RESULTS (the flow's results folder), LIBERTY, SUPPLY, SDC
-# and VCD (a gate-level simulation of the routed netlist).
 
 read_liberty $env(LIBERTY)
 read_verilog $env(RESULTS)/6_final.v

@@ -1,8 +1,4 @@
-// Self-checking bench of the control logic, run inside the stage model.
-// The bench keeps its own count of CLK edges since each release and derives from it the
-// tick, the phase requests, AWAKE, CODE and READY that the logic must show. It compares
-// them with the model's outputs twice a tick, checks power-down and reset against every
-// output 0.1 ns after they are asserted, and prints one line for every failed check.
+// Self-checking bench of the control logic, run inside the stage model
 `timescale 1ns / 1ps
 
 `ifndef LOGIC_PARAMETERS
