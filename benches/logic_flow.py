@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pilot_ring.reports import read_figures, route_violations, unannotated_pins
+from pilot_ring.reports import drc_items, read_figures, route_violations, unannotated_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "scripts/logic_flow.sh"
@@ -84,10 +84,20 @@ def main():
     work = folder / "flow"
 
     run([str(FLOW), str(work), "finish"], folder / "flow.log", minutes=FLOW_MINUTES)
-    paths = flow_variables(work, folder, ["RESULTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
+    paths = flow_variables(work, folder, ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "SLOW_LIB_FILES",
+                                          "FAST_LIB_FILES", "KLAYOUT_DRC_FILE"])
 
     # Routing
     routed = route_violations((Path(paths["LOG_DIR"]) / "5_2_route.log").read_text())
+
+    # The kit's deck asks for four threads, and the machine's runs get one each.
+    deck = folder / "one_thread.lydrc"
+    stock = Path(paths["KLAYOUT_DRC_FILE"]).read_text()
+    if len(re.findall(r"(?m)^threads\(\d+\)", stock)) != 1:
+        sys.exit(f"no single threads() line in {paths['KLAYOUT_DRC_FILE']}")
+    deck.write_text(re.sub(r"(?m)^threads\(\d+\)", "threads(1)", stock))
+    run([str(FLOW), str(work), "drc", f"KLAYOUT_DRC_FILE={deck}"], folder / "drc.log", minutes=5)
+    drawn = drc_items((Path(paths["REPORTS_DIR"]) / "6_drc.lyrdb").read_text())
     checked = read_figures(run(["openroad", "-no_splash", "-exit", str(ROOT / "flow/routing.tcl")],
                                folder / "routing.log", {"RESULTS": paths["RESULTS_DIR"]}),
                            ["antenna_nets", "unrouted_nets"])
@@ -101,9 +111,10 @@ def main():
     leaky = corner(folder, results, vcd, "leakage", LEAKY)
 
     print(f"route_violations = {routed}")
+    print(f"drc_violations = {drawn}")
     print(f"antenna_nets = {checked['antenna_nets']:.0f}")
     print(f"unrouted_nets = {checked['unrouted_nets']:.0f}")
-    print(f"violations = {routed + checked['antenna_nets'] + checked['unrouted_nets']:.0f}")
+    print(f"violations = {routed + drawn + checked['antenna_nets'] + checked['unrouted_nets']:.0f}")
     print(f"setup_slack_slow_ns = {slow['setup_slack_ns']:.4f}")
     print(f"hold_slack_slow_ns = {slow['hold_slack_ns']:.4f}")
     print(f"setup_slack_fast_ns = {fast['setup_slack_ns']:.4f}")

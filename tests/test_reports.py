@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pilot_ring.reports import read_figures, route_violations, unannotated_pins
+from pilot_ring.reports import drc_items, read_figures, route_violations, unannotated_pins
 
 CASES = Path(__file__).parent / "cases/logic_flow"
 NAMES = ["setup_slack_ns", "hold_slack_ns", "total_power_uw", "leakage_na"]
@@ -41,3 +41,13 @@ def test_unannotated_pins():
 def test_missing_annotation_fails():
     with pytest.raises(ValueError):
         unannotated_pins((CASES / "unannotated_missing.log").read_text())
+
+
+@pytest.mark.parametrize("case, items", [("drc_clean.lyrdb", 0), ("drc_two.lyrdb", 2)])
+def test_drc_items(case, items):
+    assert drc_items((CASES / case).read_text()) == items
+
+
+def test_cut_drc_database_fails():
+    with pytest.raises(ValueError):
+        drc_items((CASES / "drc_cut.lyrdb").read_text())

@@ -35,3 +35,10 @@ def unannotated_pins(log):
     if len(counts) != 1:
         raise ValueError(f"the log holds {len(counts)} counts of unannotated pins")
     return int(counts[0])
+
+
+def drc_items(database):
+    """Violations in a whole KLayout report database."""
+    if "<report-database>" not in database or "</report-database>" not in database:
+        raise ValueError("the DRC report database is missing or cut short")
+    return len(re.findall(r"<item>", database))
