@@ -186,7 +186,7 @@ Place and route
 scripts/logic_flow.sh runs pilot_ring_control through the stock OpenROAD flow scripts of the
 kit (sky130hd) with flow/config.mk and flow/constraint.sdc, and writes everything under the
 folder that it is given. ``make logic-flow`` runs it into build/flow. The design has 14 flops
-and about 100 cells on an 80 um square die, and the whole flow takes about 1.5 CPU minutes.
+and about 100 cells on an 80 um square die, and the logic_flow bench takes about 2 CPU minutes.
 
 The SDC clocks CLK at 200 MHz with 0.1 ns of uncertainty and derates every cell and wire by
 5 % (1.05 late, 0.95 early). The decisions arrive 2 ns after the edge at most and 0.3 ns at
@@ -204,7 +204,8 @@ leakage   ff, 1.95 V, 100 C                 the nearest view to the fast corner 
 ========= ================================= =====================================
 
 The logic_flow bench (benches/logic_flow.py) runs the flow in its own folder and then reads
-the routed design. ``violations`` is the sum of the detailed router's last count, the antenna
+the routed design. ``violations`` is the sum of the detailed router's last count, the items
+of KLayout's DRC of the final GDS (the flow's stock deck, run on one thread), the antenna
 violations of check_antennas and the signal nets without wires. OpenSTA loads one Liberty view
 at a time with the flow's extracted parasitics (OpenRCX) and the SDC above. The power comes from
 a gate-level simulation of the routed netlist with the kit's cell models (flow/activity_tb.v):
@@ -214,7 +215,8 @@ running logic. A copy of the simulation with RESET_N held low (uncommitted, same
 595 nA in place of 606 nA, so the reset state leaks about the same.
 
 Figures from ``signoff sim signoff/pilot_ring.toml logic_flow --corner tt`` on 2026-12-21 at
-commit 6556996, on the routed layout with extracted parasitics:
+commit 455d3da, on the routed layout with extracted parasitics (the run at commit 6556996,
+before the KLayout DRC, gave the same figures):
 
 =================================== ============
 Figure                              Value
