@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.residue_fit import fit_residues
+from pilot_ring.residue_fit import fit_levels, fit_residues
 
 INPUTS = np.array([-0.48, -0.31, 0.35, 0.10, -0.47, -0.08, -0.02, -0.40, 0.27, -0.45, 0.53, 0.17])
 THRESHOLDS = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
@@ -49,3 +49,51 @@ def test_one_bad_conversion_shows():
 def test_missing_or_garbled_input_fails(inputs, decisions, residues):
     with pytest.raises(ValueError):
         fit_residues(inputs, decisions, residues)
+
+
+LEVELS = {-3: 1.79, -2: 1.195, -1: 0.601, 0: 0.002, 1: -0.597, 2: -1.203, 3: -1.805}
+
+
+
+# every segment twice, inputs and decisions from the thresholds
+WIDE = np.array([-0.5, 0.3, -0.3, 0.13, -0.14, 0.01, 0.42, -0.44, 0.17, -0.26, 0.27, -0.06,
+                 0.59, -0.2, 0.09])
+WIDE_DECISIONS = np.array([np.sum(value > THRESHOLDS) - 3 for value in WIDE], dtype=float)
+
+
+def test_levels_gain_and_memory():
+    previous = np.concatenate(([0.05], WIDE[:-1]))
+    residues = (3.97 * WIDE + np.array([LEVELS[int(d)] for d in WIDE_DECISIONS])
+                - 0.012 * previous)
+    fit = fit_levels(WIDE, WIDE_DECISIONS, residues, previous)
+    assert fit.gain == pytest.approx(3.97, abs=1e-9)
+    assert fit.memory == pytest.approx(-0.012, abs=1e-9)
+    for segment, level in LEVELS.items():
+        assert fit.levels_v[segment] == pytest.approx(level, abs=1e-9)
+    assert fit.worst_deviation_v < 1e-12
+    assert fit.predict(0.1, 1, 0.2) == pytest.approx(0.397 - 0.597 - 0.0024, abs=1e-9)
+
+
+@pytest.mark.parametrize("segment", [-2, 1])
+def test_one_level_off_moves_that_level_alone(segment):
+    previous = np.concatenate(([0.0], WIDE[:-1]))
+    shifted = {**LEVELS, segment: LEVELS[segment] + 0.006}
+    residues = 4 * WIDE + np.array([shifted[int(d)] for d in WIDE_DECISIONS])
+    fit = fit_levels(WIDE, WIDE_DECISIONS, residues, previous)
+    moved = {k: fit.levels_v[k] - LEVELS[k] for k in LEVELS}
+    assert moved[segment] == pytest.approx(0.006, abs=1e-9)
+    assert max(abs(v) for k, v in moved.items() if k != segment) < 1e-9
+
+
+@pytest.mark.parametrize("cut", [
+    lambda x, d, r, p: (x[d != 2], d[d != 2], r[d != 2], p[d != 2]),
+    lambda x, d, r, p: (x, d[:-1], r, p),
+    lambda x, d, r, p: (x, d, np.where(np.arange(x.size) == 3, np.nan, r), p),
+    lambda x, d, r, p: (x, np.where(d == 3, 4, d), r, p),
+    lambda x, d, r, p: (x[:8], d[:8], r[:8], p[:8]),
+])
+def test_missing_segment_or_garbled_input_fails(cut):
+    previous = np.concatenate(([0.0], WIDE[:-1]))
+    residues = 4 * WIDE - 0.6 * WIDE_DECISIONS
+    with pytest.raises(ValueError):
+        fit_levels(*cut(WIDE, WIDE_DECISIONS, residues, previous))

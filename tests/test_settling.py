@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pilot_ring.settling import error_at, peak_to_peak, settling_time, value_at
+from pilot_ring.settling import (error_at, peak_to_peak, settling_table, settling_time, table_error,
+                                value_at)
 
 TAU = 1.7e-9
 
@@ -68,3 +69,29 @@ def test_peak_to_peak_of_ringing():
     time = np.linspace(0, 100e-9, 20001)
     signal = 0.3 + 1e-3 * np.sin(2 * np.pi * 100e6 * time)
     assert peak_to_peak(time, signal, 20e-9, 90e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_settling_table_sorted_in_both_orders():
+    steps, errors = [0.6, -1.2, 1.2, -0.6], [-1e-4, 3e-4, -2e-4, 1e-4]
+    for order in (slice(None), slice(None, None, -1)):
+        table = settling_table(steps[order], errors[order])
+        assert table == [(-1.2, 3e-4), (-0.6, 1e-4), (0.6, -1e-4), (1.2, -2e-4)]
+
+
+def test_table_error_interpolates_and_holds():
+    table = settling_table([-1.2, 0.0, 1.2], [4e-4, 0.0, -2e-4])
+    assert table_error(table, 0.6) == pytest.approx(-1e-4)
+    assert table_error(table, -0.3) == pytest.approx(1e-4)
+    assert table_error(table, 1.5) == pytest.approx(-2e-4)
+    assert table_error(table, -2.0) == pytest.approx(4e-4)
+
+
+@pytest.mark.parametrize("steps, errors", [
+    ([-0.6, 0.6], [1e-4, -1e-4]),
+    ([-0.6, 0.6, 0.6], [1e-4, -1e-4, 0.0]),
+    ([-0.6, 0.6, 1.2], [1e-4, np.nan, 0.0]),
+    ([-0.6, 0.6, 1.2], [1e-4, 0.0]),
+])
+def test_short_or_garbled_table_fails(steps, errors):
+    with pytest.raises(ValueError):
+        settling_table(steps, errors)

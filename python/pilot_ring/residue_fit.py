@@ -54,3 +54,48 @@ def fit_residues(inputs, decisions, residues, memory=False):
                       offset_v=float(weights[2]),
                       memory=float(weights[3]) if memory else 0.0,
                       deviations_v=residues - matrix @ weights)
+
+
+@dataclass
+class LevelFit:
+    gain: float
+    levels_v: dict
+    memory: float
+    deviations_v: np.ndarray
+
+    @property
+    def worst_deviation_v(self):
+        return float(np.max(np.abs(self.deviations_v)))
+
+    def predict(self, input_v, decision, previous_v):
+        return self.gain * input_v + self.levels_v[decision] + self.memory * previous_v
+
+
+def fit_levels(inputs, decisions, residues, previous_inputs, segments=range(-3, 4)):
+    """Least-squares fit of residue = gain Vin + level[D] + memory Vin_previous.
+
+    Every segment gets its own intercept, so a DAC unit that is off moves its
+    own levels only. Every segment in segments must hold a conversion, and the
+    deviations are those of the conversions from the fit.
+    """
+    inputs = _checked("inputs", inputs)
+    decisions = _checked("decisions", decisions, inputs.size)
+    residues = _checked("residues", residues, inputs.size)
+    previous = _checked("previous inputs", previous_inputs, inputs.size)
+    segments = list(segments)
+    if not np.all(np.isin(decisions, segments)):
+        raise ValueError(f"a decision lies outside the segments {segments}")
+    missing = [segment for segment in segments if not np.any(decisions == segment)]
+    if missing:
+        raise ValueError(f"no conversion in segment {missing}")
+    columns = [inputs] + [(decisions == segment).astype(float) for segment in segments] + [previous]
+    matrix = np.column_stack(columns)
+    if residues.size <= matrix.shape[1]:
+        raise ValueError(f"{residues.size} conversions cannot fit {matrix.shape[1]} terms")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the inputs and decisions do not separate the terms of the fit")
+    weights, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    return LevelFit(gain=float(weights[0]),
+                    levels_v={segment: float(weight) for segment, weight in zip(segments, weights[1:-1])},
+                    memory=float(weights[-1]),
+                    deviations_v=residues - matrix @ weights)

@@ -52,3 +52,30 @@ def peak_to_peak(time, signal, begin, end):
     values = np.concatenate(([value_at(time, signal, begin)], signal[inside],
                              [value_at(time, signal, end)]))
     return float(values.max() - values.min())
+
+
+def settling_table(steps, errors):
+    """Points (step, error) of a settling table, sorted by step.
+
+    Needs three points or more, finite and with distinct steps, since the
+    model interpolates between them.
+    """
+    steps = np.asarray(steps, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if steps.ndim != 1 or steps.shape != errors.shape:
+        raise ValueError("one error is needed for every step")
+    if steps.size < 3:
+        raise ValueError(f"{steps.size} points cannot make a settling table, 3 needed")
+    if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(errors))):
+        raise ValueError("the settling table holds a value that is not finite")
+    order = np.argsort(steps)
+    if np.any(np.diff(steps[order]) <= 0):
+        raise ValueError("two points of the settling table share a step")
+    return [(float(steps[k]), float(errors[k])) for k in order]
+
+
+def table_error(table, step):
+    """Error at a residue step, linear between the table's points and held beyond its ends."""
+    steps = [point[0] for point in table]
+    errors = [point[1] for point in table]
+    return float(np.interp(step, steps, errors))
