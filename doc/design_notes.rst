@@ -716,3 +716,11 @@ nothing else, and leaves the common-mode searches to nominal runs (``make thresh
 trials take steps of up to 1 ns, which left the thresholds of two samples at tt unchanged, and
 it bisects to 2 mV in five trials in place of 1 mV in six, which moved those twelve thresholds by
 0.5 mV each, against a sigma of about 8 mV. A sample takes about 12 s alone, against 45 s before.
+
+The model_match transient (36 whole-stage conversions) took 646 s of CPU at tt with
+``reltol=1e-4`` and ``xtrtol=7``, against the 6 minutes planned for it, and 489 s with convert's
+default tolerance and ``xtrtol=3``. The 33 residues of the two runs differ by 0.28 mV at the most
+(scratch runs of 2026-12-21, ring amplifiers extracted), so the bench uses convert's settings. A
+whole-stage conversion costs about 14 to 18 s of CPU here, not 10, and the bench cannot drop
+conversions, so it stays near 8 minutes. The residue-path transient of the model's parameters
+costs 124 to 206 s of CPU per corner, depending on what else shares the machine.
