@@ -186,6 +186,7 @@ def stage_terms(folder, vdd):
 
 
 def stage_figures(plot, vdd):
+    """The model's terms from the transient's conversions."""
     schedule = SCHEDULE
     starts = tick_zero_ns(schedule)
     conversions = read_conversions(plot, vdd, SETTLE_NS, CODE_NS, nodes=RESIDUE_PATH)
@@ -224,15 +225,15 @@ def stage_figures(plot, vdd):
     fit = fit_levels(inputs[fitted], decisions[fitted], (residues - settling)[fitted],
                      previous_inputs[fitted])
 
-    def unexplained(index, input_v):
+    def unexplained(index):
         return (residues[index] - settling[index]
-                - fit.predict(input_v, int(decisions[index]), previous_inputs[index]))
+                - fit.predict(inputs[index], int(decisions[index]), previous_inputs[index]))
 
-    wake = [unexplained(index, inputs[index]) for index in range(WAKE)]
+    wake = [unexplained(index) for index in range(WAKE)]
 
     # acquisition: the error per volt of a step that ends STEP_LEAD_NS before the edge
     (step,) = [index for index, planned in enumerate(schedule) if planned.role == "step"]
-    acquisition = unexplained(step, inputs[step]) / (inputs[step] - inputs[step - 1])
+    acquisition = unexplained(step) / (inputs[step] - inputs[step - 1])
 
     # Sampling instant: the ramp's value that the line, with the acquisition term of a slope
     # that is steady over the last 10 ns, gives the residue, found on the ramp.
