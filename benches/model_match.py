@@ -57,7 +57,7 @@ def main():
     if len(model) < count:
         sys.exit(f"the model gave {len(model)} conversions, {count} expected")
 
-    errors = []
+    errors, table = [], ["vin_v,transistor_mv,model_mv"]
     print("# model with block-simulation parameters at tt against a transient of the whole stage,")
     print("# ring amplifiers extracted from their layout and every other block as a schematic")
     print("step  input mV  D transistors  D model  transistors mV  model mV  difference mV")
@@ -65,9 +65,13 @@ def main():
         circuit, modelled = transistors[WAKE + k], model[WAKE + k]
         error = modelled.residue - circuit.residue_v
         errors.append(error)
+        table.append(f"{(k + 0.5) * 1.2 / STEPS - 0.6:.6f},{circuit.residue_v * 1e3:.4f},"
+                     f"{modelled.residue * 1e3:.4f}")
         print(f"{k:4d}  {(k + 0.5) * 1.2e3 / STEPS - 600:8.2f}  {circuit.decision:+13d}  {modelled.d:+7d}  "
               f"{circuit.residue_v * 1e3:14.2f}  {modelled.residue * 1e3:8.2f}  {error * 1e3:+13.3f}")
     errors = np.array(errors)
+    # for the datasheet's plot
+    (folder / "ramp.csv").write_text("\n".join(table) + "\n")
     print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.3f}")
     print(f"rms_error_mv = {np.sqrt(np.mean(errors ** 2)) * 1e3:.3f}")
 

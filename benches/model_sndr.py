@@ -68,6 +68,8 @@ def main():
     codes, clipped = quantize([conversion.residue for conversion in converted])
     output = combine([conversion.d for conversion in converted], codes, gain)
     sndr = sndr_db(output, CYCLES)
+    # for the datasheet's spectrum
+    np.savetxt(folder / "output.csv", output, fmt="%.9f", header="output_v", comments="")
 
     frequency = CYCLES / LENGTH * SAMPLE_RATE
     print(f"# model figure, {source}")

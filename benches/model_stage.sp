@@ -55,12 +55,14 @@ XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 * The outputs float until the first P2, so they start at VCM.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-.option reltol=1e-4 klu
+.option klu
 
 .control
 set num_threads=1
-* as in the settle and acquire benches: trtol back at 7, steps of up to 1 ns in the holds
-set xtrtol=7
+* As in convert, at the default reltol. Against a run at reltol=1e-4 with xtrtol=7 the levels
+* moved by up to 0.1 mV, the gain by 0.007 % and the settling table by 1 uV, in 72 s of CPU
+* in place of 188 s at tt. The step may grow to 1 ns in the holds.
+set xtrtol=3
 save v(outp) v(outn) v(inp) v(inn) v(xstage.p2) v(xstage.p1e) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(xstage.code0) v(xstage.code1) v(xstage.code2)
 tran 200p @stop@ 0 1n
