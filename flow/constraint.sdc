@@ -24,5 +24,8 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # Drive and load at the macro's edge
+# A phase request drives one inverter of the clock driver (about 8 fF with its wire), and
+# CODE, READY and AMP leave the macro. AWAKE drives the clock driver's power-down gates.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
+set_load 0.05 [get_ports awake]

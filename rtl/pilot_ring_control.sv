@@ -39,29 +39,33 @@ module pilot_ring_control (
   assign clear_n = reset_n & ~power_down;
 
   // Reset release
+  // The synchronizer holds once the logic runs, so synthesis can stop its clock.
   always_ff @(posedge clk or negedge clear_n) begin
-    if (!clear_n) release_sync <= 2'b00;
-    else          release_sync <= {release_sync[0], 1'b1};
+    if (!clear_n)      release_sync <= 2'b00;
+    else if (!running) release_sync <= {release_sync[0], 1'b1};
   end
 
   // The analog leaves power-down a tick ahead of tick 0, which gives the bias a head start.
   assign awake = release_sync[1];
 
   // Tick counter and phase flops
+  // Exactly one phase request is high in every tick, and none before the first, so
+  // their OR serves as the run flag without a flop of its own.
+  assign running   = phase_sample | phase_quantize | phase_amplify;
   assign next_tick = running ? tick + 3'd1 : 3'd0;
 
+  // These flops load on every edge, so they get no enable. Before the release
+  // NEXT_TICK is 0, and only the sample request needs the synchronizer to stay low.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      running        <= 1'b0;
       tick           <= 3'd0;
       phase_sample   <= 1'b0;
       phase_quantize <= 1'b0;
       phase_amplify  <= 1'b0;
       amplify_marker <= 1'b0;
-    end else if (release_sync[1]) begin
-      running        <= 1'b1;
+    end else begin
       tick           <= next_tick;
-      phase_sample   <= next_tick <= LAST_SAMPLE_TICK;
+      phase_sample   <= release_sync[1] && next_tick <= LAST_SAMPLE_TICK;
       phase_quantize <= next_tick == QUANTIZE_TICK;
       phase_amplify  <= next_tick > QUANTIZE_TICK;
       amplify_marker <= next_tick > QUANTIZE_TICK;
@@ -81,9 +85,9 @@ module pilot_ring_control (
       conversions <= 2'd0;
       ready       <= 1'b0;
     end else if (running && next_tick == CODE_TICK) begin
-      code <= ones;
-      if (conversions != READY_CONVERSION) conversions <= conversions + 2'd1;
-      if (conversions == READY_CONVERSION - 2'd1) ready <= 1'b1;
+      code        <= ones;
+      conversions <= conversions + 2'(conversions != READY_CONVERSION);
+      ready       <= ready | (conversions == READY_CONVERSION - 2'd1);
     end
   end
 
