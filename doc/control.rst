@@ -12,7 +12,13 @@ Logic
 rtl/pilot_ring_control.sv holds a two-flop release synchronizer, the tick counter, the
 phase flops, CODE, READY and AWAKE. Reset (RESET_N low or PDL high) clears every flop at
 once. After release, AWAKE rises on the second rising edge of CLKG and L1 on the third,
-which starts tick 0.
+which starts tick 0. The logic runs while one of the three phase requests is high, so the
+run flag is their OR and needs no flop.
+
+Most flops hold for most edges. The synchronizer loads only until the logic runs, and CODE,
+the conversion count and READY load only on the edge that starts tick 5. Each group has one
+enable, so synthesis can replace it with a clock gate (section Place and route). The tick
+counter and the phase flops load on every edge and have no enable.
 
 ========= ========== =================================================================
 Signal    Ticks      Notes
@@ -185,13 +191,28 @@ Place and route
 
 scripts/logic_flow.sh runs pilot_ring_control through the stock OpenROAD flow scripts of the
 kit (sky130hd) with flow/config.mk and flow/constraint.sdc, and writes everything under the
-folder that it is given. ``make logic-flow`` runs it into build/flow. The design has 14 flops
-and about 100 cells on an 80 um square die, and the logic_flow bench takes about 2 CPU minutes.
+folder that it is given. ``make logic-flow`` runs it into build/flow. The design has 13 flops,
+two clock gates and about 90 cells on an 80 um square die, and the logic_flow bench takes about
+2 CPU minutes.
+
+Three settings of flow/config.mk keep the clock cheap:
+
+* flow/clock_gating.tcl runs Yosys's clockgate pass after the flow reads the sources, so
+  each enable group above gets one sky130_fd_sc_hd__dlclkp_1 and its flops lose their
+  feedback muxes.
+* flow/clock_root.tcl puts one clkbuf_2 on CLK before CTS. TritonCTS skips a clock net that
+  already has a clock buffer, and CTS_ARGS names only clk, so that buffer is the whole tree
+  and the clock gates drive their flops directly. TritonCTS's own tree put two levels of
+  buffers on every net, gated ones too.
+* The port buffers are buf_1. By default buffer_ports takes the kit's delay cell
+  clkdlybuf4s15_1, which draws more on every decision and phase request.
 
 The SDC clocks CLK at 200 MHz with 0.1 ns of uncertainty and derates every cell and wire by
 5 % (1.05 late, 0.95 early). The decisions arrive 2 ns after the edge at most and 0.3 ns at
 least. Every output has 2 ns of the tick left for the clock driver or the next stage. RESET_N
 and PD are false paths, because they clear the flops asynchronously while CLKG is held low.
+Every output sees 10 fF, which covers a phase request's inverter in the clock driver with its
+wire. AWAKE sees 50 fF, the gates of the clock driver's power-down logic.
 The flow repairs both corners at once with a hold margin of 0.1 ns.
 
 ========= ================================= =====================================
@@ -209,27 +230,41 @@ of KLayout's DRC of the final GDS (the flow's stock deck, run on one thread), th
 violations of check_antennas and the signal nets without wires. OpenSTA loads one Liberty view
 at a time with the flow's extracted parasitics (OpenRCX) and the SDC above. The power comes from
 a gate-level simulation of the routed netlist with the kit's cell models (flow/activity_tb.v):
-28 conversions after READY, with the decisions low in P1 and set in PQ to the next code each
-conversion. The leakage is taken from the same activity, so it holds for the states of the
-running logic. A copy of the simulation with RESET_N held low (uncommitted, same day) gave
-595 nA in place of 606 nA, so the reset state leaks about the same.
+28 conversions after READY at 200 MHz. The decisions are low in P1 and set in PQ to the next
+code each conversion, as the comparators' output latches reset low in P1. The leakage is taken
+from the same activity, so it holds for the states of the running logic. A copy of the
+simulation with RESET_N held low after READY (uncommitted, same day) gave 516 nA in place of
+481 nA, so the reset state leaks about 7 % more.
 
-Figures from ``signoff sim signoff/pilot_ring.toml logic_flow --corner tt`` on 2026-12-21 at
-commit 455d3da, on the routed layout with extracted parasitics (the run at commit 6556996,
-before the KLayout DRC, gave the same figures):
+Figures from ``signoff sim signoff/pilot_ring.toml logic_flow --corner tt`` on 2026-12-21 with
+the clock gates and the single clock buffer (the design as committed), on the routed layout
+with extracted parasitics:
 
 =================================== ============
 Figure                              Value
 =================================== ============
 violations                          0
-setup slack, slow (ns)              0.546
-hold slack, slow (ns)               0.564
-setup slack, fast (ns)              2.114
-hold slack, fast (ns)               0.104
-active power at tt, 200 MHz (uW)    248
-leakage at ff, 1.95 V, 100 C (nA)   606
+setup slack, slow (ns)              0.724
+hold slack, slow (ns)               0.360
+setup slack, fast (ns)              2.081
+hold slack, fast (ns)               0.194
+active power at tt, 200 MHz (uW)    143
+leakage at ff, 1.95 V, 100 C (nA)   481
 =================================== ============
 
-The active power is over the 0.2 mW of the logic's budget (pilot-ring architecture, section
-Budgets) and the 0.17 mW that the active power row leaves it (Design notes, Control logic and
-clock driver). The leakage adds about 0.6 uA to the power-down current.
+The active power is inside the 0.17 mW that the active power row leaves the logic (Design
+notes, Control logic and clock driver). OpenSTA's report_power on the same run splits it as
+follows:
+
+=========================================================== ==========
+Part                                                        uW at tt
+=========================================================== ==========
+tick counter and phase flops (5, clocked on every edge)     64
+gated flops (8)                                             7
+clkbuf_2 at the clock root, with the net it drives          22
+clock gates (2)                                             13
+combinational cells and port buffers                        37
+=========================================================== ==========
+
+The five flops that load on every edge and the clock net that reaches them are most of what
+is left. The leakage adds about 0.5 uA to the power-down current.

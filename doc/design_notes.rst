@@ -439,11 +439,41 @@ The flow now leaves the count to abc as plain gates, and the input delay is 2 ns
 decisions freeze when PQ falls about 1 ns after the edge that starts tick 4. The slow corner
 then kept 0.49 ns of setup slack (flow runs in a scratch folder, 2026-12-21).
 
-The logic draws 248 uW at tt (logic_flow bench, Control logic and clock driver, section Place
-and route), against 0.2 mW in the budget. The 14 flops take 138 uW, nearly all of it internal
-power, and the clock tree 53 uW. With the flow's own clkbuf_8 tree it was 287 uW, so the tree
-now uses clkbuf_2. Gating the clock of the flops that load once a conversion (CODE, the
-conversion count and READY) would save part of the rest, and was not tried.
+The logic drew 248 uW at tt (logic_flow bench at commit 455d3da), against the 173 uW that the
+active power row leaves it. OpenSTA's report_power split it into 138 uW in the 14 flops, 57 uW
+in the combinational cells and 53 uW in a clock tree of three clkbuf_2. Each flop took about
+8 uW of internal power on its clock pin whether it loaded or not, and only six of them change
+in a running conversion. With the flow's own clkbuf_8 tree it had been 287 uW. The activity is
+the stage's own (200 MHz, eight ticks a conversion, decisions reset low in P1 and set in PQ, as
+the comparators' output latches do), and the phase requests' 10 fF matches one inverter of the
+clock driver with its wire, so neither was changed. AWAKE drives about 50 fF of power-down gates
+in the clock driver and now has that load in the SDC.
+
+The attempts, each a logic_flow bench run on 2026-12-21 (the first four in scratch copies with
+10 fF on AWAKE, the last as committed):
+
+#. Clusters of up to 30 sinks and 200 um in TritonCTS: 248.45 uW, the same tree. Its H-tree
+   puts a root buffer and two leaf buffers on any net of more than one sink.
+#. Yosys's clockgate pass on the unchanged RTL: 306 uW. It made four clock gates, one of them
+   on the tick counter with the synchronizer's output as its enable, which is high whenever the
+   logic runs. TritonCTS then built a tree on every gated net and balanced them with delay
+   buffers, 22 clock buffers in all.
+#. RTL with one enable a group (the synchronizer held once the logic runs, the run flag taken
+   from the phase requests, CODE, the count and READY on one enable) and the clockgate pass:
+   229.4 uW. The flops fell to 72 uW, but the clock tree rose to 113 uW in separate trees for
+   the clock gates and the flops, three delay buffers and a dummy load.
+#. The same with no delay buffers, no dummy load and large clusters in CTS_ARGS: 222.5 uW.
+#. One clkbuf_2 put on CLK before CTS, with CTS limited to clk, which TritonCTS then skips:
+   150.0 uW, slacks 0.601 and 0.180 ns (slow) and 2.069 and 0.158 ns (fast).
+#. The same with buf_1 as port buffers in place of the delay cell clkdlybuf4s15_1: 143.2 uW,
+   slacks 0.724 and 0.360 ns (slow) and 2.081 and 0.194 ns (fast), leakage 481 nA. Kept.
+
+The RTL change keeps every output on every cycle. A Yosys miter of the old and new RTL (async2sync,
+SAT induction from the cleared state, uncommitted) proved them equal, and the gate-level
+simulation of the routed netlist gives the same outputs as the old netlist at every 0.5 ns over
+its 28 conversions. The logic bench reads failures = 0 and unknown_outputs = 0. What is left is
+mostly the five flops that load on every edge (64 uW) and the clock root that reaches them
+(22 uW).
 
 Icarus 13 compiles a ``case`` on a string variable and then prints "VVP ERROR: %cmp/u
 operand width mismatch" at every pass while the run goes on and ends normally. The logic

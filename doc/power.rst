@@ -90,7 +90,8 @@ The stage is over the budgeted 0.82 mW by 0.51 mW (62 %). Nearly all of it is in
 ring amplifiers (263 uW) and the clock driver with the switches it drives (314 uW). The
 comparators and the ladder are over by 10 and 14 uW, and the bias, the correction and the
 reference charge are together 91 uW under. The row's 1.5 mW leaves 173 uW for the logic, against
-the 0.2 mW budgeted for it.
+the 0.2 mW budgeted for it. The routed logic draws 143 uW at tt (logic_flow bench, Control logic
+and clock driver, section Place and route), so the stage and its logic come to about 1.47 mW.
 
 What the currents are made of
 -----------------------------

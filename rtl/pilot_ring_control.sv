@@ -79,6 +79,7 @@ module pilot_ring_control (
   // CODE changes on the edge that starts tick 5, one tick into amplification, when the
   // comparators have been frozen since the end of tick 3. It holds until the same edge
   // of the next conversion. READY rises on the edge that registers the third code.
+  // The count and READY take no enable of their own, so all three share one clock gate.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       code        <= 3'd0;
