@@ -471,7 +471,10 @@ The attempts, each a logic_flow bench run on 2026-12-21 (the first four in scrat
 The RTL change keeps every output on every cycle. A Yosys miter of the old and new RTL (async2sync,
 SAT induction from the cleared state, uncommitted) proved them equal, and the gate-level
 simulation of the routed netlist gives the same outputs as the old netlist at every 0.5 ns over
-its 28 conversions. The logic bench reads failures = 0 and unknown_outputs = 0. What is left is
+its 28 conversions. The logic bench reads failures = 0 and unknown_outputs = 0. Convert at tt
+(signoff sim, same day) gives the same figures with the new RTL as with the old one in a copy
+of commit 9aa0f6d, to every printed digit: 0 bad conversions, 1.3269 mW, sine error 0.468 mV,
+sine rms 0.297 mV, ramp gain error -0.406 %, skew -0.02 ns. What is left is
 mostly the five flops that load on every edge (64 uW) and the clock root that reaches them
 (22 uW).
 
