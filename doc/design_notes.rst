@@ -685,6 +685,41 @@ conversions, so the 2.21 % settling error lands in nearly every sample. Copies w
 1.2 % read 56.4 and 55.4 dB. No fix is in the model, since the error is the stage's own, and the
 row waits on the settling fix at ss_cold (Real-number model, section SNDR with an ideal back end).
 
+With the block simulations in place (``signoff sim`` of model_sndr on 2026-12-21, ring amplifiers
+extracted, other blocks as schematics) the row reads 60.4 dB at tt, 54.2 dB at ss_cold, 60.4 dB at
+ss_hot and 59.4 dB at ff_hot. At ss_cold the parameter bench finds a settling error of +4.7 and
+-4.8 mV at the read for residue steps of -1.2 and +1.2 V (against the value 55 ns into a held P2,
+so the creep that continues past that instant is not in it), a memory of -0.49 % of the previous
+input and wake errors of -5.5, -12.5, -1.9 and -1.7 mV, so ss_cold misses for the reasons the
+settling, memory and wake rows miss there.
+
+The model is compared with the transistors on the 33-step ramp alone (model_match), where every
+input is still through P1. To see what the model leaves out on a moving input, we fitted the
+near-Nyquist sine residues of the convert runs of the CI run of 11d1795 (a script run by hand on
+the raw files, not committed) against the ramp's fit, as convert does, and then against one more
+term at a time. At ss_hot the 2.65 mV rms of sine error falls to 0.68 mV rms once a gain term on
+the sampled input is added (4.006 in place of 4.000 for the sine), and to 0.71 mV with a term in
+D alone. A gain term on the input is linear in the signal and costs no SNDR, so the part that the
+model misses there is about 0.7 mV rms at the residue (0.17 mV at the input), which would move
+the ss_hot figure from 60.4 to about 59.6 dB. At ss_cold the same fit leaves 4.6 to 5.9 mV rms,
+1.2 to 1.5 mV at the input, which would put the true SNDR there near 50 dB rather than the
+model's 54.2 dB. At tt and ff_hot the sine error is 0.30 and 0.40 mV rms before any extra term.
+
+Stretch rows
+------------
+
+The noise bench at tt (``signoff sim`` on 2026-12-21, ring amplifier extracted) splits the
+216.7 uV estimate into the auto-zero term (157.3 uV), the amplification phase (116.1 uV), the
+sampling kT/C of 1 pF a side (90.7 uV) and the next stage (22.7 uV). Each of the first three is
+near or above 120 uV on its own or in pairs, so the stretch row needs all three cut by about
+half. For kT/C terms that takes four times the capacitance (Coff and the sampling units near 4 pF
+a side), and for the amplification term about four times the input inverter's transconductance
+at the same bandwidth into four times the load. The ring amplifiers already take 693 uW of the
+1.5 mW row, and the stage with its logic stands at about 1.47 mW (Active power), so no copy was
+simulated: the row stays missed at 195 to 235 uV over the corners, and we record it as out of
+reach within the power row. The 40 MS/s settling row is met at tt with 0.118 % (CI run of
+11d1795), so nothing was changed for it.
+
 CI time
 -------
 

@@ -4,7 +4,7 @@ Active power
 The stage draws its active power from VDD and from the three references. The row active_power
 holds the sum at tt while the stage converts at 25 MS/s, and the logic's flops will draw from the
 same VDD on silicon. In ngspice the logic runs in d_cosim and draws nothing, so its share comes
-later from the OpenROAD flow's power report and must fit in what the analog blocks leave.
+from the OpenROAD flow's power report and must fit in what the analog blocks leave.
 
 The power testbench (benches/power.sp) runs the stimulus of the convert testbench on the whole
 stage, wired as in cells/pilot_ring.spice with the same estimated wire loads, but with each block
@@ -324,9 +324,10 @@ estimates from the figures above.
        more slowly (4.6 ns at ss_cold by the cell's own estimate)
 
 With the clock gate trimmed and the correction's own tail added, the row's 1.5 mW leaves the
-logic 173 uW, 27 uW short of the 0.2 mW budgeted for it. The PQ and P1E stages would cover most of
-that, but the clock testbench's loads must first follow the switches (Design notes, Control logic
-and clock driver), and the flow's power report will tell what the logic draws.
+logic 173 uW, 27 uW short of the 0.2 mW budgeted for it. The routed logic draws 143 uW, so the
+trims above are not needed for the row. The PQ and P1E stages would still be the first to take if
+the logic grows, once the clock testbench's loads follow the switches (Design notes, Control logic
+and clock driver).
 
 The deadzone bias is under its budget, but its VDZN and VDZP branches at half width (with their
 diodes halved too, so that VDZN and VDZP stay where they are) would save about 40 uW, if the
