@@ -685,12 +685,12 @@ conversions, so the 2.21 % settling error lands in nearly every sample. Copies w
 1.2 % read 56.4 and 55.4 dB. No fix is in the model, since the error is the stage's own, and the
 row waits on the settling fix at ss_cold (Real-number model, section SNDR with an ideal back end).
 
-With the block simulations in place (``signoff sim`` of model_sndr on 2026-12-21, ring amplifiers
-extracted, other blocks as schematics) the row reads 60.4 dB at tt, 54.2 dB at ss_cold, 60.4 dB at
-ss_hot and 59.4 dB at ff_hot. At ss_cold the parameter bench finds a settling error of +4.7 and
+With the block simulations in place (CI run of 2026-12-21 on commit db2b33b, ring amplifiers
+extracted, other blocks as schematics) the row reads 60.1 dB at tt, 54.2 dB at ss_cold, 60.3 dB at
+ss_hot and 59.4 dB at ff_hot. At ss_cold the parameter bench finds a settling error of +4.6 and
 -4.8 mV at the read for residue steps of -1.2 and +1.2 V (against the value 55 ns into a held P2,
-so the creep that continues past that instant is not in it), a memory of -0.49 % of the previous
-input and wake errors of -5.5, -12.5, -1.9 and -1.7 mV, so ss_cold misses for the reasons the
+so the creep that continues past that instant is not in it), a memory of -0.50 % of the previous
+input and wake errors of -5.5, -12.6, -1.9 and -1.7 mV, so ss_cold misses for the reasons the
 settling, memory and wake rows miss there.
 
 The model is compared with the transistors on the 33-step ramp alone (model_match), where every
@@ -701,7 +701,7 @@ term at a time. At ss_hot the 2.65 mV rms of sine error falls to 0.68 mV rms onc
 the sampled input is added (4.006 in place of 4.000 for the sine), and to 0.71 mV with a term in
 D alone. A gain term on the input is linear in the signal and costs no SNDR, so the part that the
 model misses there is about 0.7 mV rms at the residue (0.17 mV at the input), which would move
-the ss_hot figure from 60.4 to about 59.6 dB. At ss_cold the same fit leaves 4.6 to 5.9 mV rms,
+the ss_hot figure from 60.3 to about 59.5 dB. At ss_cold the same fit leaves 4.6 to 5.9 mV rms,
 1.2 to 1.5 mV at the input, which would put the true SNDR there near 50 dB rather than the
 model's 54.2 dB. At tt and ff_hot the sine error is 0.30 and 0.40 mV rms before any extra term.
 
@@ -827,4 +827,8 @@ default tolerance and ``xtrtol=3``. The 33 residues of the two runs differ by 0.
 (scratch runs of 2026-12-21, ring amplifiers extracted), so the bench uses convert's settings. A
 whole-stage conversion costs about 14 to 18 s of CPU here, not 10, and the bench cannot drop
 conversions, so it stays near 8 minutes. The residue-path transient of the model's parameters
-costs 124 to 206 s of CPU per corner, depending on what else shares the machine.
+cost 124 to 206 s of CPU per corner at ``reltol=1e-4`` and ``xtrtol=7``. At the default reltol
+and ``xtrtol=3``, as in convert, it took 72 s at tt in a ``signoff sim`` run with the levels
+within 0.1 mV, the gain within 0.007 % and the settling table within 1 uV of the tighter run, so
+the deck uses those settings. In the CI run of commit db2b33b it took 88 to 106 s a corner, with
+eight runs sharing the machine.

@@ -51,8 +51,9 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - PD acts at once through the clock driver, stops CLK with a static gate and holds
        the logic in reset; release passes a two-flop synchronizer.
      - ``wake`` raises PD in mid-P2, runs CLK for 100 ns in power-down and then stops
-       it (pd_current_clocked_ua and pd_current_ua). The logic's own leakage needs the
-       flow's power report, which is not built yet.
+       it (pd_current_clocked_ua and pd_current_ua). ``logic_flow`` reports the routed
+       logic's active power at tt (143 uW) and its leakage at ff (0.48 uA), stated beside
+       both power rows in the README and the datasheet.
    * - DR-4
      - high
      - Comparator offset grows as overdrive falls at ss_cold, yet threshold rows judged
@@ -94,8 +95,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - Opening the auto-zero switch freezes kT/C on Coff every conversion, a term the
        P2 .noise cannot see.
      - The noise budget carries the auto-zero term at 85 C, with Coff about 1 pF.
-     - ``noise`` prints the P2 and auto-zero terms. The model's noise waits for the
-       model.
+     - ``noise`` prints the P2 and auto-zero terms. ``model_sndr`` draws the model's
+       noise with the rms of the same estimate at each corner.
    * - R2-1
      - medium
      - The auto-zero switch opened 0.3 ns after P1E. Until it opens, the input

@@ -76,6 +76,29 @@ one line a conversion at the end of its P2 (index, vin at the sampling instant, 
 and raises on a compile error, a ``$fatal``, a garbled line or a short run. A second power-down
 can be asked for with ``sleep=(from_ns, until_ns)``.
 
+Block simulations
+-----------------
+
+benches/model_parameters.py writes the parameter file at the corner that signoff sets. It runs
+three decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the ring amplifiers are the
+ones extracted from the layout and every other block is its schematic:
+
+- benches/model_stage.sp, one transient of the residue path (benches/residue_stage.spice, with
+  the logic, the clock driver, the bias, the ladder and the correction, loaded by the next stage's
+  sampling network) with the decisions forced by the bench. It starts from power-down and gives
+  four conversions at zero input for the wake terms, eleven conversions with unrelated inputs in
+  every segment, five of them with P2 held 40 ns longer, an input step that ends 10 ns before
+  the edge that ends P1, and a 25 mV/ns ramp through all of P1.
+- benches/threshold.sp, the threshold testbench with no mismatch, cut to its search at VCM.
+- benches/noise.sp, the ``.noise`` estimate of the noise row.
+
+The eleven conversions are fitted with one level per segment, one gain and the memory term
+(``residue_fit.fit_levels``). The wake terms are the first four residues less the fit, the
+settling table is each held residue at 18 ns less its value 55 ns into the held P2, the sampling
+delay is where the ramp's residue puts the input, and acquisition_per_v is the step conversion's
+residue less the fit, per volt of step. The thresholds are the bisected ones, and noise_uv is the
+noise bench's input_uv. The whole run takes 1.5 to 2 CPU minutes a corner.
+
 SNDR with an ideal back end
 ---------------------------
 
@@ -94,11 +117,46 @@ conversions at 25 MS/s, after eight conversions that stay out of the record. It 
 (tests/cases/model/ideal.params) gives 61.75 dB, against 61.67 dB for an ideal 10-bit converter at
 that amplitude.
 
-Two parameter files written by hand from the figures of the CI run of 11d1795 (README, Results)
-show what to expect before the block simulations exist. With the settling error taken as
+Before the block simulations existed, two parameter files written by hand from the figures of the
+CI run of 11d1795 (README, Results) showed what to expect. With the settling error taken as
 proportional to the residue step, model_sndr read 60.39 dB with tests/cases/model/estimate_tt.params
 and 51.21 dB with tests/cases/model/estimate_ss_cold.params (``signoff sim`` at tt and ss_cold,
 with these files standing in for the block simulations). At ss_cold the near-Nyquist sine makes
 large residue steps in most conversions, and the 2.21 % settling error of the settle bench costs
 about 8 dB. In copies of the ss_cold file the sine reached 56.41 dB with a settling error of 1.0 %
 and 55.41 dB with 1.2 %, so the SNDR row needs the settling error at ss_cold roughly halved.
+
+Against the transistors
+-----------------------
+
+benches/model_match.py runs the block simulations at tt, then the whole stage (the comparators
+deciding and the logic in d_cosim) on the 33-step ramp (k + 0.5) 1.2/33 - 0.6 V in one
+transient after three conversions at zero, and runs the model on the same input waveform. The
+model runs with its noise term set to zero there, because the transient's devices are silent.
+Steps 14 and 18 lie 2.3 mV inside the inner thresholds, so a threshold that the block simulation
+got wrong would show as a residue 600 mV off.
+
+Figures
+-------
+
+From the CI run of 2026-12-21 on commit db2b33b, the model with each corner's parameters:
+
+========== =========== ================ ===================================================
+Corner     sndr_db     enob             Note
+========== =========== ================ ===================================================
+tt         60.1        9.69
+ss_cold    54.2        8.71             misses 56 dB, the residue does not settle
+ss_hot     60.3        9.72
+ff_hot     59.4        9.57
+========== =========== ================ ===================================================
+
+model_match in the same run: the largest difference over the 33 steps is 0.477 mV and the rms
+0.279 mV, with every decision equal. The difference grows along the ramp (datasheet, plots),
+because the whole stage's gain is about 0.1 % below the residue path's.
+
+The model does not carry every error of a moving input. The model_match ramp is still through
+P1, and on the convert bench's near-Nyquist sine the transistors show an error that the model's
+sampling delay and acquisition term do not reproduce: about 0.7 mV rms of residue at ss_hot and
+4.6 to 5.9 mV at ss_cold (Design notes, Real-number model). The model's SNDR is therefore
+optimistic by about 1 dB at ss_hot and about 4 dB at ss_cold.
+

@@ -19,16 +19,23 @@ a stable output stage. The stage sleeps between bursts and wakes within four con
  CLK, PD, RESET_N -> clock gate and PD buffers -> control logic (SystemVerilog) -> phase drivers
 ```
 
-The design is described in doc/: the residue amplifier (doc/residue_amplifier.rst), the
-sub-ADC (doc/sub_adc.rst), the control logic and clock driver (doc/control.rst), the crossed
-corners (doc/corners.rst), the active power by block (doc/power.rst), the findings of the design
-review (doc/design_review.rst) and every design failure met so far (doc/design_notes.rst).
+A user of the macro starts with its datasheet (doc/datasheet.rst): ports, timing, operating
+conditions, every row at every corner, power, wake, the model and the planted faults. The design
+is described in doc/: the residue amplifier (doc/residue_amplifier.rst), the sub-ADC
+(doc/sub_adc.rst), the control logic, its OpenROAD flow and the clock driver (doc/control.rst),
+the real-number model (doc/model.rst), the crossed corners (doc/corners.rst), the active power by
+block (doc/power.rst), the findings of the design review (doc/design_review.rst) and every design
+failure met so far (doc/design_notes.rst).
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit 11d1795
+The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit db2b33b
 (the design as committed here), each at the row's corners. The ring amplifiers are extracted from
-their layout (capacitance only) in every bench, and every other block is a schematic. Settle,
+their layout (capacitance only) in every bench, and every other block is a schematic. The sndr
+rows are figures of the model, with parameters from block simulations that model_sndr runs at
+the corner, and model_agreement compares the model with the whole stage on transistors. The
+logic rows come from Icarus (logic) and from the routed logic after the stock OpenROAD flow
+(logic_flow). Settle,
 settle40, mismatch, acquire and gain hold the residue path with its decisions driven by the bench
 (benches/residue_stage.spice), convert, wake and reset hold the whole stage with its logic in
 d_cosim, and correction holds the common-mode correction alone. The threshold figures are the
@@ -62,8 +69,13 @@ bench found no residue within 0.2 % of its held value, so it printed no figure t
 | correction_gain, own (correction.loop_gain) | 0.3 to 1.2 | 0.919 | 0.882 | 0.685 | 0.876 |
 | correction_settling, own (correction.missing_pct) | <= 0.25 % | 0 | 0.0014 | 0 | 0 |
 | reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.10 |
-| sndr, model_agreement, logic_bench | | not built (model) | | | |
-| logic_routing and the four slack rows | | not built (flow) | | | |
+| sndr (model_sndr.sndr_db), model | >= 56 dB | 60.1 | 54.2 * | 60.3 | 59.4 |
+| sndr_typical, own (model_sndr.sndr_db), model | >= 56 dB | 60.1 |  |  |  |
+| model_agreement (model_match.max_error_mv) | <= 3 mV | 0.477 |  |  |  |
+| logic_bench (logic.failures) | 0 | 0 |  |  |  |
+| logic_routing (logic_flow.violations) | 0 | 0 |  |  |  |
+| logic_setup_slow, logic_hold_slow (ns, ss 1.60 V 100 C, 5 % derate) | >= 0 | 0.724, 0.360 |  |  |  |
+| logic_setup_fast, logic_hold_fast (ns, ff 1.95 V -40 C, 5 % derate) | >= 0 | 2.081, 0.194 |  |  |  |
 
 The acquisition error at ss_cold holds a drift of about 0.54 mV that is not acquisition: with the
 input still for all of P1 in every conversion, a copy of the acquire bench read 0.541 mV there,
@@ -71,18 +83,20 @@ because its reference conversions fall early in the correction's wake (doc/desig
 section Common-mode correction and the whole stage).
 
 The logic runs in d_cosim, which draws no current, so the power figures hold the analog blocks and
-the clock driver only. The logic's own power and leakage wait for its OpenROAD flow, and the
-1.5 mW row leaves it 173 uW (doc/power.rst). The power-down figure is the worse of CLK running and
+the clock driver only. The routed logic draws 143 uW at tt and 200 MHz (logic_flow, gate-level
+activity of the routed netlist, same CI run), so the stage with its logic draws 1.470 mW against
+the 1.5 mW row. The logic leaks 0.48 uA at ff, 1.95 V and 100 C (the kit's nearest view to the fast
+corner at 85 C), so power-down comes to 1.73 uA with the logic against the 5 uA row. The power-down figure is the worse of CLK running and
 CLK stopped, and the reset figure the worse of reset with CLK running and PD released with CLK
 stopped.
 
 Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
-![Residue and control gates through P2](doc/settle_tt.png)
+![Residue and control gates through P2](doc/datasheet_settle.png)
 
-scripts/plot_settle.py drew the plot from a `signoff sim` settle run at tt of 2026-12-21 on the
-design of commit 7c99239, with the ring amplifiers extracted (`make plot` renews it from a fresh
-run).
+scripts/datasheet.py drew the plot, and the datasheet's other plots and row table, from the CI
+run of commit db2b33b (`make datasheet SIGNOFF_RUN=FOLDER RUN_LABEL=NAME` renews them from the
+folder of any full `signoff run`, by default build/signoff/pilot_ring after `make test`).
 
 The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 80.1 x 22.7 um, LVS
 matched, no DRC error in the kit's KLayout deck or Magic's full rules; picture by
@@ -118,7 +132,9 @@ still. The near-Nyquist sine still misses its fit at ss_hot and ss_cold (row sin
 
 The project needs these tools on the path, as the `chip` machines provide them: `signoff`
 (the project's sign-off command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic (for
-the layout), GNU make and Python 3.11 with pip. The SKY130 PDK is read from `$PDK_ROOT`. Python packages (numpy,
+the layout), the OpenROAD flow scripts with OpenROAD, OpenSTA, Yosys and KLayout (for the
+logic's flow), GNU make and Python 3.11 with pip. The SKY130 PDK is read from `$PDK_ROOT` and the
+flow scripts from `$FLOW_HOME`. Python packages (numpy,
 pytest, matplotlib) are installed by the make targets.
 
 On a fresh machine, from the project's root:
@@ -134,7 +150,9 @@ sweeps/crossed.toml, and `make threshold-shift` runs the threshold bench's nomin
 corner, the only run that also measures the comparators' common-mode shift. Three benches too
 long for CI, the memory bench (22 unrelated inputs on the residue path), the correction-loop bench
 and the power bench (each block on its own supply), run from sweeps/long.toml with
-`signoff sim sweeps/long.toml BENCH --corner NAME`.
+`signoff sim sweeps/long.toml BENCH --corner NAME`. `make logic-flow` runs the control logic
+through the stock OpenROAD flow into build/flow, and `signoff sim signoff/pilot_ring.toml
+model_parameters --corner NAME` writes the model's parameter file for a corner (Real-number model).
 
 signoff is the project's sign-off. `signoff run signoff/pilot_ring.toml` judges every row of the
 specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed
@@ -145,30 +163,34 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 `.ci/run` installs what the project uses, runs `make test` and prints the wall time and the CPU
 time (user and system) of everything that it ran. `make test` runs pytest and then `signoff run` on
 each configuration, the two configurations side by side. In the CI run of 2026-12-21 on commit
-11d1795, with no other runs on the machine, `make test` took 899 s (15 minutes) on 8 cores and
-113 CPU minutes (user 111.4 and system 1.5), against the 30 minutes and 200 CPU minutes that CI
-aims at. The CI run of commit f4c49d5, with nearly the same benches, had taken 1,516 s and 180 CPU
-minutes, and we have not traced the difference, so the budget should be read against the larger
-figure. A machine with 2 cores would need about 60 to 95 minutes, within CI's hard limit of 120.
+db2b33b, with no other runs on the machine, `make test` took 975 s (16 minutes) on 8 cores and
+95 CPU minutes (user 93.1 and system 1.7), against the 30 minutes and 200 CPU minutes that CI aims
+at. pytest passed 133 tests. The CI run of commit f4c49d5, with fewer benches, had once taken
+1,516 s and 180 CPU minutes, and we have not traced that difference, so the budget should be read
+with a margin. A machine with 2 cores would need about 50 to 90 minutes, within CI's hard limit of
+120.
 Bench time-outs allow about twice the longest run measured.
 
 ### CI time
 
-The table gives the minutes of each bench's runs in the CI run of commit 11d1795, from each run
+The table gives the minutes of each bench's runs in the CI run of commit db2b33b, from each run
 folder's first and last file, with eight runs sharing 8 cores, so they stand close to CPU time.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| convert | 4 | 36.2 | 9.2 |
-| threshold | 120 | 14.0 | 0.2 |
-| wake | 4 | 13.6 | 3.5 |
-| gain | 4 | 12.6 | 3.2 |
-| mismatch | 6 | 12.2 | 2.5 |
-| settle | 4 | 11.8 | 3.2 |
-| acquire | 4 | 3.8 | 1.0 |
-| settle40 | 1 | 3.0 | 3.0 |
-| clock, loop, noise, reset, correction | 17 | 3.9 | 0.8 |
-| loop of the ring amplifier's configuration | 4 | 2.2 | 0.6 |
+| convert | 4 | 20.0 | 5.7 |
+| threshold | 120 | 14.3 | 0.2 |
+| gain | 4 | 8.5 | 2.3 |
+| wake | 4 | 8.3 | 2.4 |
+| settle | 4 | 8.3 | 2.3 |
+| model_match | 1 | 8.3 | 8.3 |
+| model_sndr | 4 | 7.6 | 2.0 |
+| mismatch | 6 | 5.1 | 1.0 |
+| acquire | 4 | 2.9 | 0.8 |
+| settle40 | 1 | 2.1 | 2.1 |
+| logic_flow | 1 | 2.0 | 2.0 |
+| clock, loop, noise, reset, correction, logic | 18 | 2.7 | 0.5 |
+| faults: mdac_unit_size, undelayed_p2, unreset_code | 3 | 3.1 | 2.0 |
 
 Against the CI run of commit 8b1473d (50 minutes, about 363 run-minutes), four changes brought CI
 within its aim (doc/design_notes.rst, section CI time). ngspice cuts its truncation-error tolerance
