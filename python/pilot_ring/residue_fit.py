@@ -29,6 +29,17 @@ def _checked(name, values, length=None):
     return values
 
 
+def _least_squares(columns, residues):
+    """Weights of the columns that best give the residues, and what is left of each."""
+    matrix = np.column_stack(columns)
+    if residues.size <= matrix.shape[1]:
+        raise ValueError(f"{residues.size} conversions cannot fit {matrix.shape[1]} terms")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the inputs and decisions do not separate the terms of the fit")
+    weights, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    return weights, residues - matrix @ weights
+
+
 def fit_residues(inputs, decisions, residues, memory=False):
     """Least-squares fit of residue = gain Vin + dac_step D + offset.
 
@@ -44,16 +55,11 @@ def fit_residues(inputs, decisions, residues, memory=False):
     if memory:
         columns = [column[1:] for column in columns] + [inputs[:-1]]
         residues = residues[1:]
-    matrix = np.column_stack(columns)
-    if residues.size <= matrix.shape[1]:
-        raise ValueError(f"{residues.size} conversions cannot fit {matrix.shape[1]} terms")
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError("the inputs and decisions do not separate the terms of the fit")
-    weights, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    weights, deviations = _least_squares(columns, residues)
     return ResidueFit(gain=float(weights[0]), dac_step_v=float(weights[1]),
                       offset_v=float(weights[2]),
                       memory=float(weights[3]) if memory else 0.0,
-                      deviations_v=residues - matrix @ weights)
+                      deviations_v=deviations)
 
 
 @dataclass
@@ -89,13 +95,8 @@ def fit_levels(inputs, decisions, residues, previous_inputs, segments=range(-3, 
     if missing:
         raise ValueError(f"no conversion in segment {missing}")
     columns = [inputs] + [(decisions == segment).astype(float) for segment in segments] + [previous]
-    matrix = np.column_stack(columns)
-    if residues.size <= matrix.shape[1]:
-        raise ValueError(f"{residues.size} conversions cannot fit {matrix.shape[1]} terms")
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError("the inputs and decisions do not separate the terms of the fit")
-    weights, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    weights, deviations = _least_squares(columns, residues)
     return LevelFit(gain=float(weights[0]),
                     levels_v={segment: float(weight) for segment, weight in zip(segments, weights[1:-1])},
                     memory=float(weights[-1]),
-                    deviations_v=residues - matrix @ weights)
+                    deviations_v=deviations)
