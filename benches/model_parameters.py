@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from pilot_ring.conversions import RESIDUE_PATH, crossings, read_conversions
-from pilot_ring.parameters import printed_figures, write_parameters
+from pilot_ring.parameters import write_parameters
 from pilot_ring.rawfile import read_raw
+from pilot_ring.reports import read_figures
 from pilot_ring.residue_fit import fit_levels
 from pilot_ring.settling import settling_table, table_error, value_at
 
@@ -272,7 +273,7 @@ def thresholds(folder):
         raise ValueError("the threshold bench no longer sets its searches as expected")
     path.write_text(text.replace("let searches = 3\n", "let searches = 1\n"))
     text = simulate(path, folder)
-    errors = printed_figures(text, [f"error_{k}_mv" for k in range(1, 7)])
+    errors = read_figures(text, [f"error_{k}_mv" for k in range(1, 7)])
     return {f"threshold_{k}_v": NOMINAL_THRESHOLDS_V[k - 1] + errors[f"error_{k}_mv"] * 1e-3
             for k in range(1, 7)}
 
@@ -280,7 +281,7 @@ def thresholds(folder):
 def noise(folder):
     """The input-referred noise estimate of the noise bench."""
     text = simulate(deck("noise.sp", folder, "noise.sp"), folder)
-    return {"noise_uv": printed_figures(text, ["input_uv"])["input_uv"]}
+    return {"noise_uv": read_figures(text, ["input_uv"])["input_uv"]}
 
 
 def measure(folder: Path) -> Path:

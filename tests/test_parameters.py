@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pilot_ring.parameters import names, printed_figures, read_parameters, write_parameters
+from pilot_ring.parameters import names, read_parameters, write_parameters
 
 CASES = Path(__file__).parent / "cases" / "parameters"
 
@@ -48,27 +48,3 @@ def test_table_length_bounds():
     for points in (2, 9):
         with pytest.raises(ValueError):
             names(points)
-
-
-LOG = """Circuit: threshold
-error_1_mv = -1.25
- error_2_mv = 3.5e-01
-input_uv = 95.21
-decision_ns = 1.2
-"""
-
-
-def test_printed_figures():
-    found = printed_figures(LOG, ["error_1_mv", "error_2_mv", "input_uv"])
-    assert found == {"error_1_mv": -1.25, "error_2_mv": 0.35, "input_uv": 95.21}
-
-
-@pytest.mark.parametrize("text", [
-    LOG.replace("input_uv = 95.21\n", ""),
-    LOG.replace("95.21", "nan"),
-    LOG.replace("-1.25", "-1.25mV"),
-    LOG + "error_1_mv = -1.3\n",
-])
-def test_missing_or_garbled_figure_fails(text):
-    with pytest.raises(ValueError):
-        printed_figures(text, ["error_1_mv", "error_2_mv", "input_uv"])

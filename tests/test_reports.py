@@ -24,6 +24,31 @@ def test_bad_timing_log_fails(case):
         read_figures((CASES / case).read_text(), NAMES)
 
 
+SPICE_LOG = """Circuit: threshold
+error_1_mv = -1.25
+ error_2_mv = 3.5e-01
+input_uv = 95.21
+decision_ns = 1.2
+"""
+SPICE_NAMES = ["error_1_mv", "error_2_mv", "input_uv"]
+
+
+def test_figures_of_an_ngspice_log():
+    assert read_figures(SPICE_LOG, SPICE_NAMES) == {"error_1_mv": -1.25, "error_2_mv": 0.35,
+                                                    "input_uv": 95.21}
+
+
+@pytest.mark.parametrize("text", [
+    SPICE_LOG.replace("input_uv = 95.21\n", ""),
+    SPICE_LOG.replace("95.21", "nan"),
+    SPICE_LOG.replace("-1.25", "-1.25mV"),
+    SPICE_LOG + "error_1_mv = -1.3\n",
+])
+def test_missing_or_garbled_ngspice_figure_fails(text):
+    with pytest.raises(ValueError):
+        read_figures(text, SPICE_NAMES)
+
+
 @pytest.mark.parametrize("case, violations", [("route_clean.log", 0), ("route_dirty.log", 3)])
 def test_last_count_of_the_router(case, violations):
     assert route_violations((CASES / case).read_text()) == violations

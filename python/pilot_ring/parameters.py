@@ -63,24 +63,3 @@ def read_parameters(path):
         values[words[0]] = float(words[1])
     _check(values)
     return values
-
-
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def printed_figures(text, wanted):
-    """The figures 'name = number' that a deck printed, for the wanted names; each must be there
-    exactly once and be a number."""
-    found = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match and match[1] in wanted:
-            if match[1] in found:
-                raise ValueError(f"{match[1]} printed twice")
-            if not _NUMBER.fullmatch(match[2]):
-                raise ValueError(f"{match[1]} is not a number: {match[2]!r}")
-            found[match[1]] = float(match[2])
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise ValueError(f"not printed: {missing}")
-    return found

@@ -1,4 +1,4 @@
-"""Figures read from the logs of OpenROAD, OpenSTA and the detailed router."""
+"""Figures read from the logs of ngspice, OpenROAD, OpenSTA and the detailed router."""
 
 import math
 import re
@@ -8,7 +8,7 @@ def read_figures(text, names):
     """Values of the lines `name = number`, each of which must appear exactly once."""
     figures = {}
     for name in names:
-        lines = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", text)
+        lines = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(.*?)[ \t]*$", text)
         if len(lines) != 1:
             raise ValueError(f"{name} appears {len(lines)} times in the log")
         try:
