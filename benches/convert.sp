@@ -37,10 +37,16 @@ RINN inn_src inn 50
 
 XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
 + pilot_ring
-* the next stage has its own supply, so of its current only what it takes from the references
-* is counted with this stage
+* the next stage has its own supply and references, so none of its current is counted with
+* this stage
 VDDNEXT vdd_next 0 {vdd}
-XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
+VREFPNEXT vrefp_next_src 0 {vrefp}
+VREFNNEXT vrefn_next_src 0 {vrefn}
+VCMNEXT vcm_next_src 0 {vcm}
+RREFPNEXT vrefp_next_src vrefp_next 10
+RREFNNEXT vrefn_next_src vrefn_next 10
+RCMNEXT vcm_next_src vcm_next 10
+XNEXT outp outn vcm_next vrefp_next vrefn_next amp vdd_next 0 next_stage
 
 .option klu
 

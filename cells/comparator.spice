@@ -2,55 +2,8 @@
 
 .subckt comparator INP INN REFP REFN P1 P1B P1E P1EB PQ PQB D VDD VSS
 
-* input and tap sampling
-* A CMOS pair has a high-resistance hole near mid-rail on this kit, worst at ss and
-* -40 C, so each PMOS sits in its own well tied to its source side, which takes out
-* most of its body effect. Each NMOS sits in a p-well over deep n-well that follows its
-* source side during P1 only, because the bottom plates go to ground outside P1 and a
-* fixed tie would forward-bias the drain. The input time constant must track the MDAC's.
-xin_p_n INP P1 BIP WIP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_p_p INP P1B BIP INP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xin_n_n INN P1 BIN WIN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_n_p INN P1B BIN INN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xref_p_n REFN P1 BRP WRP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_p_p REFN P1B BRP REFN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xref_n_n REFP P1 BRN WRN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_n_p REFP P1B BRN REFP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-xtie_ip INP WIP P1 P1B VDD VSS comparator_well_tie
-xtie_in INN WIN P1 P1B VDD VSS comparator_well_tie
-xtie_rp REFN WRP P1 P1B VDD VSS comparator_well_tie
-xtie_rn REFP WRN P1 P1B VDD VSS comparator_well_tie
-
-* sampling capacitors, top plate on the latch gate
-* Kept at 50 fF because every P1 recharges them from ground through the ladder.
-xcin_p XP BIP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcref_p XP BRP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcin_n XN BIN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcref_n XN BRN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* top plate reset to VDD, opens at P1E
-xtop_p XP P1EB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtop_n XN P1EB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtop_pn XP P1EB XN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bottom plates to ground outside P1
-* Each gate then moves by the sum of its two sampled bottom plates, and the sums
-* differ by (INP - INN) - (REFP - REFN). A short between plates near mid-rail would
-* sit in the switch hole and settle in nanoseconds at ss_cold.
-xdown_ip BIP P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_in BIN P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_rp BRP P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdown_rn BRN P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-* Estimated: the MIM bottom plates (met3) to substrate, and short routes on the latch gates.
-cwire_bip BIP VSS 5f
-cwire_bin BIN VSS 5f
-cwire_brp BRP VSS 5f
-cwire_brn BRN VSS 5f
-cwire_xp XP VSS 2f
-cwire_xn XN VSS 2f
+* sampling front end
+XFRONT INP INN REFP REFN P1 P1B P1EB XP XN VDD VSS comparator_front_end
 
 * latch clock
 * The StrongARM fires 0.2 to 0.3 ns after PQ so that the bottom plates, released
@@ -131,3 +84,57 @@ xrail PWELL P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * well junction to the deep n-well at VDD, estimated from a 4 um switch's well
 cwell PWELL VDD 8f
 .ends comparator_well_tie
+
+* Switched-capacitor front end: input and tap pair onto the latch gates XP and XN
+.subckt comparator_front_end INP INN REFP REFN P1 P1B P1EB XP XN VDD VSS
+
+* input and tap sampling
+* A CMOS pair has a high-resistance hole near mid-rail on this kit, worst at ss and
+* -40 C, so each PMOS sits in its own well tied to its source side, which takes out
+* most of its body effect. Each NMOS sits in a p-well over deep n-well that follows its
+* source side during P1 only, because the bottom plates go to ground outside P1 and a
+* fixed tie would forward-bias the drain. The input time constant must track the MDAC's.
+xin_p_n INP P1 BIP WIP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_p_p INP P1B BIP INP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xin_n_n INN P1 BIN WIN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_n_p INN P1B BIN INN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xref_p_n REFN P1 BRP WRP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_p_p REFN P1B BRP REFN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xref_n_n REFP P1 BRN WRN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_n_p REFP P1B BRN REFP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+xtie_ip INP WIP P1 P1B VDD VSS comparator_well_tie
+xtie_in INN WIN P1 P1B VDD VSS comparator_well_tie
+xtie_rp REFN WRP P1 P1B VDD VSS comparator_well_tie
+xtie_rn REFP WRN P1 P1B VDD VSS comparator_well_tie
+
+* sampling capacitors, top plate on the latch gate
+* Kept at 50 fF because every P1 recharges them from ground through the ladder.
+xcin_p XP BIP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcref_p XP BRP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcin_n XN BIN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcref_n XN BRN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* top plate reset to VDD, opens at P1E
+xtop_p XP P1EB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_n XN P1EB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_pn XP P1EB XN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bottom plates to ground outside P1
+* Each gate then moves by the sum of its two sampled bottom plates, and the sums
+* differ by (INP - INN) - (REFP - REFN). A short between plates near mid-rail would
+* sit in the switch hole and settle in nanoseconds at ss_cold.
+xdown_ip BIP P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_in BIN P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_rp BRP P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdown_rn BRN P1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+* Estimated: the MIM bottom plates (met3) to substrate, and short routes on the latch gates.
+cwire_bip BIP VSS 5f
+cwire_bin BIN VSS 5f
+cwire_brp BRP VSS 5f
+cwire_brn BRN VSS 5f
+cwire_xp XP VSS 2f
+cwire_xn XN VSS 2f
+.ends comparator_front_end

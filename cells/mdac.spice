@@ -43,15 +43,6 @@ XWELLINN INN NWELL_INN PWELL_INN P1 P1B VDD VSS mdac_well_tie nwell_cap=85f pwel
 XWELLOUTP OUTP NWELL_OUTP PWELL_OUTP P2 P2B VDD VSS mdac_well_tie nwell_cap=55f pwell_cap=30f
 XWELLOUTN OUTN NWELL_OUTN PWELL_OUTN P2 P2B VDD VSS mdac_well_tie nwell_cap=55f pwell_cap=30f
 
-* feedback wells, second half of each tie
-* The tie's own PMOS cannot pull the n-well down to an output near 0.6 V, nor its NMOS the p-well up
-* to one near 1.2 V, so at ss_cold both wells crept for over 100 ns and moved the residue through
-* the switches' junctions. An NMOS from the n-well and a PMOS from the p-well finish the swing.
-xwnp NWELL_OUTP P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 um to keep power-down leakage low
-xwpp PWELL_OUTP P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwnn NWELL_OUTN P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwpn PWELL_OUTN P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * summing-node switches
 * The summing nodes are reset to VSS, not VCM: the auto-zero stores whatever level they
 * hold, and at VSS a plain NMOS has full gate drive at every corner (43 ohm at ss_cold
@@ -105,6 +96,14 @@ xnsig SIGNAL ONB NWELL NWELL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xnrail NWELL ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in a well of its own at VDD
 xpsig SIGNAL ON PWELL PWELL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in the switches' p-well
 xprail PWELL ONB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second half of each tie
+* The PMOS alone cannot pull the n-well down to a signal near 0.6 V, nor the NMOS the
+* p-well up to one near 1.2 V. At ss_cold both wells crept for over 100 ns and moved the
+* signal through the switches' junctions, so an NMOS from the n-well and a PMOS from the
+* p-well finish the swing.
+xnfinish NWELL ON SIGNAL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 um to keep power-down leakage low
+xpfinish PWELL ONB SIGNAL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * well junctions, estimated from the well areas until the layout replaces them
 * The n-well faces the substrate and the p-well its deep n-well, which sits at VDD.
