@@ -8,13 +8,15 @@
 * phases from the marker
 * The next stage samples while we amplify. As in this stage, its summing nodes and the
 * comparators' top plates let go first (EARLY, its P1E) and the input switches follow
-* (SAMPLE, its P1). Its P2 falls straight from AMP, ahead of SAMPLE, and rises only once
+* (SAMPLE, its P1). SAMPLEB switches one stage ahead of SAMPLE, as P1B does in this stage's
+* clock driver, because the well ties of the input switches kick OUTP and OUTN differently
+* in the two orders. Its P2 falls straight from AMP, ahead of SAMPLE, and rises only once
 * SAMPLE has fallen, so P1 and P2 never overlap.
 XINV1 AMP AMPB VDD VSS next_stage_inverter
 XINV2 AMPB EARLY VDD VSS next_stage_driver
 XINV3 EARLY EARLYB VDD VSS next_stage_driver
 XINV4 EARLYB SAMPLE VDD VSS next_stage_driver
-XINV5 SAMPLE SAMPLEB VDD VSS next_stage_driver
+XINV5 EARLY SAMPLEB VDD VSS next_stage_driver
 XNOR AMP SAMPLE AMPLIFYI VDD VSS next_stage_nor
 XINV6 AMPLIFYI AMPLIFYB VDD VSS next_stage_driver
 XINV7 AMPLIFYB AMPLIFY VDD VSS next_stage_driver

@@ -101,9 +101,10 @@ xprail PWELL ONB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * The PMOS alone cannot pull the n-well down to a signal near 0.6 V, nor the NMOS the
 * p-well up to one near 1.2 V. At ss_cold both wells crept for over 100 ns and moved the
 * signal through the switches' junctions, so an NMOS from the n-well and a PMOS from the
-* p-well finish the swing.
-xnfinish NWELL ON SIGNAL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 um to keep power-down leakage low
-xpfinish PWELL ONB SIGNAL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p-well finish the swing. Each sits in the other well, which is at the signal while the
+* tie is on: with its body on a rail the PMOS was still in weak inversion near 1.05 V.
+xnfinish NWELL ON SIGNAL PWELL sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 um to keep power-down leakage low
+xpfinish PWELL ONB SIGNAL NWELL sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * well junctions, estimated from the well areas until the layout replaces them
 * The n-well faces the substrate and the p-well its deep n-well, which sits at VDD.

@@ -134,36 +134,53 @@ def write_table(run, label, output):
     print(f"wrote {output}")
 
 
-def held_p2_start(time, p2):
+def held_p2_starts(time, p2):
     rises = crossings(time, p2, 0.9, rising=True)
     falls = crossings(time, p2, 0.9, rising=False)
     held = [r for r in rises if falls[falls > r].size and falls[falls > r][0] - r > 150e-9]
     if not held:
         sys.exit("no held P2 in the settle run")
-    return held[0]
+    return held
+
+
+def settling_error(time, residue, start):
+    """Error against the value 195 ns into the held P2, in % of that value, from 1 ns on."""
+    final = np.interp(start + 195e-9, time, residue)
+    inside = (time > start + 1e-9) & (time < start + 60e-9)
+    error = np.abs(residue[inside] - final) / abs(final) * 100
+    return (time[inside] - start) * 1e9, error
 
 
 def plot_settle(run, label, output):
-    raw = run / "spec/settle/tt/settle.raw"
-    (plot,) = read_raw(raw)
-    time = plot["time"]
-    start = held_p2_start(time, plot["v(xstage.p2)"])
-    inside = (time > start - 2e-9) & (time < start + 40e-9)
-    since = (time[inside] - start) * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6.5), sharex=True)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
-    residue = (plot["v(outp)"] - plot["v(outn)"])[inside] * 1e3
-    top.plot(since, residue, color="black")
+    # the held step with the largest error at the read, at each corner
+    for corner in CORNERS:
+        (plot,) = read_raw(run / f"spec/settle/{corner}/settle.raw")
+        time = plot["time"]
+        residue = plot["v(outp)"] - plot["v(outn)"]
+        curves = [settling_error(time, residue, start) for start in held_p2_starts(time, plot["v(xstage.p2)"])]
+        since, error = max(curves, key=lambda curve: np.interp(18, *curve))
+        top.semilogy(since, np.maximum(error, 1e-5), label=corner)
+    top.axhline(0.2, color="red", linewidth=0.8, label="0.2 %")
     top.axvline(18, color="grey", linestyle="--", linewidth=0.8)
-    top.set_ylabel("residue (mV)")
-    top.set_title(f"settle, tt, ring amplifiers extracted ({label})", fontsize=9)
+    top.set_ylim(1e-4, 100)
+    top.set_ylabel("settling error (%)")
+    top.legend(loc="upper right", fontsize=8)
+    top.set_title(f"settle, worst held step at each corner, ring amplifiers extracted ({label})",
+                  fontsize=9)
 
+    (plot,) = read_raw(run / "spec/settle/tt/settle.raw")
+    time = plot["time"]
+    start = held_p2_starts(time, plot["v(xstage.p2)"])[0]
+    inside = (time > start - 2e-9) & (time < start + 60e-9)
+    since = (time[inside] - start) * 1e9
     bottom.plot(since, plot["v(xstage.xampp.ctrln)"][inside], label="VCN (P half)")
     bottom.plot(since, plot["v(xstage.xampp.ctrlp)"][inside], label="VCP (P half)")
     bottom.plot(since, plot["v(xstage.vdzn)"][inside], linestyle=":", label="VDZN")
     bottom.plot(since, plot["v(xstage.vdzp)"][inside], linestyle=":", label="VDZP")
     bottom.axvline(18, color="grey", linestyle="--", linewidth=0.8)
-    bottom.set_ylabel("control gate (V)")
+    bottom.set_ylabel("control gate at tt (V)")
     bottom.set_xlabel("time from the start of P2 (ns)")
     bottom.legend(loc="center right", fontsize=8)
     save(figure, output)
