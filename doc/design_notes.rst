@@ -668,6 +668,76 @@ references. So about half of the figure is the correction's wake, not acquisitio
 but with 0.02 mV to spare at ss_cold. Reference conversions later after wake would measure
 acquisition alone, at the cost of two more conversions a run. That change has not been made.
 
+The stage on its real load
+--------------------------
+
+The benches' next stage was a lumped copy of an older sampling network. Its summing nodes went
+back to VCM through a 16/32 um CMOS switch, which reads 414 ohm at tt, 835 ohm at ss_hot and
+7.5 kOhm at ss_cold, and its input switches had fixed bodies, while the stage itself had moved
+to an NMOS reset to VSS and to switch wells that follow the signal. At ss_cold the next stage's
+1 pF then charged through 7.5 kOhm for tens of ns into every P2, and the ring amplifier, at
+about 1 mV of residue per uA of load current, followed it. That is the creep of 5 to 6.5 mV in
+the direction of every step that the notes above chase at ss_cold (settle 2.21 % at 18 ns and
+0.483 % of ringing in the CI run of db2b33b). With VDZN and VDZP held by ideal sources the same
+bench read worse (3.13 %), so the deadzone bias was never its cause.
+
+The next stage (benches/next_stage.spice) is now built from the stage's own cells: the whole
+mdac cell with its well ties, summing-node NMOS and dummy, six comparator front ends (the
+sampling network of the comparator, now a subcircuit of its own in cells/comparator.spice) on
+the taps of a reference_ladder, and the input pair's gate on each top plate. Only its phases are
+made in the bench, from AMP, with the order of this stage's clock driver. Its comparators are not
+clocked, so its decisions stay at the lowest code and its MDAC parks every unit on one reference
+in P2. For alternating full-scale residues that is the step a real next stage brings. convert,
+wake and reset give it references of its own, because its ladder draws about 37 uA. Every bench
+costs about 1.5 to 1.9 times the CPU time it did (settle at tt: 247 s on the lumped load, 372 s
+on this one, same machine).
+
+On the new load the settle bench first read 0.055 % at tt and 0.315 % at ss_cold (signoff sim on
+2026-12-21 with whole comparators in the next stage, before commit 1f8a74d, ring amplifiers
+extracted). The held
+residue now had a tail of about 0.2 mV at tt. A scratch copy with ideal switches in the next
+stage's well ties read 0.128 % at ss_cold, so the tail came from those ties. Their wells are tied
+to OUTP and OUTN while the next stage samples, and its p-well was still 31 mV below a 1.05 V
+output 18 ns into P2 at ss_cold, because its NMOS tie has 0.66 V of gate drive there and nothing
+else pulled it up. The fix is the one that the feedback ties already had: an NMOS that pulls the
+n-well down to the signal and a PMOS that pulls the p-well up. It is now part of mdac_well_tie,
+so the input ties of this stage and of the next have it too. Each of the two sits in the other
+well, which follows the signal while the tie is on, because with its body on a rail the PMOS was
+still in weak inversion near 1.05 V. The runs, each settle at ss_cold unless named:
+
+=================================================  =========  ==================================
+Next stage's input well ties                       error_pct  note
+=================================================  =========  ==================================
+two devices a tie (as before)                      0.315 %    tt 0.055 %
+ideal switches (scratch, isolating)                0.128 %
+finishing devices, bodies on the rails             0.340 %    tt 0.0031 %
+finishing devices in the opposite wells            0.353 %    tt 0.0024 %, p-well 9 mV off at 18 ns
+the same, four times as wide (scratch)             0.408 %    not kept
+the same, eight times as wide (scratch)            0.423 %    not kept
+opposite wells, SAMPLEB ahead of SAMPLE (scratch)  0.196 %    the load now in every bench
+=================================================  =========  ==================================
+
+Wider finishing devices made it worse, and the wells were close to the output by the read, so
+the rest of the error is not the wells' creep. The residue at ss_cold differs from the isolating
+run in the first 6 ns of P2. The next stage's SAMPLE rises about 1 ns before P2, while the ring
+amplifiers' outputs are still off, and its ties swing 150 fF of well a side from the rails
+toward the output through devices that do not switch at once. The NMOS tie of the p-well turns
+on with SAMPLE while its rail NMOS is still on until SAMPLEB falls, so with SAMPLEB one stage
+behind SAMPLE, as the first phase chain had it, OUTP and OUTN were pulled down to about 0.5 V
+before P2 and the ring amplifiers took about 1.5 ns longer to slew back. This stage's clock
+driver makes P1B one inverter ahead of P1, and the bench's chain now does the same. By the
+circuit the overlap then moves to the n-well side, and the settle bench reads 0.196 % at
+ss_cold. That leaves almost no margin, and a
+tie whose rail devices open before its signal devices close in both orders would take the kick
+out. It needs a phase that neither P1 nor P1B gives, so it waits for the MDAC's layout, where
+its well ties are drawn.
+
+Of the earlier changes made for ss_cold, the third cut of the ring amplifier (loop gain in the
+output stage) stays, because the gain row and the loop margin at ss_cold rest on it. The
+finishing devices of the feedback ties stay, now in every tie. The correction of RV-8 stays,
+because the correction rows rest on it and it is complete at the read. Twice the bias current and
+more decoupling on VDZN and VDZP were never kept, and stay out.
+
 Real-number model
 -----------------
 

@@ -11,7 +11,8 @@ marked RV come from a reading of the first cut's netlists, benches and notes. Th
 switch figures come from operating-point runs of the kit's devices, and RV-6 and RV-7
 from whole-stage transient runs of the first cut at tt, ss_hot and ff_hot. RV-8 and RV-9
 come from a reading of the drawn stage, with short transients of single blocks on the kit's
-models.
+models. RV-10 to RV-12 come from a reading of the built stage, with runs of the settle and loop
+benches and of copies of them at ss_cold.
 
 The last column names the run or test that covers each finding. Where that run
 belongs to a part that is not built yet, it says so, and the part stands in
@@ -246,3 +247,17 @@ belongs to a part that is not built yet, it says so, and the part stands in
        does.
      - ``reset`` at ff_hot (row reset_current, 5 uA), in reset with CLK running and after
        PD release with CLK stopped. ``wake`` at every corner.
+   * - RV-10
+     - high
+     - The benches' next stage returned its summing nodes to VCM through a CMOS switch
+       (7.5 kOhm at ss_cold) and kept fixed bodies on its input switches. At ss_cold its
+       1 pF charged through that switch for tens of ns into every P2, and the held residue
+       followed it (settle 2.21 % at 18 ns). The ss_cold attempts before it, and RV-8, aimed
+       at causes that were not there.
+     - The next stage is built from the stage's own cells (MDAC with its well ties and
+       summing-node NMOS, six comparator front ends, ladder), with only its phases made from
+       AMP. Its well ties showed a slow tail, so every MDAC well tie now has the two devices
+       that finish the well's swing (design notes, section The stage on its real load).
+     - Every bench on the new load, in CI: settle, loop, gain, wake, convert, acquire,
+       mismatch (now at ss_cold too) and the model benches at every corner. ``make crossed``
+       outside CI.
