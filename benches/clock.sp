@@ -1,133 +1,119 @@
-* pilot-ring clock driver: phase order, edges and power-down, logic in d_cosim
-
+clock: phase order, edges and power-down of the clock driver on the whole stage's switches
+.include $ROOT/cells/pilot_ring.spice
 .include $ROOT/cells/control_logic.spice
 .include $ROOT/benches/next_stage.spice
 
-* supplies and pins
-Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-Rclk clk_src clk 100
-Vpd pd_src 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 131.3n 0 131.4n {vdd} 150n {vdd} 150.1n 0
+* supply and references
+VDD vdd 0 {vdd}
+VREFPS vrefp_src 0 {vrefp}
+VREFNS vrefn_src 0 {vrefn}
+VCMS vcm_src 0 {vcm}
+RREFP vrefp_src vrefp 10
+RREFN vrefn_src vrefn 10
+RCM vcm_src vcm 10
+
+* clock, and power-down left at 10.2 ns, set in P2 (131.3 ns) and in P1 (172.3 ns)
+VCLK clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+RCLK clk_src clk 100
+VPD pd_src 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 131.3n 0 131.4n {vdd} 150n {vdd} 150.1n 0
 + 172.3n 0 172.4n {vdd})
-Rpd pd_src pd 1k
-Vreset reset_src 0 {vdd}
-Rreset reset_src reset_n 1k
-Vdecision decision_src 0 0
-Rdecision decision_src decision 1k
+RPD pd_src pd 1k
+VRST rst_src 0 {vdd}
+RRST rst_src reset_n 1k
 
-* logic and driver
-Xlogic clkg reset_n pdl decision decision decision decision decision decision
-+ l1 lq l2 code0 code1 code2 ready amp awake vdd 0 control_logic
-Xdriver clk pd reset_n l1 lq l2 awake clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0
-+ clock_driver
+* input at VCM
+RINP vcm_src inp 50
+RINN vcm_src inn 50
 
-* estimated switch gate loads and wiring
-Cclkg clkg 0 10f
-Cpdl pdl 0 5f
-Caz az 0 30f
-Cazb azb 0 30f
-Cp1 p1 0 400f
-Cp1b p1b 0 400f
-Cp1e p1e 0 150f
-Cp1eb p1eb 0 150f
-Cpq pq 0 150f
-Cpqb pqb 0 150f
-Cp2 p2 0 300f
-Cp2b p2b 0 300f
-Cpda pda 0 100f
-Cpdab pdab 0 100f
-Ccode0 code0 0 5f
-Ccode1 code1 0 5f
-Ccode2 code2 0 5f
-Cready ready 0 5f
+XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
++ pilot_ring
 
-* next stage, sampling on AMP, its inputs held at VCM
-Vnext vdd_next 0 {vdd}
-Vout out_src 0 {vcm}
-Vcm vcm 0 {vcm}
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Xnext out_src out_src vcm vrefp vrefn amp vdd_next 0 next_stage
+* next stage on its own supply, sampling on AMP
+VDDNEXT vdd_next 0 {vdd}
+XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
+.option klu
 .csparam supply={vdd}
 
 .control
 set num_threads=1
-save clk pd clkg az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab amp xnext.early
-tran 10p 185n
+save clk pd amp xnext.early xdut.clkg xdut.az xdut.azb xdut.p1 xdut.p1b xdut.p1e xdut.p1eb xdut.pq
++ xdut.pqb xdut.p2 xdut.p2b xdut.pda xdut.pdab
+* 100 ps steps read the edges within 2 ps of 10 ps steps for less than half the time.
+tran 100p 185n
 
 let low = 0.1*supply
 let mid = 0.5*supply
 let high = 0.9*supply
 
 * order in the second conversion, 50 % crossings
-meas tran az_fall when v(az)=$&mid fall=1 td=60n
-meas tran p1e_fall when v(p1e)=$&mid fall=1 td=60n
-meas tran p1_fall when v(p1)=$&mid fall=1 td=60n
-meas tran pq_rise when v(pq)=$&mid rise=1 td=60n
-meas tran pq_fall when v(pq)=$&mid fall=1 td=60n
-meas tran p2_rise when v(p2)=$&mid rise=1 td=60n
-meas tran p2_fall when v(p2)=$&mid fall=1 td=90n
-meas tran az_rise when v(az)=$&mid rise=1 td=90n
-meas tran p1e_rise when v(p1e)=$&mid rise=1 td=90n
-meas tran p1_rise when v(p1)=$&mid rise=1 td=90n
+meas tran az_fall when v(xdut.az)=$&mid fall=1 td=60n
+meas tran p1e_fall when v(xdut.p1e)=$&mid fall=1 td=60n
+meas tran p1_fall when v(xdut.p1)=$&mid fall=1 td=60n
+meas tran pq_rise when v(xdut.pq)=$&mid rise=1 td=60n
+meas tran pq_fall when v(xdut.pq)=$&mid fall=1 td=60n
+meas tran p2_rise when v(xdut.p2)=$&mid rise=1 td=60n
+meas tran p2_fall when v(xdut.p2)=$&mid fall=1 td=90n
+meas tran az_rise when v(xdut.az)=$&mid rise=1 td=90n
+meas tran p1e_rise when v(xdut.p1e)=$&mid rise=1 td=90n
+meas tran p1_rise when v(xdut.p1)=$&mid rise=1 td=90n
 
 * next stage's sampling edge against the end of P2
 meas tran amp_fall when v(amp)=$&mid fall=1 td=90n
 meas tran next_open when v(xnext.early)=$&low fall=1 td=90n
-meas tran p2_leave when v(p2)=$&high fall=1 td=90n
+meas tran p2_leave when v(xdut.p2)=$&high fall=1 td=90n
 
 * non-overlap, both switches below 10 %
-meas tran p1_off when v(p1)=$&low fall=1 td=60n
-meas tran pq_on when v(pq)=$&low rise=1 td=60n
-meas tran pq_off when v(pq)=$&low fall=1 td=60n
-meas tran p2_on when v(p2)=$&low rise=1 td=60n
-meas tran p2_off when v(p2)=$&low fall=1 td=90n
-meas tran az_on when v(az)=$&low rise=1 td=90n
-meas tran p1e_on when v(p1e)=$&low rise=1 td=90n
-meas tran p1_on when v(p1)=$&low rise=1 td=90n
+meas tran p1_off when v(xdut.p1)=$&low fall=1 td=60n
+meas tran pq_on when v(xdut.pq)=$&low rise=1 td=60n
+meas tran pq_off when v(xdut.pq)=$&low fall=1 td=60n
+meas tran p2_on when v(xdut.p2)=$&low rise=1 td=60n
+meas tran p2_off when v(xdut.p2)=$&low fall=1 td=90n
+meas tran az_on when v(xdut.az)=$&low rise=1 td=90n
+meas tran p1e_on when v(xdut.p1e)=$&low rise=1 td=90n
+meas tran p1_on when v(xdut.p1)=$&low rise=1 td=90n
 
 * 10-90 % edges in the second conversion
-meas tran az_tr trig v(az) val=$&low rise=1 td=60n targ v(az) val=$&high rise=1 td=60n
-meas tran az_tf trig v(az) val=$&high fall=1 td=60n targ v(az) val=$&low fall=1 td=60n
-meas tran azb_tr trig v(azb) val=$&low rise=1 td=60n targ v(azb) val=$&high rise=1 td=60n
-meas tran azb_tf trig v(azb) val=$&high fall=1 td=60n targ v(azb) val=$&low fall=1 td=60n
-meas tran p1_tr trig v(p1) val=$&low rise=1 td=60n targ v(p1) val=$&high rise=1 td=60n
-meas tran p1_tf trig v(p1) val=$&high fall=1 td=60n targ v(p1) val=$&low fall=1 td=60n
-meas tran p1b_tr trig v(p1b) val=$&low rise=1 td=60n targ v(p1b) val=$&high rise=1 td=60n
-meas tran p1b_tf trig v(p1b) val=$&high fall=1 td=60n targ v(p1b) val=$&low fall=1 td=60n
-meas tran p1e_tr trig v(p1e) val=$&low rise=1 td=60n targ v(p1e) val=$&high rise=1 td=60n
-meas tran p1e_tf trig v(p1e) val=$&high fall=1 td=60n targ v(p1e) val=$&low fall=1 td=60n
-meas tran p1eb_tr trig v(p1eb) val=$&low rise=1 td=60n targ v(p1eb) val=$&high rise=1 td=60n
-meas tran p1eb_tf trig v(p1eb) val=$&high fall=1 td=60n targ v(p1eb) val=$&low fall=1 td=60n
-meas tran pq_tr trig v(pq) val=$&low rise=1 td=60n targ v(pq) val=$&high rise=1 td=60n
-meas tran pq_tf trig v(pq) val=$&high fall=1 td=60n targ v(pq) val=$&low fall=1 td=60n
-meas tran pqb_tr trig v(pqb) val=$&low rise=1 td=60n targ v(pqb) val=$&high rise=1 td=60n
-meas tran pqb_tf trig v(pqb) val=$&high fall=1 td=60n targ v(pqb) val=$&low fall=1 td=60n
-meas tran p2_tr trig v(p2) val=$&low rise=1 td=60n targ v(p2) val=$&high rise=1 td=60n
-meas tran p2_tf trig v(p2) val=$&high fall=1 td=60n targ v(p2) val=$&low fall=1 td=60n
-meas tran p2b_tr trig v(p2b) val=$&low rise=1 td=60n targ v(p2b) val=$&high rise=1 td=60n
-meas tran p2b_tf trig v(p2b) val=$&high fall=1 td=60n targ v(p2b) val=$&low fall=1 td=60n
+meas tran az_tr trig v(xdut.az) val=$&low rise=1 td=60n targ v(xdut.az) val=$&high rise=1 td=60n
+meas tran az_tf trig v(xdut.az) val=$&high fall=1 td=60n targ v(xdut.az) val=$&low fall=1 td=60n
+meas tran azb_tr trig v(xdut.azb) val=$&low rise=1 td=60n targ v(xdut.azb) val=$&high rise=1 td=60n
+meas tran azb_tf trig v(xdut.azb) val=$&high fall=1 td=60n targ v(xdut.azb) val=$&low fall=1 td=60n
+meas tran p1_tr trig v(xdut.p1) val=$&low rise=1 td=60n targ v(xdut.p1) val=$&high rise=1 td=60n
+meas tran p1_tf trig v(xdut.p1) val=$&high fall=1 td=60n targ v(xdut.p1) val=$&low fall=1 td=60n
+meas tran p1b_tr trig v(xdut.p1b) val=$&low rise=1 td=60n targ v(xdut.p1b) val=$&high rise=1 td=60n
+meas tran p1b_tf trig v(xdut.p1b) val=$&high fall=1 td=60n targ v(xdut.p1b) val=$&low fall=1 td=60n
+meas tran p1e_tr trig v(xdut.p1e) val=$&low rise=1 td=60n targ v(xdut.p1e) val=$&high rise=1 td=60n
+meas tran p1e_tf trig v(xdut.p1e) val=$&high fall=1 td=60n targ v(xdut.p1e) val=$&low fall=1 td=60n
+meas tran p1eb_tr trig v(xdut.p1eb) val=$&low rise=1 td=60n targ v(xdut.p1eb) val=$&high rise=1 td=60n
+meas tran p1eb_tf trig v(xdut.p1eb) val=$&high fall=1 td=60n targ v(xdut.p1eb) val=$&low fall=1 td=60n
+meas tran pq_tr trig v(xdut.pq) val=$&low rise=1 td=60n targ v(xdut.pq) val=$&high rise=1 td=60n
+meas tran pq_tf trig v(xdut.pq) val=$&high fall=1 td=60n targ v(xdut.pq) val=$&low fall=1 td=60n
+meas tran pqb_tr trig v(xdut.pqb) val=$&low rise=1 td=60n targ v(xdut.pqb) val=$&high rise=1 td=60n
+meas tran pqb_tf trig v(xdut.pqb) val=$&high fall=1 td=60n targ v(xdut.pqb) val=$&low fall=1 td=60n
+meas tran p2_tr trig v(xdut.p2) val=$&low rise=1 td=60n targ v(xdut.p2) val=$&high rise=1 td=60n
+meas tran p2_tf trig v(xdut.p2) val=$&high fall=1 td=60n targ v(xdut.p2) val=$&low fall=1 td=60n
+meas tran p2b_tr trig v(xdut.p2b) val=$&low rise=1 td=60n targ v(xdut.p2b) val=$&high rise=1 td=60n
+meas tran p2b_tf trig v(xdut.p2b) val=$&high fall=1 td=60n targ v(xdut.p2b) val=$&low fall=1 td=60n
 
 * power-down in P2 (131.3 ns) and in P1 (172.3 ns)
 meas tran pd_in_p2 when v(pd)=$&mid rise=1
-meas tran p2_pd_off when v(p2)=$&mid fall=1 from=131n
+meas tran p2_pd_off when v(xdut.p2)=$&mid fall=1 from=131n
 meas tran pd_in_p1 when v(pd)=$&mid rise=2
-meas tran p1_pd_off when v(p1)=$&mid fall=1 from=172n
-meas tran az_pd_off when v(az)=$&mid fall=1 from=172n
-meas tran p1e_pd_off when v(p1e)=$&mid fall=1 from=172n
-meas tran az_pd_max max v(az) from=133n to=150n
-meas tran p1_pd_max max v(p1) from=133n to=150n
-meas tran p1e_pd_max max v(p1e) from=133n to=150n
-meas tran pq_pd_max max v(pq) from=133n to=150n
-meas tran p2_pd_max max v(p2) from=133n to=150n
-meas tran late_az_pd_max max v(az) from=174n to=185n
-meas tran late_p1_pd_max max v(p1) from=174n to=185n
-meas tran late_p1e_pd_max max v(p1e) from=174n to=185n
-meas tran clkg_pd_max max v(clkg) from=134n to=150n
-meas tran late_clkg_pd_max max v(clkg) from=176n to=185n
-meas tran pda_pd_min min v(pda) from=133n to=150n
-meas tran pdab_pd_max max v(pdab) from=133n to=150n
+meas tran p1_pd_off when v(xdut.p1)=$&mid fall=1 from=172n
+meas tran az_pd_off when v(xdut.az)=$&mid fall=1 from=172n
+meas tran p1e_pd_off when v(xdut.p1e)=$&mid fall=1 from=172n
+meas tran az_pd_max max v(xdut.az) from=133n to=150n
+meas tran p1_pd_max max v(xdut.p1) from=133n to=150n
+meas tran p1e_pd_max max v(xdut.p1e) from=133n to=150n
+meas tran pq_pd_max max v(xdut.pq) from=133n to=150n
+meas tran p2_pd_max max v(xdut.p2) from=133n to=150n
+meas tran late_az_pd_max max v(xdut.az) from=174n to=185n
+meas tran late_p1_pd_max max v(xdut.p1) from=174n to=185n
+meas tran late_p1e_pd_max max v(xdut.p1e) from=174n to=185n
+meas tran clkg_pd_max max v(xdut.clkg) from=134n to=150n
+meas tran late_clkg_pd_max max v(xdut.clkg) from=176n to=185n
+meas tran pda_pd_min min v(xdut.pda) from=133n to=150n
+meas tran pdab_pd_max max v(xdut.pdab) from=133n to=150n
 
 * figures
 let p1e_after_az_ns = (p1e_fall - az_fall)*1e9
@@ -152,28 +138,48 @@ let gaps[0] = gap_p1_pq_ns
 let gaps[1] = gap_pq_p2_ns
 let gaps[2] = gap_p2_p1_ns
 let gap_min_ns = vecmin(gaps)
+let az_rise_time_ps = az_tr*1e12
+let az_fall_time_ps = az_tf*1e12
+let azb_rise_time_ps = azb_tr*1e12
+let azb_fall_time_ps = azb_tf*1e12
+let p1_rise_time_ps = p1_tr*1e12
+let p1_fall_time_ps = p1_tf*1e12
+let p1b_rise_time_ps = p1b_tr*1e12
+let p1b_fall_time_ps = p1b_tf*1e12
+let p1e_rise_time_ps = p1e_tr*1e12
+let p1e_fall_time_ps = p1e_tf*1e12
+let p1eb_rise_time_ps = p1eb_tr*1e12
+let p1eb_fall_time_ps = p1eb_tf*1e12
+let pq_rise_time_ps = pq_tr*1e12
+let pq_fall_time_ps = pq_tf*1e12
+let pqb_rise_time_ps = pqb_tr*1e12
+let pqb_fall_time_ps = pqb_tf*1e12
+let p2_rise_time_ps = p2_tr*1e12
+let p2_fall_time_ps = p2_tf*1e12
+let p2b_rise_time_ps = p2b_tr*1e12
+let p2b_fall_time_ps = p2b_tf*1e12
 let edges = vector(20)
-let edges[0] = az_tr
-let edges[1] = az_tf
-let edges[2] = azb_tr
-let edges[3] = azb_tf
-let edges[4] = p1_tr
-let edges[5] = p1_tf
-let edges[6] = p1b_tr
-let edges[7] = p1b_tf
-let edges[8] = p1e_tr
-let edges[9] = p1e_tf
-let edges[10] = p1eb_tr
-let edges[11] = p1eb_tf
-let edges[12] = pq_tr
-let edges[13] = pq_tf
-let edges[14] = pqb_tr
-let edges[15] = pqb_tf
-let edges[16] = p2_tr
-let edges[17] = p2_tf
-let edges[18] = p2b_tr
-let edges[19] = p2b_tf
-let edge_max_ps = vecmax(edges)*1e12
+let edges[0] = az_rise_time_ps
+let edges[1] = az_fall_time_ps
+let edges[2] = azb_rise_time_ps
+let edges[3] = azb_fall_time_ps
+let edges[4] = p1_rise_time_ps
+let edges[5] = p1_fall_time_ps
+let edges[6] = p1b_rise_time_ps
+let edges[7] = p1b_fall_time_ps
+let edges[8] = p1e_rise_time_ps
+let edges[9] = p1e_fall_time_ps
+let edges[10] = p1eb_rise_time_ps
+let edges[11] = p1eb_fall_time_ps
+let edges[12] = pq_rise_time_ps
+let edges[13] = pq_fall_time_ps
+let edges[14] = pqb_rise_time_ps
+let edges[15] = pqb_fall_time_ps
+let edges[16] = p2_rise_time_ps
+let edges[17] = p2_fall_time_ps
+let edges[18] = p2b_rise_time_ps
+let edges[19] = p2b_fall_time_ps
+let edge_max_ps = vecmax(edges)
 let p2_pd_delay_ns = (p2_pd_off - pd_in_p2)*1e9
 let sample_off = vector(3)
 let sample_off[0] = az_pd_off
@@ -202,6 +208,11 @@ print p1e_after_az_ns p1_after_az_ns pq_after_p1_ns p2_after_pq_ns
 print az_after_p2_ns p1e_after_p2_ns p1_after_p2_ns
 print gap_p1_pq_ns gap_pq_p2_ns gap_p2_p1_ns gap_min_ns
 print edge_max_ps p2_pd_delay_ns p1_pd_delay_ns
+print az_rise_time_ps az_fall_time_ps azb_rise_time_ps azb_fall_time_ps
+print p1_rise_time_ps p1_fall_time_ps p1b_rise_time_ps p1b_fall_time_ps
+print p1e_rise_time_ps p1e_fall_time_ps p1eb_rise_time_ps p1eb_fall_time_ps
+print pq_rise_time_ps pq_fall_time_ps pqb_rise_time_ps pqb_fall_time_ps
+print p2_rise_time_ps p2_fall_time_ps p2b_rise_time_ps p2b_fall_time_ps
 print phase_pd_max_mv clkg_pd_max_mv pda_pd_min_v pdab_pd_max_mv
 .endc
 .end
