@@ -89,6 +89,12 @@ Each phase request is gated by the falling edge of the phase before it: the samp
 phases by P2, PQ by P1 and P2 by PQ. The non-overlap therefore follows the actual
 switch edges. Two long-channel inverter pairs hold P1E and P1 on after AZ opens.
 
+Two complements are held back at the end of the sampling phase. P1EB rises one stage after
+P1E falls, so the comparators' top plates let go just after the MDAC's summing nodes. P1B
+rises only once P1's pre-driver has switched, so the comparators' bottom-plate switches and
+the well rails turn on as the input switches turn off. Both still fall ahead of their true
+phase at the start of P1.
+
 P2 outlasts AMP. AMP and L2 fall on the same CLK edge, and the next stage takes its sample
 when its summing-node switches open shortly after AMP falls. If P2 fell first, the output
 stage would turn off and the feedback switches would dump their channel charge onto OUTP
@@ -99,53 +105,95 @@ waits for P2, so P1 is about 1 ns shorter than before.
 Results
 -------
 
-From ``signoff sim`` runs of benches/clock.sp at the four corners on 2026-12-21, with the
-clock gate and the CLKG inverter at half width (the design as committed), on the schematic,
-with the logic in d_cosim
-at 200 MHz and estimated switch loads (P1 400 fF, P2 300 fF,
-P1E and PQ 150 fF, AZ 30 fF). These loads predate the larger feedback switches of the
-second cut, which add about 250 fF of gate to P2 and P2B. The whole-stage benches carry
-the real loads. Runs of the same day before the trim (commit 7fa3c2a) gave the same
-edges and delays within 0.3 ps, and only the two power-down figures differ.
-
-================================== ============ ============ ============ ============
-Figure                             tt           ss_cold      ss_hot       ff_hot      
-================================== ============ ============ ============ ============
-P1E fall after AZ (ns)             0.37         0.47         0.48         0.31
-P1 fall after AZ (ns)              0.84         1.00         1.10         0.74
-PQ rise after P1 fall (ns)         0.55         0.66         0.68         0.47
-P2 rise after PQ fall (ns)         0.69         0.83         0.84         0.60
-AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.89 0.79 to 1.06 0.78 to 1.10 0.53 to 0.78
-Least non-overlap at 10 % (ns)     0.43         0.53         0.53         0.37
-Worst 10-90 % edge (ps)            152          187          183          137
-P2 low after PD in P2 (ns)         1.13         1.28         1.42         1.02
-Highest phase in power-down (mV)   0.0016       0.036        1.2          0.0008
-CLKG in power-down (mV)            0.040        0.038        0.051        0.047
-================================== ============ ============ ============ ============
-
-The handover to the next stage, from ``signoff sim`` runs of the same bench on
-2026-12-20 with the P2 fall delay and the next stage's sampling network on AMP. The next
-stage's edge is its summing-node phase at 10 % of VDD, and P2's fall starts at 90 %.
+The clock testbench (benches/clock.sp) runs the whole stage of cells/pilot_ring.spice with its
+logic in d_cosim, its inputs at VCM and the next stage on AMP, so every phase drives the gates
+of the stage's own switches (MDAC, six comparators, both ring amplifiers, deadzone bias,
+correction and ladder) and the estimated wire loads of the top level. It runs two conversions,
+power-down in P2 and in P1 and the releases in between (185 ns), and reads the second
+conversion. The figures below come from ``signoff sim`` runs at the four corners on
+2026-12-21 on commit 6c73c0e, with the ring amplifiers extracted from their layout (capacitance
+only) and every other block a schematic.
 
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot
 ================================== ============ ============ ============ ============
-Next stage's edge after AMP (ns)   0.12         0.15         0.15         0.11
-P2 fall (50 %) after AMP (ns)      1.91         2.33         2.40         1.63
-P2 fall start after the edge (ns)  1.73         2.13         2.19         1.47
+P1E fall after AZ (ns)             0.34         0.44         0.44         0.28
+P1 fall after AZ (ns)              0.86         1.03         1.12         0.75
+PQ rise after P1 fall (ns)         0.50         0.60         0.62         0.44
+P2 rise after PQ fall (ns)         0.65         0.78         0.80         0.57
+AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.93 0.80 to 1.09 0.78 to 1.15 0.53 to 0.82
+Least non-overlap at 10 % (ns)     0.42         0.51         0.51         0.35
+Worst 10-90 % edge (ps)            138          167          175          146
+P2 low after PD in P2 (ns)         1.11         1.26         1.40         1.00
+Highest phase in power-down (mV)   0.30         2.8          7.8          0.21
+CLKG in power-down (mV)            0.073        0.061        0.088        0.088
 ================================== ============ ============ ============ ============
 
-The runs of 2026-12-21 above give the same three figures. The row handover asks 1 ns for
-the last figure, which allows a next stage that samples up to 1 ns later than the bench's.
+The 10-90 % edges at the switch gates, rise and fall in ps, from the same runs:
 
-CLKG follows CLK by 0.26 ns at tt on rising edges, from copies of the bench with the
-driver's supplies split (uncommitted, same day), with the bench's 10 fF on CLKG. With the CLK
-NAND and its inverter at half width as well, it followed by 0.30 ns, and the acquisition time
-at ss_hot grew from 11.94 to 11.97 ns against its 12 ns row, so those two gates keep the unit
-width. Every phase follows CLKG. The phases' real loads differ from
-the bench's. In a copy of the power testbench (uncommitted, same day) P1B rises in 233 ps
-at tt and 288 ps at ss_cold, over the 200 ps target, and every other phase edge stays
-under 170 ps (Design notes, Control logic and clock driver).
+========= ============ ============ ============ ============
+Phase     tt           ss_cold      ss_hot       ff_hot
+========= ============ ============ ============ ============
+AZ        129, 85      165, 85      153, 110     111, 84
+AZB       133, 96      167, 96      160, 124     117, 96
+P1        138, 108     156, 110     165, 134     132, 112
+P1B       126, 137     148, 134     157, 175     121, 146
+P1E       84, 64       96, 66       105, 80      80, 64
+P1EB      90, 76       104, 76      110, 96      83, 76
+PQ        76, 60       86, 63       94, 76       72, 61
+PQB       80, 61       91, 63       100, 78      76, 62
+P2        112, 79      130, 82      134, 98      109, 79
+P2B       131, 94      154, 95      160, 123     122, 101
+========= ============ ============ ============ ============
+
+Every edge is under 200 ps. In power-down every phase stays within 8 mV of ground, so the
+switches it drives are off.
+
+The handover to the next stage, from the same runs. The next stage's edge is its
+summing-node phase at 10 % of VDD, and P2's fall starts at 90 %.
+
+================================== ============ ============ ============ ============
+Figure                             tt           ss_cold      ss_hot       ff_hot
+================================== ============ ============ ============ ============
+Next stage's edge after AMP (ns)   0.16         0.19         0.19         0.14
+P2 fall (50 %) after AMP (ns)      1.89         2.31         2.37         1.61
+P2 fall start after the edge (ns)  1.69         2.07         2.13         1.43
+================================== ============ ============ ============ ============
+
+The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
+1 ns later than the bench's.
+
+The testbench used to drive fixed capacitors (P1 and P1B 400 fF, P2 and P2B 300 fF, P1E, P1EB,
+PQ and PQB 150 fF, AZ and AZB 30 fF). On the stage's own switches P1B carries the most gate,
+most of it the PMOS sampling switches of the MDAC and the comparators, and the driver of commit
+1f8a74d gave it a 237 ps rise at tt and 291 ps at ss_cold (clock testbench on commit 620dd70).
+P1B's final PMOS is now 72 um at 0.15 um, and P1B rises only once P1's pre-driver has switched,
+so that the comparators' bottom-plate switches turn on as P1's input switches turn off and not
+before. The table compares the two drivers in the same testbench on 2026-12-21, at tt from a
+copy of the generated deck run with ngspice and at ss_cold from ``signoff sim``:
+
+================================== ============ ============ ============ ============
+Figure                             tt, before   tt, after    ss_cold,     ss_cold,
+                                                             before       after
+================================== ============ ============ ============ ============
+P1B rise (ps)                      237          126          291          148
+P1B fall (ps)                      138          137          134          134
+P1 fall (ps)                       107          108          116          110
+P1 fall after AZ (ns)              0.82         0.86         0.97         1.03
+P1 rise after P2 (ns)              0.87         0.93         1.03         1.09
+P1E fall after AZ (ns)             0.34         0.34         0.44         0.44
+P2 fall start after the edge (ns)  1.69         1.69         2.07         2.07
+================================== ============ ============ ============ ============
+
+P1 now falls 40 to 60 ps later and rises about 60 ps later, because P1B's gate hangs on
+p1_2 as well as on p1_n. P1E, which sets the MDAC's sampling instant, and the handover did not
+move.
+
+CLKG follows CLK by 0.26 ns at tt on rising edges, from copies of the former testbench with the
+driver's supplies split and 10 fF on CLKG (uncommitted, 2026-12-21). With the CLK NAND and its
+inverter at half width as well, it followed by 0.30 ns, and the acquisition time at ss_hot grew
+from 11.94 to 11.97 ns against its 12 ns row, so those two gates keep the unit width. Every
+phase follows CLKG.
 
 Logic bench
 -----------

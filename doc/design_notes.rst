@@ -484,6 +484,70 @@ bench's phase order first used strings and ran this way. It now uses an enumerat
 runner fails on any vvp error line. Icarus also would not bind a string parameter of the
 testbench to the model's PARAMETERS, so the parameter file's path comes in a define.
 
+The clock bench drove fixed capacitors that the switches had outgrown, so it now runs the whole
+stage (cells/pilot_ring.spice with its logic in d_cosim, inputs at VCM, the next stage on AMP)
+over the same 185 ns and reads the phases inside it. With the former 10 ps step the tt run did
+not finish within the bench's 8 minutes. A copy of the deck at tt (2026-12-21, commit 620dd70)
+gave every figure within 2 ps with 100 ps steps as with 10 ps, in 226 s of CPU against 524 s,
+so the bench uses 100 ps. The four ``signoff sim`` runs on commit 6c73c0e took 218 s (tt),
+217 s (ss_cold), 223 s (ss_hot) and 223 s (ff_hot) of CPU, while up to five other runs shared
+the machine. The former bench took 223 s at tt with the new next stage (commit 1f8a74d).
+
+On the real loads P1B rose in 237 ps at tt (a copy of the generated deck run with ngspice) and
+291 ps at ss_cold (``signoff sim``), both on commit 620dd70 with the ring amplifiers extracted.
+Every other edge stayed under 170 ps. A copy at tt in which an ideal inverter of p1_n (a
+behavioural source) drove the final stage's gates in place of its pre-driver still rose in
+237 ps, so the final PMOS alone set the edge. The attempts, each a copy of the bench deck on the
+same day, P1B's rise and P1's fall at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Final PMOS and its gate
+     - P1B rise (ps)
+     - P1 fall (ps)
+   * - 72 um at 0.25 um, pre-driver p1b_1 (as before)
+     - 291
+     - 116
+   * - 115 um at 0.25 um, p1b_1's NMOS doubled
+     - 209
+     - 178
+   * - 86 um at 0.15 um
+     - 170
+     - 194
+   * - 72 um at 0.15 um
+     - 193
+     - 186
+   * - 86 um at 0.15 um, P1B held until p1_2 rises
+     - 131
+     - 108
+   * - 72 um at 0.15 um, P1B held until p1_2 rises (kept)
+     - 148
+     - 108
+
+A faster P1B slowed P1's fall, because P1B rose a stage ahead of P1's fall. It turned on the
+comparators' bottom-plate switches and the well rails of the comparators and the MDAC while
+the input switches on P1 still conducted, so P1 then had to pull down the channels of switches
+whose sources were being grounded. Holding P1B's rise until p1_2 has risen (a NAND of p1_n and
+p1_2, with a wide NMOS stack) took P1's fall back to 108 ps with the same final stage, which
+isolates the order of the two edges as the cause. The kept design has the final PMOS at
+0.15 um, the only such device in the driver. It conducts in power-down and reset, where P1B is
+high, so it adds no leakage. P1 now falls 40 to 60 ps and rises about 60 ps later than before,
+because p1_n and p1_2 carry the NAND's gates. P1E and the handover did not move. The ``signoff
+sim`` runs of commit 6c73c0e put the worst edge at 138 ps (tt), 167 ps (ss_cold), 175 ps
+(ss_hot, P1B's fall) and 146 ps (ff_hot), and the handover at 1.69, 2.07, 2.13 and 1.43 ns
+(Control logic and clock driver, section Results).
+
+The P1B change left acquire at ss_hot at 11.93 ns and 0.09 mV (``signoff sim`` on commit 6c73c0e,
+against 11.93 ns and 0.093 mV on 620dd70), and the driver's own power over one conversion of the
+clock bench at tt at 354.0 against 353.6 uW. Convert at tt read the same rows (skew -0.02 ns, sine
+error 0.709 against 0.699 mV, no bad conversion), but 10.9 uW more power (1.3493 against
+1.3384 mW) and an output CM error of 18.56 against 10.49 mV. Neither move is traced yet (Active
+power, section Room to trim). The comparators' bottom plates now reach ground 0.33 ns before PQ
+rises at tt, against 0.48 ns before (copies of the clock bench), which still leaves them over
+0.5 ns before the StrongARM fires. With the fault of tests/faults/undelayed_p2.patch the new bench
+reads a handover of 0.81 ns at tt (a copy of the deck), so the row still catches it.
+
 
 Common-mode correction and the whole stage
 ------------------------------------------

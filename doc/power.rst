@@ -181,8 +181,8 @@ chains drew the same as with the trim. On the committed design, with the CLK NAN
 back at the unit width, the testbench's own estimate of the CLK path reads 37.8 uW.
 
 The phases' final stages carry the switches' gate charge, the wire loads and their own drains
-and overlap. The clock testbench drives fixed capacitors, so there the final stages' own share is
-their power less C V^2 f of the load, 43 uW in all. That leaves about 127 uW for the switches and
+and overlap. The clock testbench then drove fixed capacitors, so there the final stages' own
+share was their power less C V^2 f of the load, 43 uW in all. That leaves about 127 uW for the switches and
 wires, which is 1.56 pF at C V^2 f. Per phase, the load that draws the same charge is:
 
 .. list-table::
@@ -190,7 +190,7 @@ wires, which is 1.56 pF at C V^2 f. Per phase, the load that draws the same char
 
    * - Phase
      - Measured load (fF)
-     - Clock testbench (fF)
+     - Former clock testbench (fF)
    * - P1, P1B
      - 253, 573
      - 400, 400
@@ -294,6 +294,26 @@ of commit 7c99239, all of 2026-12-21.
 The phase pre-drivers were not resized. The measurement above leaves them almost no crossover
 current to cut, and a lower fan-out would only add gate charge.
 
+P1B's final PMOS was resized for the switches' own gates (Control logic and clock driver, section
+Results). At 72 um and 0.15 um it has less gate than the former 72 um at 0.25 um, which pays for
+the NAND that now holds P1B's rise, so the driver's power did not move. In copies of the clock
+testbench at tt with the driver on a supply of its own, it drew 353.6 uW over one conversion
+before the change and 354.0 uW after (2026-12-21, commits 620dd70 and 6c73c0e, schematic with the
+ring amplifiers extracted). Convert at tt (``signoff sim``, same day) read 1.3493 mW on commit
+6c73c0e against 1.3384 mW on commit 620dd70, so the stage draws 10.9 uW more elsewhere. The same
+runs put the output CM error at 18.56 against 10.49 mV, with every row of convert unchanged
+(skew -0.02 ns, sine error 0.709 against 0.699 mV, no bad conversion). We have not traced the
+two. The likely place is the correction's P1 switches, whose PMOS now open with their NMOS
+rather than ahead of them. The power testbench was not run on this change.
+
+Halving PQ's and PQB's pre-drivers and final stages took 10.6 uW off the driver in the same copy
+(343.4 uW), and PQ and PQB then rose in 109 and 120 ps at tt. PQ also rose 48 ps sooner after P1,
+because its pre-driver no longer carried a stage sized for 150 fF. With the P1B change the
+comparators' bottom plates reach ground 0.33 ns before PQ at tt, against 0.48 ns before it, and
+the StrongARM fires 0.2 to 0.3 ns after PQ, so the trim would take a further part of that
+margin, which only convert's decisions would show. It is not in the design, because it has been
+through neither convert nor the slow corners.
+
 The candidates below leave the ring amplifier alone. None has been simulated, and the savings are
 estimates from the figures above.
 
@@ -303,10 +323,10 @@ estimates from the figures above.
    * - Change
      - Saving (uW)
      - Rows that could move
-   * - PQ, PQB, P1E and P1EB final stages and pre-drivers at half width
-     - about 20
-     - sampling_skew (P1E and P1EB). The clock testbench's 150 fF on these phases is two to five
-       times the measured load, and with it the halved stages would miss the 200 ps edge target
+   * - P1E and P1EB final stages and pre-drivers at half width
+     - about 10
+     - sampling_skew and acquisition_time, which read the P1E and P1EB edges. On the switches'
+       own gates these phases rise and fall in 66 to 110 ps at every corner (clock testbench)
    * - Comparators' sampling switches (4/12 um) and their well ties at half width, with the P1
        and P1B drivers scaled to match
      - about 45 on the gate-area estimate, nearer 25 on the measured loads
@@ -326,8 +346,7 @@ estimates from the figures above.
 With the clock gate trimmed and the correction's own tail added, the row's 1.5 mW leaves the
 logic 173 uW, 27 uW short of the 0.2 mW budgeted for it. The routed logic draws 143 uW, so the
 trims above are not needed for the row. The PQ and P1E stages would still be the first to take if
-the logic grows, once the clock testbench's loads follow the switches (Design notes, Control logic
-and clock driver).
+the logic grows.
 
 The deadzone bias is under its budget, but its VDZN and VDZP branches at half width (with their
 diodes halved too, so that VDZN and VDZP stay where they are) would save about 40 uW, if the
