@@ -10,7 +10,7 @@ import numpy as np
 from pilot_ring.conversions import (WHOLE_STAGE, average_power, crossings, first_after,
                                     read_conversions)
 from pilot_ring.rawfile import read_raw
-from pilot_ring.residue_fit import fit_residues
+from pilot_ring.residue_fit import fit_best_instant, fit_residues
 from pilot_ring.settling import value_at
 
 FIRST_START_NS = 32.5
@@ -49,20 +49,28 @@ def power_window(counted):
     return counted[0].amplify_start - 20.2e-9, counted[-1].amplify_start + 19.8e-9
 
 
-def best_instant(time, differential, conversions, measured, model, what):
+def sampled_inputs(time, differential, conversions):
+    """The input of every conversion at each offset of the search, one row an offset."""
+    return np.array([[value_at(time, differential, c.sample_time + offset * 1e-9)
+                      for c in conversions] for offset in OFFSETS_NS])
+
+
+def inside_search(offset, what):
+    if offset in (OFFSETS_NS[0], OFFSETS_NS[-1]):
+        sys.exit(f"{what} lies at the edge of the search, {offset:+.2f} ns")
+
+
+def best_instant(candidates, measured, model, what):
     """Offset from each conversion's P1E edge at which the input best explains what was
     measured, by the least rms of measured - model(input): (rms, offset, worst deviation)."""
     measured = np.asarray(measured, dtype=float)
     best = None
-    for offset in OFFSETS_NS:
-        inputs = np.array([value_at(time, differential, c.sample_time + offset * 1e-9)
-                           for c in conversions])
+    for offset, inputs in zip(OFFSETS_NS, candidates):
         deviations = measured - model(inputs)
         rms = float(np.sqrt(np.mean(deviations ** 2)))
         if best is None or rms < best[0]:
             best = (rms, offset, float(np.max(np.abs(deviations))))
-    if best[1] in (OFFSETS_NS[0], OFFSETS_NS[-1]):
-        sys.exit(f"{what} lies at the edge of the search, {best[1]:+.2f} ns")
+    inside_search(best[1], what)
     return best
 
 
@@ -112,9 +120,17 @@ def main():
                        [c.residue_v for c in ramp])
     sine = counted[STEPS:]
     decisions = np.array([c.decision for c in sine])
-    best = best_instant(time, differential, sine, [c.residue_v for c in sine],
+    candidates = sampled_inputs(time, differential, sine)
+    best = best_instant(candidates, [c.residue_v for c in sine],
                         lambda inputs: fit.gain * inputs + fit.dac_step_v * decisions + fit.offset_v,
                         "the best-fit sampling instant")
+
+    # The sine's own fit, which a gain that differs at speed from the ramp's shows
+    try:
+        index, sine_fit = fit_best_instant(candidates, decisions, [c.residue_v for c in sine])
+    except ValueError as error:
+        sys.exit(f"sine's own fit: {error}")
+    inside_search(OFFSETS_NS[index], "the sine's own sampling instant")
 
     # The comparators' sampling instant, from the charge held on comparator 4's latch
     # gates just as PQ rises: fitted against the input on the ramp, then searched on
@@ -126,7 +142,7 @@ def main():
     except ValueError as error:
         sys.exit(f"PQ edge after the sample: {error}")
     slope, intercept = np.polyfit([c.input_v for c in ramp], readings[:STEPS], 1)
-    comparator = best_instant(time, differential, sine, readings[STEPS:],
+    comparator = best_instant(candidates, readings[STEPS:],
                               lambda inputs: slope * inputs + intercept,
                               "the comparators' sampling instant")
 
@@ -139,10 +155,12 @@ def main():
     print(f"beyond_vref = {strict}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cm_error_mv = {worst_cm * 1e3:.2f}")
-    print(f"ramp_gain_error_pct = {(fit.gain / 4 - 1) * 100:.3f}")
+    print(f"ramp_gain_error_pct = {fit.gain_error_pct():.3f}")
     print(f"ramp_deviation_mv = {fit.worst_deviation_v * 1e3:.3f}")
     print(f"sine_error_mv = {best[2] * 1e3:.3f}")
     print(f"sine_rms_mv = {best[0] * 1e3:.3f}")
+    print(f"sine_gain_error_pct = {sine_fit.gain_error_pct():.3f}")
+    print(f"sine_fit_offset_ns = {OFFSETS_NS[index]:.2f}")
     print(f"sample_offset_ns = {best[1]:.2f}")
     print(f"comparator_offset_ns = {comparator[1]:.2f}")
     print(f"skew_ns = {best[1] - comparator[1]:.2f}")

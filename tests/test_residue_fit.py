@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.residue_fit import fit_levels, fit_residues
+from pilot_ring.residue_fit import fit_best_instant, fit_levels, fit_residues
 
 INPUTS = np.array([-0.48, -0.31, 0.35, 0.10, -0.47, -0.08, -0.02, -0.40, 0.27, -0.45, 0.53, 0.17])
 THRESHOLDS = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
@@ -49,6 +49,51 @@ def test_one_bad_conversion_shows():
 def test_missing_or_garbled_input_fails(inputs, decisions, residues):
     with pytest.raises(ValueError):
         fit_residues(inputs, decisions, residues)
+
+
+# a full-scale sine at 175/16 MHz, one sample every 40 ns, on trial instants 0.1 ns apart
+SINE_TIMES = 40e-9 * np.arange(15) + 15.2e-9
+TRIAL_OFFSETS = np.arange(-3.0, 1.0001, 0.1) * 1e-9
+
+
+def sine(times):
+    return 0.6 * np.sin(2 * np.pi * 10.9375e6 * times)
+
+
+def sampled_stage(gain, delay, lag=0.0):
+    """Residues of a stage that samples the sine delay late, with lag adding a part in
+    quadrature (volts of residue per volt per second of the input's slope)."""
+    inputs = sine(SINE_TIMES + delay)
+    slopes = 0.6 * 2 * np.pi * 10.9375e6 * np.cos(2 * np.pi * 10.9375e6 * (SINE_TIMES + delay))
+    decisions = np.array([np.sum(value > THRESHOLDS) - 3 for value in inputs], dtype=float)
+    residues = gain * inputs - 0.6 * decisions + 0.0021 + lag * slopes
+    candidates = np.array([sine(SINE_TIMES + offset) for offset in TRIAL_OFFSETS])
+    return candidates, decisions, residues
+
+
+@pytest.mark.parametrize("gain", [3.988, 4.012])
+def test_sine_fit_finds_gain_and_instant(gain):
+    index, fit = fit_best_instant(*sampled_stage(gain, -0.7e-9))
+    assert TRIAL_OFFSETS[index] == pytest.approx(-0.7e-9, abs=1e-12)
+    assert fit.gain_error_pct() == pytest.approx((gain - 4) * 25, abs=1e-4)
+    assert fit.dac_step_v == pytest.approx(-0.6, abs=1e-6)
+    assert fit.offset_v == pytest.approx(0.0021, abs=1e-6)
+    assert fit.worst_deviation_v < 1e-9
+
+
+def test_sine_fit_takes_a_lag_as_an_earlier_instant_not_a_gain():
+    # 0.4 ns of lag at a gain of 4 looks like sampling 0.1 ns earlier
+    index, fit = fit_best_instant(*sampled_stage(4.0, -0.6e-9, lag=-4 * 0.1e-9))
+    assert TRIAL_OFFSETS[index] == pytest.approx(-0.7e-9, abs=1e-12)
+    assert fit.gain == pytest.approx(4.0, abs=2e-3)
+
+
+def test_sine_fit_without_candidates_fails():
+    candidates, decisions, residues = sampled_stage(4.0, 0.0)
+    with pytest.raises(ValueError):
+        fit_best_instant(candidates[0], decisions, residues)
+    with pytest.raises(ValueError):
+        fit_best_instant(candidates[:, :-1], decisions, residues)
 
 
 LEVELS = {-3: 1.79, -2: 1.195, -1: 0.601, 0: 0.002, 1: -0.597, 2: -1.203, 3: -1.805}

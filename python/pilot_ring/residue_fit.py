@@ -17,6 +17,9 @@ class ResidueFit:
     def worst_deviation_v(self):
         return float(np.max(np.abs(self.deviations_v)))
 
+    def gain_error_pct(self, nominal=4.0):
+        return (self.gain / nominal - 1) * 100
+
 
 def _checked(name, values, length=None):
     values = np.asarray(values, dtype=float)
@@ -60,6 +63,24 @@ def fit_residues(inputs, decisions, residues, memory=False):
                       offset_v=float(weights[2]),
                       memory=float(weights[3]) if memory else 0.0,
                       deviations_v=deviations)
+
+
+def fit_best_instant(candidates, decisions, residues):
+    """fit_residues at the candidate sampling instant that leaves the least rms deviation.
+
+    Each row of candidates holds every conversion's input at one trial instant.
+    Returns the index of the chosen row and its fit.
+    """
+    candidates = np.asarray(candidates, dtype=float)
+    if candidates.ndim != 2 or candidates.shape[0] == 0:
+        raise ValueError("candidates must be one row of inputs per trial instant")
+    best = None
+    for index, inputs in enumerate(candidates):
+        fit = fit_residues(inputs, decisions, residues)
+        rms = float(np.sqrt(np.mean(fit.deviations_v ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, index, fit)
+    return best[1], best[2]
 
 
 @dataclass
