@@ -161,6 +161,7 @@ def main():
     print(f"sine_rms_mv = {best[0] * 1e3:.3f}")
     print(f"sine_gain_error_pct = {sine_fit.gain_error_pct():.3f}")
     print(f"sine_fit_offset_ns = {OFFSETS_NS[index]:.2f}")
+    print(f"sine_fit_error_mv = {sine_fit.worst_deviation_v * 1e3:.3f}")
     print(f"sample_offset_ns = {best[1]:.2f}")
     print(f"comparator_offset_ns = {comparator[1]:.2f}")
     print(f"skew_ns = {best[1] - comparator[1]:.2f}")
