@@ -49,12 +49,10 @@ XWELLOUTN OUTN NWELL_OUTN PWELL_OUTN P2 P2B VDD VSS mdac_well_tie nwell_cap=55f 
 * against 15.5 kOhm for the old gate at VCM). In P2 the node stays within about 0.15 V of
 * VSS, too little to forward-bias the drain. A half-size dummy on P1EB takes back most
 * of the channel charge, which would otherwise shift the output CM by about 50 mV.
-* A moving input drops across these switches, and the auto-zeroed gate follows the drop
-* through Coff, so they are twice the width that the reset alone needs.
-xspn SUMP P1E VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 1 pF to VSS in about 0.03 ns
-xspd SUMP P1EB SUMP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ dummy
-xsnn SUMN P1E VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xsnd SUMN P1EB SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xspn SUMP P1E VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 1 pF to VSS in about 0.05 ns
+xspd SUMP P1EB SUMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ dummy
+xsnn SUMN P1E VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xsnd SUMN P1EB SUMN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends mdac
 
 * One decision of both halves: decode, a unit capacitor a side, its input switch and its
