@@ -158,6 +158,47 @@ trip point moves with its middle stage's state. With the first stage's gain held
 bandwidth, a small change in the middle stage reaches the input almost undivided. The settling row
 at ss_cold stays missed with 2.23 % as its best figure, after the four attempts above.
 
+The sine row missed at ss_hot on a gain error at speed. While the input moves in P1, its current
+through the sampling capacitors drops across the summing-node switch, and the auto-zeroed gate
+follows the summing node through Coff, lagging by the auto-zero loop (the AZ switch in series with
+the diode-loaded inverter). Whatever the gate is off its trip point when AZ opens is stored on
+Coff, so the gain on the sine differs from the gain on a slow ramp, and a foreground calibration
+cannot remove the difference. The autozero bench (benches/autozero.sp) holds the MDAC, the
+summing-node switches, the correction and both ring amplifiers in P1 as static levels and reads
+the differential gate per volt of differential input at 10.9375 MHz. On the design of 1f8a74d
+(``signoff sim`` runs of 2026-12-21, ring amplifiers extracted) it read -9.30e-4 in phase and
+2.07e-4 in quadrature at ss_hot, -3.01e-4 in phase at tt, and -2.40e-4 at ss_hot at half the
+frequency, a quarter, as the product of two lags gives. Copies of the ss_hot deck run by hand read
+-2.72e-4 with 1 mOhm across each AZ switch and -2.9e-8 with 1 mOhm from each summing node to VSS,
+so the AZ switch was about 70 % of the loop's resistance there (62 % at tt). Convert on the same
+design read a sine error of 4.144 mV at ss_hot, a ramp gain error of -0.197 % and a gain error of
+-0.099 % on the sine's own fit, whose worst deviation was 1.462 mV. At tt it read 0.699 mV, and
+at ss_cold 11.545 mV with 9.861 mV left against the sine's own fit, so the miss at ss_cold is not
+this linear term.
+
+The first attempt made the AZ switch three times as wide (6/12 um, in eight fingers, commit
+88e243c). It adds no current. The autozero bench read -4.95e-4 at ss_hot and -1.80e-4 at tt, and
+convert at ss_hot a sine error of 2.112 mV (ramp gain error -0.381 %, sine's own gain error
+-0.228 %, 1.027 mV against its own fit). The extra capacitance on FIRST and GATE took the settled
+crossover at ss_cold from 54.2 to 51.7 MHz and the margin from 67.4 to 66.6 degrees (loop bench,
+``signoff run signoff/ring_amplifier.toml``, which passed).
+Six 2 um PMOS fingers in one generated device gave Magic's "no room for contacts" and a failed
+DRC, so the switch is drawn in eight fingers of 1.5 um (PMOS) and 0.75 um (NMOS).
+
+The second attempt kept that switch and doubled the summing-node NMOS and its dummy (32 and 16 um,
+commit 54d8cc7), which halves the drop that the gate follows. The same width alone had read
+1.46 mV at ss_hot and the 48 um switch 2.87 mV at tt in the attempts above, so tt is the corner
+to watch. The autozero bench read -2.47e-4 at ss_hot and -0.90e-4 at tt. Convert at ss_hot read a
+sine error of 1.030 mV (ramp gain error -0.376 %, sine's own gain error -0.279 %, 1.008 mV
+against its own fit), within the row, and at ss_cold 9.165 mV (11.545 mV before, 8.711 mV against
+its own fit), still missed for the reason above. The loop bench through
+``signoff run signoff/ring_amplifier.toml`` (which passed) read 50.4 MHz and 66.6 degrees at
+ss_cold, 131 MHz and 72.4 degrees at ss_hot. At tt, however, convert read a sine error of
+2.239 mV against 0.699 mV before (ramp gain error -0.457 %, sine's own gain error -0.300 %,
+1.158 mV against its own fit), as with the wider switch alone, and the settle bench at ss_cold
+read 0.547 % and 0.0188 % of ringing, against 0.340 % and 0.0177 % on the design of 1f8a74d
+(same day). The summing-node switch went back to 16 and 8 um (commit 8ece7e4).
+
 Layout
 ------
 

@@ -112,6 +112,46 @@ amplifiers extracted from their layout and the other blocks as schematics:
      - 0.00 ns
      - -0.03 ns
 
+Auto-zero at speed
+------------------
+
+In P1 the input's current through the sampling capacitors (1 pF a side) drops across the
+summing-node switch, and the gate follows the summing node through Coff, behind the auto-zero
+loop's resistance: the AZ switch in series with the diode-loaded inverter. What the gate holds
+when AZ opens is stored on Coff. Both steps are a quadrature lag, so their product is in phase
+with the input, grows as f squared and reads as a gain that is lower on the near-Nyquist sine than
+on the slow ramp. The auto-zero switch is 6/12 um for this reason, three times what the
+auto-zero alone needs. A wider summing-node switch cuts the drop in proportion, but its channel
+charge costs more at tt than it saves (see the design notes).
+
+The autozero bench (benches/autozero.sp) holds the MDAC, both ring amplifiers, the deadzone bias,
+the correction and the next stage in P1 as static levels, and prints the differential gate per
+volt of differential input at 10.9375 MHz (gate_inphase_per_v, gate_quadrature_per_v), the
+in-phase part at half that frequency, and the summing node's quadrature part. No row reads it.
+Figures from ``signoff sim`` runs on 2026-12-21, ring amplifiers extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - In phase, ss_hot
+     - In phase, tt
+   * - AZ switch 2/4 um, summing switch 16 um (1f8a74d)
+     - -9.30e-4
+     - -3.01e-4
+   * - AZ switch 6/12 um (88e243c)
+     - -4.95e-4
+     - -1.80e-4
+   * - AZ switch 6/12 um, summing switch 32 um (54d8cc7, not kept)
+     - -2.47e-4
+     - -0.90e-4
+
+Convert prints the sine's own fit beside the row: sine_gain_error_pct and sine_fit_offset_ns are
+the gain and sampling instant of a fit of gain, DAC step and offset on the sine's residues alone,
+and sine_fit_error_mv is its worst deviation. A gain that differs from ramp_gain_error_pct is the
+term above. A large sine_fit_error_mv means that the sine misses for a reason that no linear fit
+holds, as at ss_cold.
+
 Loop
 ----
 

@@ -39,9 +39,9 @@ set devices {
     pdn  n nfet 0.42 0.15 1  pdinv    R  PDAB   PDA    VSS
 }
 
-# The auto-zero switch has its outer columns on GATE, which sits behind 1 pF, so FIRST gets the
-# fewer columns. The generator draws no contacts in 2 um PMOS fingers six to a device, so it
-# has eight fingers.
+# The auto-zero switch puts its five outer and even columns on GATE, which sits behind 1 pF, and
+# four on FIRST, the first stage's output. Six 2 um PMOS fingers in one generated device gave
+# contact errors, so the switch has eight narrower fingers.
 
 # The gain path (input, middle and output groups) sits side by side, and each of its drains is
 # the shared middle column of a two-finger device. That keeps FIRST, PGATE and NGATE short and
