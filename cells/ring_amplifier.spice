@@ -24,11 +24,8 @@ xdln FIRST FIRST DFOOT VSS sky130_fd_pr__nfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.5
 xdls DFOOT PDAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * auto-zero switch and power-down clamp
-* The gate follows a moving summing node through Coff, and what it lags at the end of AZ is
-* stored as a gain error at speed. The switch was most of the loop's resistance at ss_hot, so
-* it is three times the width that auto-zero alone would need.
-xazn FIRST AZ GATE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ near 0.8 V both halves are weak, so both are wide
-xazp FIRST AZB GATE VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xazn FIRST AZ GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near 0.8 V both halves are weak at ss_cold, so both are wide
+xazp FIRST AZB GATE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpd GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate at VSS in power-down
 
 * NMOS-starved inverter to the output PMOS gate

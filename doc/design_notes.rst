@@ -199,6 +199,18 @@ ss_cold, 131 MHz and 72.4 degrees at ss_hot. At tt, however, convert read a sine
 read 0.547 % and 0.0188 % of ringing, against 0.340 % and 0.0177 % on the design of 1f8a74d
 (same day). The summing-node switch went back to 16 and 8 um (commit 8ece7e4).
 
+The first attempt alone then went through settle at ss_cold, which read 0.441 % and 0.0185 % of
+ringing against 0.340 % and 0.0177 % before. The settling row already missed there, and the
+wider AZ switch made the miss worse, so the ring amplifier went back to the 2/4 um switch as
+well. The design is that of 1f8a74d again, whose ``signoff run signoff/ring_amplifier.toml``
+passed with 54.2 MHz and 67.4 degrees at ss_cold. sine_accuracy stays missed at ss_hot
+(4.144 mV) and ss_cold (11.545 mV) after two recorded attempts here, and the best sine figure at
+ss_hot, 2.112 mV with the 6/12 um switch, costs 0.10 % of settling at ss_cold. Convert at ff_hot
+was not run on any of these designs, and settle only at ss_cold. A faster loop that adds no
+capacitance on FIRST, or more transconductance during AZ, needs current in P1, where the active
+power row leaves about 19 uW at tt (convert read 1.3384 mW on the design of 1f8a74d).
+The post script of the base runs at ss_hot and tt was run by hand on their raw files.
+
 Layout
 ------
 

@@ -120,9 +120,10 @@ summing-node switch, and the gate follows the summing node through Coff, behind 
 loop's resistance: the AZ switch in series with the diode-loaded inverter. What the gate holds
 when AZ opens is stored on Coff. Both steps are a quadrature lag, so their product is in phase
 with the input, grows as f squared and reads as a gain that is lower on the near-Nyquist sine than
-on the slow ramp. The auto-zero switch is 6/12 um for this reason, three times what the
-auto-zero alone needs. A wider summing-node switch cuts the drop in proportion, but its channel
-charge costs more at tt than it saves (see the design notes).
+on the slow ramp. A wider auto-zero switch cuts the lag, but its capacitance on FIRST and GATE
+slowed settling at ss_cold, and a wider summing-node switch cuts the drop in proportion, but its
+channel charge cost more at tt than it saved. Neither is in the design (see the design notes),
+so the switches stay at 2/4 um and 16 um.
 
 The autozero bench (benches/autozero.sp) holds the MDAC, both ring amplifiers, the deadzone bias,
 the correction and the next stage in P1 as static levels, and prints the differential gate per
@@ -139,7 +140,7 @@ Figures from ``signoff sim`` runs on 2026-12-21, ring amplifiers extracted:
    * - AZ switch 2/4 um, summing switch 16 um (1f8a74d)
      - -9.30e-4
      - -3.01e-4
-   * - AZ switch 6/12 um (88e243c)
+   * - AZ switch 6/12 um (88e243c, not kept)
      - -4.95e-4
      - -1.80e-4
    * - AZ switch 6/12 um, summing switch 32 um (54d8cc7, not kept)

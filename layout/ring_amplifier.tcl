@@ -6,8 +6,8 @@ set devices {
     m1p  p pfet 4.5  0.15 2  input    R  VDD    GATE   FIRST
     m1n  n nfet 4.5  0.15 2  input    R  VSS    GATE   FIRST
     gpd  n nfet 0.42 0.15 1  clamp    R  GATE   PDA    VSS
-    azp  p pfet 12   0.15 8  autozero R  GATE   AZB    FIRST
-    azn  n nfet 6    0.15 8  autozero R  GATE   AZ     FIRST
+    azp  p pfet 4    0.15 2  autozero R  FIRST  AZB    GATE
+    azn  n nfet 2    0.15 2  autozero R  FIRST  AZ     GATE
     dlp  p pfet 1.88 0.15 1  diode    R  FIRST  FIRST  VDD
     dln  n nfet 1.88 0.15 1  diode    R  FIRST  FIRST  DFOOT
     m2p  p pfet 2    0.15 2  middlen  R  VDD    FIRST  PGATE
@@ -38,10 +38,6 @@ set devices {
     pdp  p pfet 0.84 0.15 1  pdinv    R  PDAB   PDA    VDD
     pdn  n nfet 0.42 0.15 1  pdinv    R  PDAB   PDA    VSS
 }
-
-# The auto-zero switch puts its five outer and even columns on GATE, which sits behind 1 pF, and
-# four on FIRST, the first stage's output. Six 2 um PMOS fingers in one generated device gave
-# contact errors, so the switch has eight narrower fingers.
 
 # The gain path (input, middle and output groups) sits side by side, and each of its drains is
 # the shared middle column of a two-finger device. That keeps FIRST, PGATE and NGATE short and
