@@ -206,7 +206,8 @@ well. The design is that of 1f8a74d again, whose ``signoff run signoff/ring_ampl
 passed with 54.2 MHz and 67.4 degrees at ss_cold. sine_accuracy stays missed at ss_hot
 (4.144 mV) and ss_cold (11.545 mV) after two recorded attempts here, and the best sine figure at
 ss_hot, 2.112 mV with the 6/12 um switch, costs 0.10 % of settling at ss_cold. Convert at ff_hot
-was not run on any of these designs, and settle only at ss_cold. A faster loop that adds no
+was not run on any of these designs, convert at tt with the 6/12 um switch alone was stopped
+unfinished after 28 minutes of CPU, and settle ran only at ss_cold. A faster loop that adds no
 capacitance on FIRST, or more transconductance during AZ, needs current in P1, where the active
 power row leaves about 19 uW at tt (convert read 1.3384 mW on the design of 1f8a74d).
 The post script of the base runs at ss_hot and tt was run by hand on their raw files.
