@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pilot_ring.model import parse_conversions, run_model, sample_edges
+from pilot_ring.model import parse_conversions, run_model, sample_edges, second_difference
 
 CASES = Path(__file__).parent / "cases/model"
 THRESHOLDS = [-0.375, -0.225, -0.075, 0.075, 0.225, 0.375]
@@ -113,6 +113,30 @@ def test_sampling_delay_memory_and_acquisition(tmp_path):
                     + 0.01 * (vin - previous_input))
         assert conversion.residue == pytest.approx(expected, abs=1e-6)
         previous_input, previous_sample = vin, vin
+
+
+def test_curvature_term_on_a_parabola(tmp_path):
+    # v = 1e-5 (t - 150)^2 has a second difference of 2e-5 V/ns2 anywhere, 1 mV with 50 ns2
+    parameters = tmp_path / "curvature.params"
+    text = (CASES / "ideal.params").read_text()
+    parameters.write_text(text.replace("curvature_ns2 0\n", "curvature_ns2 50\n"))
+    times = np.arange(0.0, 300.05, 0.1)
+    points = list(zip(times, 1e-5 * (times - 150.0) ** 2 - 0.1))
+    converted = run_model(parameters, tmp_path, points, 6)
+    for conversion in converted:
+        assert conversion.residue == pytest.approx(ideal_residue(conversion) + 1e-3, abs=1e-6)
+
+
+def test_second_difference_of_known_waveforms():
+    parabola = [(t, 0.003 * t * t) for t in np.arange(0.0, 20.05, 0.5)]
+    assert second_difference(parabola, [6.0, 13.2, 20.0]) == pytest.approx([0.006] * 3, abs=1e-12)
+    # a ramp has none, and a kink at 10 ns seen from 13 ns gives (0.3 - 2 x 0.1 + 0) / 4
+    assert second_difference([(0.0, 0.0), (10.0, 1.0)], [5.0, 9.0]) == pytest.approx([0.0, 0.0])
+    kinked = [(0.0, 0.0), (10.0, 0.0), (20.0, 1.0)]
+    assert second_difference(kinked, [13.0]) == pytest.approx([0.025])
+    for waveform in ([], [(0.0, float("nan"))], [(5.0, 0.1), (2.0, 0.2)]):
+        with pytest.raises(ValueError):
+            second_difference(waveform, [1.0])
 
 
 def test_garbled_or_short_output_fails():

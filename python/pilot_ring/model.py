@@ -19,6 +19,7 @@ RELEASE_NS = 20.0
 RELEASE_TO_SAMPLE_NS = 25.0
 CONVERSION_NS = 40.0
 ACQUIRE_NS = 10.0
+CURVE_NS = 2.0
 GRID_NS = 0.001
 
 LINE = re.compile(r"^conversion (\d+) (\S+) (-?\d+) (\d+) (\S+)$")
@@ -81,11 +82,20 @@ def waveform_at(times, volts, instants):
     return values
 
 
+def second_difference(waveform, instants):
+    """The waveform's second difference in V/ns2 at each instant, taken as the model takes it,
+    from the instant and the points CURVE_NS and twice CURVE_NS before it."""
+    times, volts = waveform_points(waveform)
+    instants = np.asarray(instants, dtype=float)
+    values = [waveform_at(times, volts, instants - k * CURVE_NS) for k in range(3)]
+    return (values[0] - 2 * values[1] + values[2]) / CURVE_NS ** 2
+
+
 def write_points(path, parameters, waveform, conversions, sleep=None):
     """Writes the testbench's updates of vin.
 
     The model holds vin between updates, so the runner adds an update at every instant that
-    the model reads (each sampling instant and 10 ns before it), on the 1 ps grid at or just
+    the model reads (each sampling instant, 2, 4 and 10 ns before it), on the 1 ps grid at or just
     before it, where the staircase then equals the waveform. With a sleep, the instants of
     both releases are added over the whole run, since an update that is not read does no harm.
     """
@@ -95,7 +105,8 @@ def write_points(path, parameters, waveform, conversions, sleep=None):
     if sleep is not None:
         edges.append(sample_edges(conversions + 1, sleep[1]))
     sampling = np.concatenate(edges) - delay
-    read = np.concatenate([sampling, sampling - ACQUIRE_NS])
+    read = np.concatenate([sampling, sampling - CURVE_NS, sampling - 2 * CURVE_NS,
+                           sampling - ACQUIRE_NS])
     read = np.floor(read[read >= 0] / GRID_NS + 1e-6) * GRID_NS
     grid = np.round(times / GRID_NS) * GRID_NS
     update_times = np.unique(np.concatenate([[0.0], grid, read]))

@@ -1,8 +1,8 @@
 // Real-number model of the pilot-ring stage, run around the stage's own control logic.
 // Each conversion reads vin at the MDAC's effective sampling instant, adds input-referred
 // noise and compares the sum with the six thresholds. The residue is the line of that
-// decision segment plus the memory, acquisition, settling and wake terms, every figure
-// taken from a parameter file of block simulations at one corner.
+// decision segment plus the memory, acquisition, curvature, settling and wake terms, every
+// figure taken from a parameter file of block simulations at one corner.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +30,7 @@ module pilot_ring_model #(
   localparam int    MAX_POINTS   = 8;
   localparam int    WAKE_TERMS   = 4;
   localparam real   ACQUIRE_NS   = 10.0;
+  localparam real   CURVE_NS     = 2.0;
   localparam int    HISTORY      = 65536;
   localparam real   GRID_NS      = 0.001;
   // Updates land on the 1 ps grid, so a lookup allows for rounding of the real instant only.
@@ -41,6 +42,7 @@ module pilot_ring_model #(
   real memory;
   real sample_delay_ns;
   real acquisition_per_v;
+  real curvature_ns2;
   real threshold [1:THRESHOLDS];
   int  settle_points;
   real settle_step [1:MAX_POINTS];
@@ -49,7 +51,7 @@ module pilot_ring_model #(
   real wake [1:WAKE_TERMS];
 
   // Parameter file
-  localparam int NAMES = 1 + LEVELS + 3 + THRESHOLDS + 1 + 2 * MAX_POINTS + 1 + WAKE_TERMS;
+  localparam int NAMES = 1 + LEVELS + 4 + THRESHOLDS + 1 + 2 * MAX_POINTS + 1 + WAKE_TERMS;
 
   string name_list [0:NAMES-1];
   real   value_list [0:NAMES-1];
@@ -92,6 +94,7 @@ module pilot_ring_model #(
     name_list[index++] = "memory";
     name_list[index++] = "sample_delay_ns";
     name_list[index++] = "acquisition_per_v";
+    name_list[index++] = "curvature_ns2";
     for (int k = 1; k <= THRESHOLDS; k++) name_list[index++] = $sformatf("threshold_%0d_v", k);
     name_list[index++] = "settle_points";
     for (int k = 1; k <= MAX_POINTS; k++) begin
@@ -138,6 +141,7 @@ module pilot_ring_model #(
     memory = named("memory");
     sample_delay_ns = named("sample_delay_ns");
     acquisition_per_v = named("acquisition_per_v");
+    curvature_ns2 = named("curvature_ns2");
     for (int k = 1; k <= THRESHOLDS; k++) threshold[k] = named($sformatf("threshold_%0d_v", k));
     for (int k = 1; k <= settle_points; k++) begin
       settle_step[k] = named($sformatf("settle_step_%0d_v", k));
@@ -277,8 +281,12 @@ module pilot_ring_model #(
         segment = below - 3;
         since_release++;
 
+        // The auto-zero loop lags a moving input. Its in-phase part grows as the square of
+        // the frequency, so it is carried on the input's second difference before the instant.
         settled = gain * sample + level[segment + 4] + memory * previous_sample
-                + acquisition_per_v * (sample - input_at(instant - ACQUIRE_NS));
+                + acquisition_per_v * (sample - input_at(instant - ACQUIRE_NS))
+                + curvature_ns2 * (sampled_vin - 2.0 * input_at(instant - CURVE_NS)
+                                   + input_at(instant - 2.0 * CURVE_NS)) / (CURVE_NS * CURVE_NS);
         next_residue = settled + settling_error(settled - previous_settled);
         if (since_release <= WAKE_TERMS) next_residue += wake[since_release];
 
