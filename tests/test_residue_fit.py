@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.residue_fit import fit_levels, fit_residues
+from pilot_ring.residue_fit import fit_levels, fit_moving, fit_residues
 
 INPUTS = np.array([-0.48, -0.31, 0.35, 0.10, -0.47, -0.08, -0.02, -0.40, 0.27, -0.45, 0.53, 0.17])
 THRESHOLDS = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
@@ -97,3 +97,51 @@ def test_missing_segment_or_garbled_input_fails(cut):
     residues = 4 * WIDE - 0.6 * WIDE_DECISIONS
     with pytest.raises(ValueError):
         fit_levels(*cut(WIDE, WIDE_DECISIONS, residues, previous))
+
+
+PHASES = np.radians([30.0, 90.0, 150.0, 210.0, 270.0, 330.0])
+OMEGA = 2 * np.pi * 0.01243
+
+
+def moving_stage(delay_ns, weight):
+    """Residues of a gain-4 stage sampling a 12.43 MHz sine, edge at 0, with a curvature term."""
+    def line(delay):
+        return 4 * 0.5 * np.sin(PHASES - OMEGA * delay)
+
+    def curvature(delay):
+        return -OMEGA ** 2 * 0.5 * np.sin(PHASES - OMEGA * delay)
+
+    return line(delay_ns) + weight * curvature(delay_ns), line, curvature
+
+
+def test_moving_fit_finds_delay_and_weight():
+    residues, line, curvature = moving_stage(0.337, 0.8)
+    fit = fit_moving(residues, line, curvature, (-1.0, 2.0))
+    assert fit.delay_ns == pytest.approx(0.337, abs=2e-4)
+    assert fit.curvature_ns2 == pytest.approx(0.8, rel=1e-3)
+    assert fit.worst_deviation_v < 2e-5
+
+
+def test_moving_fit_signs():
+    residues, line, curvature = moving_stage(-0.2, -1.5)
+    fit = fit_moving(residues, line, curvature, (-1.0, 2.0))
+    assert fit.delay_ns == pytest.approx(-0.2, abs=2e-4)
+    assert fit.curvature_ns2 == pytest.approx(-1.5, rel=1e-3)
+
+
+def test_moving_fit_refuses_bad_input():
+    residues, line, curvature = moving_stage(0.3, 0.8)
+    # best delay beyond the span
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, (0.5, 2.0))
+    with pytest.raises(ValueError):
+        fit_moving(residues[:2], lambda delay: line(delay)[:2], lambda delay: curvature(delay)[:2],
+                   (-1.0, 2.0))
+    with pytest.raises(ValueError):
+        fit_moving(np.where(PHASES > 3, np.nan, residues), line, curvature, (-1.0, 2.0))
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, lambda delay: np.zeros(PHASES.size), (-1.0, 2.0))
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, lambda delay: curvature(delay)[:4], (-1.0, 2.0))
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, (2.0, -1.0))

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pilot_ring.settling import (error_at, peak_to_peak, settling_table, settling_time, table_error,
-                                value_at)
+from pilot_ring.settling import (error_at, largest_drift, peak_to_peak, settling_table, settling_time,
+                                table_error, value_at)
 
 TAU = 1.7e-9
 
@@ -95,3 +95,27 @@ def test_table_error_interpolates_and_holds():
 def test_short_or_garbled_table_fails(steps, errors):
     with pytest.raises(ValueError):
         settling_table(steps, errors)
+
+
+def test_drift_of_exponential_tail():
+    # 1.2 V step: between 3 and 4 tau the response moves 1.2 (e^-3 - e^-4) V
+    time, signal = exponential()
+    drift = largest_drift(time, signal, [2e-9 + 4 * TAU], TAU)
+    assert drift == pytest.approx(1.2 * (np.exp(-3) - np.exp(-4)), rel=1e-4)
+
+
+def test_largest_drift_in_both_orders():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.001, 0.001, -0.002, -0.002])
+    # +1 mV over the window ending at 1, -3 mV over the one ending at 3
+    assert largest_drift(time, signal, [1.0, 3.0], 1.0) == pytest.approx(-0.003)
+    assert largest_drift(time, signal, [3.0, 1.0], 1.0) == pytest.approx(-0.003)
+    assert largest_drift(time, -signal, [1.0, 3.0], 1.0) == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("instants, span", [([], 1.0), ([0.5], 1.0), ([5.0], 1.0), ([2.0], 0.0),
+                                            ([float("nan")], 1.0)])
+def test_drift_outside_or_garbled_fails(instants, span):
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(ValueError):
+        largest_drift(time, time * 0.001, instants, span)

@@ -100,3 +100,53 @@ def fit_levels(inputs, decisions, residues, previous_inputs, segments=range(-3, 
                     levels_v={segment: float(weight) for segment, weight in zip(segments, weights[1:-1])},
                     memory=float(weights[-1]),
                     deviations_v=deviations)
+
+
+@dataclass
+class MovingFit:
+    delay_ns: float
+    curvature_ns2: float
+    deviations_v: np.ndarray
+
+    @property
+    def worst_deviation_v(self):
+        return float(np.max(np.abs(self.deviations_v)))
+
+
+def fit_moving(residues, line, curvature, span_ns, step_ns=0.001):
+    """Sampling delay and curvature weight that best give the residues of a moving input.
+
+    line(delay_ns) gives the residues that every other term of the model predicts with the
+    sampling instant delay_ns before the edge, and curvature(delay_ns) the input's second
+    difference there in V/ns2, one value a conversion each. The delay is searched over
+    span_ns (first, last) with the weight fitted at every step, and the best one must lie
+    inside the span.
+    """
+    residues = _checked("residues", residues)
+    if residues.size < 3:
+        raise ValueError(f"{residues.size} conversions cannot fit a delay and a curvature weight")
+    first, last = map(float, span_ns)
+    if not (np.isfinite(first) and np.isfinite(last) and first < last and step_ns > 0):
+        raise ValueError(f"the delay span {span_ns} with steps of {step_ns} ns is empty")
+    delays = np.arange(first, last + step_ns / 2, step_ns)
+
+    def solved(delay):
+        left = residues - _checked("line", line(delay), residues.size)
+        column = _checked("curvature", curvature(delay), residues.size)
+        if not np.any(column):
+            raise ValueError("the input has no curvature at the sampling instants")
+        weight = float(column @ left / (column @ column))
+        return weight, left - weight * column
+
+    costs = np.array([np.sum(solved(delay)[1] ** 2) for delay in delays])
+    best = int(np.argmin(costs))
+    if best in (0, delays.size - 1):
+        raise ValueError(f"the best delay lies at the end of the span {first:g} to {last:g} ns")
+
+    # vertex of the parabola through the best step and its neighbours
+    low, middle, high = costs[best - 1:best + 2]
+    bend = low - 2 * middle + high
+    shift = 0.5 * (low - high) / bend if bend > 0 else 0.0
+    delay = float(delays[best] + shift * step_ns)
+    weight, deviations = solved(delay)
+    return MovingFit(delay_ns=delay, curvature_ns2=weight, deviations_v=deviations)

@@ -54,6 +54,19 @@ def peak_to_peak(time, signal, begin, end):
     return float(values.max() - values.min())
 
 
+def largest_drift(time, signal, instants, span):
+    """The change of a signal over the span that ends at each instant, largest in size first
+    and with its sign. Every window must lie inside the waveform."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("a drift needs one finite instant or more")
+    if not span > 0:
+        raise ValueError(f"a drift is taken over a positive span, not {span}")
+    changes = np.array([value_at(time, signal, instant) - value_at(time, signal, instant - span)
+                        for instant in instants])
+    return float(changes[np.argmax(np.abs(changes))])
+
+
 def settling_table(steps, errors):
     """Points (step, error) of a settling table, sorted by step.
 
