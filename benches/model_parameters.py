@@ -11,12 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pilot_ring.conversions import RESIDUE_PATH, crossings, read_conversions
+from pilot_ring.conversions import RESIDUE_PATH, read_conversions
+from pilot_ring.model import ACQUIRE_NS, second_difference, waveform_at, waveform_points
 from pilot_ring.parameters import write_parameters
 from pilot_ring.rawfile import read_raw
 from pilot_ring.reports import read_figures
-from pilot_ring.residue_fit import fit_levels
-from pilot_ring.settling import settling_table, table_error, value_at
+from pilot_ring.residue_fit import fit_levels, fit_moving
+from pilot_ring.settling import largest_drift, settling_table, table_error, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -25,11 +26,17 @@ PERIOD_NS = 40.0
 FIRST_TICK_NS = 32.5
 SETTLE_NS = 18.0
 CODE_NS = 15.0
-HOLD_NS = 40.0
-HELD_READ_NS = 55.0
+# The held residue's slowest time constant is about 25 ns (ss_cold), so it is read five of
+# them into P2, 15 ns after CLK comes back as the 18 ns read is in a running P2.
+HOLD_NS = 110.0
+HELD_READ_NS = 125.0
+DRIFT_NS = 25.0
 WAKE = 4
 STEP_LEAD_NS = 10.0
-RAMP_NS = (-16.0, 4.0)
+SINE_MHZ = 25.0 * 509 / 1024
+SINE_V = 0.58
+SINE_STEP_NS = 0.25
+DELAY_SPAN_NS = (-5.0, 5.0)
 NOMINAL_THRESHOLDS_V = (-0.375, -0.225, -0.075, 0.075, 0.225, 0.375)
 
 
@@ -39,12 +46,22 @@ class Planned:
     input_v: float
     decision: int
     held: bool = False
+    phase_deg: float = 0.0
+
+
+def sine_conversion(phase_deg):
+    """A conversion of the near-Nyquist sine at the given phase at its edge, its decision
+    that of the value there."""
+    value = SINE_V * np.sin(np.radians(phase_deg))
+    decision = int(np.sum(value > np.array(NOMINAL_THRESHOLDS_V))) - 3
+    return Planned("sine", float(value), decision, phase_deg=phase_deg)
 
 
 # The wake conversions sit at zero, as after release in the model's runs. The fitted
 # conversions jump across the full scale, and the held ones give residue steps of about
 # +0.6, -1.2, +1.2, -0.6 and 0 V. The acquisition step follows a conversion at the other end
-# of the scale, and the ramp moves through all of P1 at 25 mV/ns.
+# of the scale. The sine conversions each take the sine of model_sndr at its own phase, 90
+# degrees apart, so that the slope and the curvature at the edge are unrelated.
 SCHEDULE = (
     [Planned("wake", 0.0, 0)] * WAKE
     + [Planned("fit", 0.600, 3, True),
@@ -58,10 +75,9 @@ SCHEDULE = (
        Planned("fit", -0.240, -2),
        Planned("fit", -0.150, -1),
        Planned("fit", -0.5625, -3),
-       Planned("step", 0.5625, 3),
-       Planned("ramp", 0.0, 1)]
+       Planned("step", 0.5625, 3)]
+    + [sine_conversion(phase) for phase in (60.0, 150.0, 240.0, 330.0)]
 )
-RAMP_V = (-0.25, 0.25)
 
 
 def tick_zero_ns(schedule):
@@ -74,22 +90,49 @@ def tick_zero_ns(schedule):
 
 
 def input_waveform(schedule):
-    """Points (ns, V) of the differential input. Inputs move 25 ns into the conversion before."""
+    """Points (ns, V) of the input's still part, then the on and phase points of the sine.
+
+    Inputs move 25 ns into the conversion before. From the first sine conversion's move the
+    still part is zero and the sine is on, and at each sine conversion's move the phase jumps
+    (over 1 ns) to the one that puts the sine at its planned phase at the edge.
+    """
     starts = tick_zero_ns(schedule)
     points = [(0.0, schedule[0].input_v)]
+    on, phase = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, planned in enumerate(schedule[1:], 1):
         edge = starts[index] + 15.0
         previous = points[-1][1]
+        move = starts[index - 1] + 25.0
         if planned.role == "step":
             points += [(edge - STEP_LEAD_NS - 1.0, previous), (edge - STEP_LEAD_NS, planned.input_v)]
-        elif planned.role == "ramp":
-            move = starts[index - 1] + 25.0
-            points += [(move, previous), (move + 1.0, RAMP_V[0]), (edge + RAMP_NS[0], RAMP_V[0]),
-                       (edge + RAMP_NS[1], RAMP_V[1])]
+        elif planned.role == "sine":
+            # the sine's phase at time zero, taken within half a turn of the one before
+            constant = np.radians(planned.phase_deg) - 2 * np.pi * SINE_MHZ * 1e-3 * edge
+            constant -= 2 * np.pi * np.round((constant - phase[-1][1]) / (2 * np.pi))
+            if len(on) == 1:
+                points += [(move, previous), (move + 1.0, 0.0)]
+                on += [(move, 0.0), (move + 1.0, 1.0)]
+                phase = [(0.0, constant)]
+            else:
+                phase += [(move, phase[-1][1]), (move + 1.0, constant)]
         else:
-            move = starts[index - 1] + 25.0
             points += [(move, previous), (move + 1.0, planned.input_v)]
-    return points
+    return points, on, phase
+
+
+def sine_waveform(points, on, phase, volts, mhz, end_ns):
+    """The whole input as (ns, V) points: the still part, then from the sine's start every
+    SINE_STEP_NS the still part plus volts on(t) sin(2 pi f t + phase(t)).
+
+    The deck and the model take the same points. A step of 0.25 ns keeps the sine within
+    30 uV of its line, and finer points would each cut ngspice's step.
+    """
+    begin = on[1][0]
+    times = np.arange(begin, end_ns + SINE_STEP_NS / 2, SINE_STEP_NS)
+    still = np.interp(times, *zip(*points))
+    sine = (volts * np.interp(times, *zip(*on))
+            * np.sin(2 * np.pi * mhz * 1e-3 * times + np.interp(times, *zip(*phase))))
+    return [point for point in points if point[0] < begin] + list(zip(times, still + sine))
 
 
 def decision_waveforms(schedule, vdd):
@@ -107,18 +150,26 @@ def decision_waveforms(schedule, vdd):
     return waves
 
 
-def gate_waveform(schedule):
-    """Points (ns, 0 or 1) that stop CLK for HOLD_NS after the edge that starts each held P2."""
-    points = [(0.0, 1.0)]
-    for start, planned in zip(tick_zero_ns(schedule), schedule):
-        if planned.held:
-            stop = start + 22.5
-            points += [(stop, 1.0), (stop + 0.1, 0.0), (stop + HOLD_NS, 0.0), (stop + HOLD_NS + 0.1, 1.0)]
+def clock_waveform(schedule, vdd, stop_ns):
+    """Points (ns, V) of CLK, 200 MHz with 100 ps edges, stopped low for HOLD_NS after the
+    falling edge that follows the start of each held P2.
+
+    CLK is written out rather than gated, because a running source's edges in a hold keep
+    ngspice's steps short while nothing else moves.
+    """
+    holds = [(start + 22.5, start + 22.5 + HOLD_NS)
+             for start, planned in zip(tick_zero_ns(schedule), schedule) if planned.held]
+    points = [(0.0, 0.0)]
+    for rise in np.arange(2.5, stop_ns, 5.0):
+        if any(begin <= rise <= end for begin, end in holds):
+            continue
+        points += [(rise, 0.0), (rise + 0.1, vdd), (rise + 2.5, vdd), (rise + 2.6, 0.0)]
     return points
 
 
-def pwl(points):
-    return " ".join(f"{time:.4f}n {value:.7g}" for time, value in points)
+def pwl(points, per_line=8):
+    pairs = [f"{time:.4f}n {value:.7g}" for time, value in points]
+    return "\n+ ".join(" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
 
 
 def expanded(path):
@@ -178,8 +229,10 @@ def stage_terms(folder, vdd):
     schedule = SCHEDULE
     starts = tick_zero_ns(schedule)
     waves = decision_waveforms(schedule, vdd)
-    fields = {"input": pwl(input_waveform(schedule)), "gate": pwl(gate_waveform(schedule)),
-              "stop": f"{starts[-1] + 42.0:.1f}n"}
+    stop = starts[-1] + 42.0
+    waveform = sine_waveform(*input_waveform(schedule), SINE_V, SINE_MHZ, stop)
+    fields = {"input": pwl(waveform), "clock": pwl(clock_waveform(schedule, vdd, stop)),
+              "stop": f"{stop:.1f}n"}
     fields.update({f"d{bit}": pwl(wave) for bit, wave in enumerate(waves, 1)})
     simulate(deck("model_stage.sp", folder, "model_stage.sp", fields), folder)
     (plot,) = read_raw(folder / "model_stage.raw")
@@ -207,13 +260,14 @@ def stage_figures(plot, vdd):
     time = plot["time"]
     residue = plot["v(outp)"] - plot["v(outn)"]
     residues = np.array([conversion.residue_v for conversion in conversions])
-    held_steps, held_errors = [], []
+    held_steps, held_errors, reads = [], [], []
     for index, planned in enumerate(schedule):
         if planned.held:
-            held = value_at(time, residue, conversions[index].amplify_start + HELD_READ_NS * 1e-9)
+            reads.append(conversions[index].amplify_start + HELD_READ_NS * 1e-9)
             held_steps.append(residues[index] - residues[index - 1])
-            held_errors.append(residues[index] - held)
+            held_errors.append(residues[index] - value_at(time, residue, reads[-1]))
     table = settling_table(held_steps, held_errors)
+    drift = largest_drift(time, residue, reads, DRIFT_NS * 1e-9)
 
     # The model adds the settling error to its line, so the line is fitted to the residues
     # without it. Before the first conversion the residue and the input count as zero.
@@ -236,31 +290,41 @@ def stage_figures(plot, vdd):
     (step,) = [index for index, planned in enumerate(schedule) if planned.role == "step"]
     acquisition = unexplained(step) / (inputs[step] - inputs[step - 1])
 
-    # Sampling instant: the ramp's value that the line, with the acquisition term of a slope
-    # that is steady over the last 10 ns, gives the residue, found on the ramp.
-    (ramp,) = [index for index, planned in enumerate(schedule) if planned.role == "ramp"]
-    edge = starts[ramp] + 15.0
-    slope = (RAMP_V[1] - RAMP_V[0]) / (RAMP_NS[1] - RAMP_NS[0])
-    change = slope * 10.0
-    target = (residues[ramp] - settling[ramp] - fit.levels_v[schedule[ramp].decision]
-              - fit.memory * previous_inputs[ramp] - acquisition * change) / fit.gain
-    window = np.array([edge + RAMP_NS[0], edge + RAMP_NS[1]])
-    found = crossings(window, np.array(RAMP_V), target)
-    if found.size != 1:
-        raise RuntimeError(f"the ramp conversion's residue gives {target * 1e3:.2f} mV, "
-                           "outside the ramp")
-    sample_delay = edge - found[0]
+    # Sampling instant and curvature: the delay before the edge, and the weight of the input's
+    # second difference there, that best give the sine conversions' residues with every
+    # other term of the model.
+    sines = np.array([index for index, planned in enumerate(schedule) if planned.role == "sine"])
+    if sines[0] < 1 or np.any(np.diff(sines) != 1):
+        raise RuntimeError("the sine conversions must follow one another after a still one")
+    waveform = sine_waveform(*input_waveform(schedule), SINE_V, SINE_MHZ, starts[-1] + 42.0)
+    times, volts = waveform_points(waveform)
+    edges = np.array(starts)[sines] + 15.0
+    sine_levels = np.array([fit.levels_v[schedule[index].decision] for index in sines])
+
+    def line(delay_ns):
+        instants = edges - delay_ns
+        sampled = waveform_at(times, volts, instants)
+        previous = np.concatenate(([inputs[sines[0] - 1]], sampled[:-1]))
+        return (fit.gain * sampled + sine_levels + fit.memory * previous
+                + acquisition * (sampled - waveform_at(times, volts, instants - ACQUIRE_NS)))
+
+    def curvature(delay_ns):
+        return second_difference(waveform, edges - delay_ns)
+
+    moving = fit_moving(residues[sines] - settling[sines], line, curvature, DELAY_SPAN_NS)
 
     print(f"line fit of {fitted.sum()} conversions: worst deviation "
           f"{fit.worst_deviation_v * 1e3:.3f} mV", file=sys.stderr)
-    values = {"gain": fit.gain, "memory": fit.memory, "sample_delay_ns": sample_delay,
-              "acquisition_per_v": acquisition, "settle_points": len(table)}
+    values = {"gain": fit.gain, "memory": fit.memory, "sample_delay_ns": moving.delay_ns,
+              "acquisition_per_v": acquisition, "curvature_ns2": moving.curvature_ns2,
+              "settle_points": len(table)}
+    record = {"held_drift_mv": drift * 1e3, "sine_deviation_mv": moving.worst_deviation_v * 1e3}
     values.update({f"level_{k}": fit.levels_v[k - 4] for k in range(1, 8)})
     values.update({f"wake_{k}_v": wake[k - 1] for k in range(1, WAKE + 1)})
     for k, (step_v, error_v) in enumerate(table, 1):
         values[f"settle_step_{k}_v"] = step_v
         values[f"settle_error_{k}_v"] = error_v
-    return values
+    return values, record
 
 
 def thresholds(folder):
@@ -290,7 +354,11 @@ def measure(folder: Path) -> Path:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values = stage_terms(folder, vdd)
+    values, record = stage_terms(folder, vdd)
+    # for the record: the largest move of a held residue over the last DRIFT_NS before its
+    # read, and the worst sine conversion against the model's line
+    for name, value in record.items():
+        print(f"{name} = {value:.4f}")
     values.update(thresholds(folder))
     values.update(noise(folder))
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

@@ -17,11 +17,9 @@ RREFP vrefp_src vrefp 10
 RREFN vrefn_src vrefn 10
 RCM vcm_src vcm 10
 
-* Power-down is left at 10 ns and reset at 20 ns, tick 0 on the edge at 32.5 ns. The gate holds
-* CLK low in the P2s that give the settling table.
-VCLKRUN clk_run 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-VGATE gate 0 pwl(@gate@)
-BCLK clk_src 0 v = v(clk_run) * v(gate)
+* Power-down is left at 10 ns and reset at 20 ns, tick 0 on the edge at 32.5 ns. CLK stays low
+* in the P2s that give the settling table.
+VCLK clk_src 0 pwl(@clock@)
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 RRST rst_src reset_n 50
