@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The model against the whole stage on a 33-step ramp, settled residues 18 ns into P2."""
+"""The model against the whole stage on a 33-step ramp and a near-Nyquist sine, settled residues
+18 ns into P2."""
 
 import os
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model_parameters import deck, measure, pwl, simulate
+from model_parameters import deck, measure, pwl, simulate, sine_waveform
 from pilot_ring.conversions import read_conversions
 from pilot_ring.model import run_model
 from pilot_ring.parameters import read_parameters, write_parameters
@@ -19,6 +20,10 @@ SETTLE_NS = 18.0
 CODE_NS = 15.0
 WAKE = 3
 STEPS = 33
+SINE = 6
+SINE_MHZ = 175 / 16
+SINE_V = 0.58
+SINE_PHASE_DEG = 11.25
 
 
 def ramp_waveform():
@@ -31,16 +36,43 @@ def ramp_waveform():
     return points
 
 
+def sine_start(points):
+    """The ramp's points, ending at zero, and the on and phase points of the sine, which starts
+    25 ns into the last ramp conversion.
+
+    At 175/16 MHz the phase moves 157.5 degrees a conversion, so the six conversions sample six
+    phases, each 11.25 degrees off a multiple of 22.5 to keep the sine clear of the thresholds.
+    """
+    first_edge = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS) + 15.0
+    move = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS - 1) + 25.0
+    constant = np.radians(SINE_PHASE_DEG) - 2 * np.pi * SINE_MHZ * 1e-3 * first_edge
+    points = points + [(move, points[-1][1]), (move + 1.0, 0.0)]
+    return points, [(0.0, 0.0), (move, 0.0), (move + 1.0, 1.0)], [(0.0, constant)]
+
+
+def compared(rows, transistors, model, first, count):
+    """Printed rows and the model's residue less the transistors' for count conversions."""
+    errors = []
+    for k in range(first, first + count):
+        circuit, modelled = transistors[k], model[k]
+        error = modelled.residue - circuit.residue_v
+        errors.append(error)
+        rows.append(f"{k - first:4d}  {modelled.vin_sampled * 1e3:8.2f}  {circuit.decision:+13d}  "
+                    f"{modelled.d:+7d}  {circuit.residue_v * 1e3:14.2f}  {modelled.residue * 1e3:8.2f}  "
+                    f"{error * 1e3:+13.3f}")
+    return np.array(errors)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     parameters = measure(folder / "parameters")
 
-    waveform = ramp_waveform()
-    count = WAKE + STEPS
+    count = WAKE + STEPS + SINE
     stop = FIRST_TICK_NS + PERIOD_NS * (count - 1) + 42.0
-    path = deck("model_match.sp", folder, "model_match.sp",
-                {"input": pwl(waveform), "stop": f"{stop:.1f}n"})
+    points, on, phase = sine_start(ramp_waveform())
+    waveform = sine_waveform(points, on, phase, SINE_V, SINE_MHZ, stop + 20.0)
+    path = deck("model_match.sp", folder, "model_match.sp", {"input": pwl(waveform), "stop": f"{stop:.1f}n"})
     simulate(path, folder)
     (plot,) = read_raw(folder / "model_match.raw")
     transistors = read_conversions(plot, vdd, SETTLE_NS, CODE_NS)
@@ -57,23 +89,25 @@ def main():
     if len(model) < count:
         sys.exit(f"the model gave {len(model)} conversions, {count} expected")
 
-    errors, table = [], ["vin_v,transistor_mv,model_mv"]
+    rows = []
+    errors = compared(rows, transistors, model, WAKE, STEPS)
+    sine_errors = compared(rows, transistors, model, WAKE + STEPS, SINE)
     print("# model with block-simulation parameters at tt against a transient of the whole stage,")
     print("# ring amplifiers extracted from their layout and every other block as a schematic")
+    print(f"# {STEPS} ramp steps, then {SINE} conversions of a {SINE_MHZ:.4f} MHz sine of {SINE_V:g} V")
     print("step  input mV  D transistors  D model  transistors mV  model mV  difference mV")
-    for k in range(STEPS):
-        circuit, modelled = transistors[WAKE + k], model[WAKE + k]
-        error = modelled.residue - circuit.residue_v
-        errors.append(error)
-        table.append(f"{(k + 0.5) * 1.2 / STEPS - 0.6:.6f},{circuit.residue_v * 1e3:.4f},"
-                     f"{modelled.residue * 1e3:.4f}")
-        print(f"{k:4d}  {(k + 0.5) * 1.2e3 / STEPS - 600:8.2f}  {circuit.decision:+13d}  {modelled.d:+7d}  "
-              f"{circuit.residue_v * 1e3:14.2f}  {modelled.residue * 1e3:8.2f}  {error * 1e3:+13.3f}")
-    errors = np.array(errors)
+    print("\n".join(rows))
+
     # for the datasheet's plot
+    table = ["vin_v,transistor_mv,model_mv"]
+    for k in range(STEPS):
+        table.append(f"{(k + 0.5) * 1.2 / STEPS - 0.6:.6f},{transistors[WAKE + k].residue_v * 1e3:.4f},"
+                     f"{model[WAKE + k].residue * 1e3:.4f}")
     (folder / "ramp.csv").write_text("\n".join(table) + "\n")
     print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.3f}")
     print(f"rms_error_mv = {np.sqrt(np.mean(errors ** 2)) * 1e3:.3f}")
+    print(f"sine_max_error_mv = {np.max(np.abs(sine_errors)) * 1e3:.3f}")
+    print(f"sine_rms_error_mv = {np.sqrt(np.mean(sine_errors ** 2)) * 1e3:.3f}")
 
 
 if __name__ == "__main__":
