@@ -41,7 +41,8 @@ def sine_start(points):
     25 ns into the last ramp conversion.
 
     At 175/16 MHz the phase moves 157.5 degrees a conversion, so the six conversions sample six
-    phases, each 11.25 degrees off a multiple of 22.5 to keep the sine clear of the thresholds.
+    phases. The first lies 11.25 degrees after zero at the edge, which keeps every sample at least
+    20 mV from a threshold at the sampling instant of tt.
     """
     first_edge = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS) + 15.0
     move = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS - 1) + 25.0
