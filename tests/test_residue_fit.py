@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.residue_fit import fit_levels, fit_moving, fit_residues
+from pilot_ring.residue_fit import MovingFit, fit_levels, fit_moving, fit_residues
 
 INPUTS = np.array([-0.48, -0.31, 0.35, 0.10, -0.47, -0.08, -0.02, -0.40, 0.27, -0.45, 0.53, 0.17])
 THRESHOLDS = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
@@ -145,3 +145,9 @@ def test_moving_fit_refuses_bad_input():
         fit_moving(residues, line, lambda delay: curvature(delay)[:4], (-1.0, 2.0))
     with pytest.raises(ValueError):
         fit_moving(residues, line, curvature, (2.0, -1.0))
+
+
+def test_moving_fit_worst_in_both_orders():
+    for deviations in ([0.001, -0.003], [-0.003, 0.001]):
+        fit = MovingFit(delay_ns=0.0, curvature_ns2=0.0, deviations_v=np.array(deviations))
+        assert fit.worst_deviation_v == pytest.approx(0.003)
