@@ -705,6 +705,60 @@ the ss_hot figure from 60.3 to about 59.5 dB. At ss_cold the same fit leaves 4.6
 1.2 to 1.5 mV at the input, which would put the true SNDR there near 50 dB rather than the
 model's 54.2 dB. At tt and ff_hot the sine error is 0.30 and 0.40 mV rms before any extra term.
 
+On the next stage built from the stage's own cells (commit 1f8a74d), model_sndr read 58.16 dB at
+tt and 57.16 dB at ss_cold with the benches as they were (``signoff sim`` on 2026-12-21, branch
+wt-model at 1f8a74d, ring amplifiers extracted, other blocks as schematics). The residue-path
+transient took 423 s of CPU at tt, so the model_parameters bench, which ran out of its 8 minutes
+at tt, now has 20.
+
+The held value of the settling table was read 55 ns into the held P2, and at ss_cold on the old
+next stage the residue still moved by 1.2 to 1.4 mV after that. A scratch copy of the
+residue-path transient with 260 ns holds at ss_cold (2026-12-21, 1f8a74d with this branch's
+schedule, 607 s of CPU) shows two kinds of tail on the new load. After the +-0.6 and +-1.2 V
+residue steps of the first three held conversions the residue is within 5 uV of its final value
+from 50 ns on. After the -0.6 V step and the near-zero step of the last two it decays with a time
+constant of 23 to 26 ns: 1.00 mV off at 18 ns, 0.151 mV at 55 ns, 0.054 mV at 80 ns, 0.025 mV at
+100 ns and 0.011 mV at 120 ns. The read at 55 ns therefore made those table entries about 15 %
+small. The holds are now 110 ns and the read comes at 125 ns, five time constants into P2, and
+the bench prints the largest change of a held residue over the 25 ns before the read
+(held_drift_mv). It reads -0.013 mV at ss_cold and -0.0001 mV at tt (runs below), which puts the
+residue within about 10 uV of its final value at the read. The longer holds cost little, because
+CLK is now written out with no edges in the holds, where ngspice then takes 1 ns steps.
+
+The sampling delay came from one conversion on a 25 mV/ns ramp. A near-Nyquist sine moves faster
+and also shows the auto-zero loop's lag, a gain term that grows with frequency and that a still
+input or a slow ramp never shows. The residue-path transient now ends with four conversions of the model_sndr sine, 90 degrees of phase
+apart, in place of the ramp, and the delay and the new curvature_ns2 term are fitted to them
+(Real-number model, Block simulations). A first cut gave the sine as PWL points every 0.1 ns, and
+each point cut ngspice's step, so the four conversions took 8,000 of the run's 18,800 time points
+(590 s of CPU a corner). A smooth behavioural source (a sine with a PWL phase) was then slower
+still and was stopped after 18 CPU minutes, for a cause not found. PWL points every 0.25 ns keep
+the sine within 30 uV of the true one, and the fit reads the same points. In the first cut the two
+conversions at 150 and 330 degrees were both left 1.15 mV low at tt after the fit, an error even in
+the input that no term of the model carries, while with 0.25 ns points the fit leaves 0.035 mV.
+Most likely this is a numerical difference of the two runs (default reltol), not a property of
+the stage, but it was not run down.
+
+With the new holds and the sine (``signoff sim`` model_sndr runs of 2026-12-21, branch wt-model,
+the benches of d848876) the row reads 58.55 dB at tt, 57.30 dB at ss_cold, 58.89 dB at ss_hot and
+57.71 dB at ff_hot, so ss_cold now meets 56 dB on the new load. The sine moved the sampling delay
+from -1.492 to -1.485 ns at tt and from -1.544 to -1.581 ns at ss_cold, and the curvature term
+reads -0.353 ns^2 at tt, -3.14 ns^2 at ss_cold and -1.18 ns^2 at ss_hot (Real-number model,
+Figures). The residue-path transient now takes 480 to 530 s of CPU against 394 to 423 s before,
+because the sine conversions take about twice the time points of a still one.
+
+The model_match bench at tt (``signoff sim`` of 2026-12-21, the benches of d848876) ran out of its
+30 minutes: the block simulations took 533 s of CPU and the whole-stage transient of 42
+conversions had not finished in the 20 minutes left. The bench now has 60 minutes. A rerun of its
+transient alone from the same deck had taken 25 CPU minutes without finishing when this was
+written, so neither model_agreement nor model_sine_agreement has a figure on the new next stage.
+
+At ss_cold the wake terms are not repeatable: wake_1_v read -55.0 mV and -2.5 mV, and wake_2_v
+-1.0 and -18.1 mV, in two runs whose circuits and inputs are the same up to the fourth
+conversion, one with CLK made as a gated pulse and one written out. At tt the same two runs
+agree to a microvolt. model_sndr leaves the first eight conversions out, so its figure does not depend on
+them.
+
 Stretch rows
 ------------
 

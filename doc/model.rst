@@ -15,10 +15,21 @@ decisions and D. The residue, which appears at the start of P2, is
 ::
 
    residue = gain vs + level[D] + memory vs_previous + acquisition_per_v (vs - vin(t - 10 ns))
+             + curvature_ns2 (vin(t) - 2 vin(t - 2 ns) + vin(t - 4 ns)) / (2 ns)^2
              + settling error(residue step) + wake_k
 
-where the residue step is the settled residue less the previous conversion's settled residue, and
-wake_k applies to the first four conversions after every release of PD or RESET_N. In reset or
+where t is the sampling instant, the residue step is the settled residue less the previous
+conversion's settled residue, and wake_k applies to the first four conversions after every release
+of PD or RESET_N.
+
+The curvature term carries the auto-zero loop's lag on a moving input. The loop follows the input
+through Coff with a lag, and the part of its error that is in phase with the input grows as the
+square of the frequency, which is what a term in the input's second derivative gives. On a sine of
+frequency f the term is close to -curvature_ns2 (2 pi f)^2 vin, a gain change that a still input
+or a ramp never shows. At the 12.43 MHz of model_sndr, (2 pi f)^2 is 6.10e-3 per ns^2. The
+block simulations give -0.353 ns^2 at tt and -3.14 ns^2 at ss_cold (Figures), which add 0.22 %
+and 1.9 % of the input to the residue, or 0.054 % and 0.48 % of the stage gain. The part of the
+lag in quadrature is a delay and sits in ``sample_delay_ns``. In reset or
 power-down the residue is 0.0 and the decisions are 0, and the previous input and residue count as
 zero after each release. Note that the noise is the input-referred estimate from ``.noise``
 (sampling kT/C, auto-zero and amplification), not a simulated noise.
@@ -44,6 +55,9 @@ once, and the model stops with ``$fatal`` on a missing, repeated, unknown or gar
      - sampling instant, in ns before the CLK edge that ends tick 2
    * - acquisition_per_v
      - residue error per volt of input change over the 10 ns before the sampling instant
+   * - curvature_ns2
+     - residue error per V/ns^2 of the input's second difference over the 4 ns before the
+       sampling instant
    * - threshold_1_v .. threshold_6_v
      - comparator thresholds with the corner's systematic offsets
    * - settle_points
@@ -65,8 +79,8 @@ A real port carries no slope, so the model reads vin as a staircase, taking the 
 at or before the instant it needs. A driver that wants a continuous waveform must therefore give
 vin at the instants that the model reads. The runner (``run_model`` in python/pilot_ring/model.py,
 with benches/model_tb.sv) does this. It takes a list of (time_ns, volts) points, linear between
-points, and adds an update on the 1 ps grid at each sampling instant and 10 ns before it, so the
-model reads the waveform's own value there. A 1,032-conversion sine with points every 0.1 ns runs
+points, and adds an update on the 1 ps grid at each sampling instant and at 2, 4 and 10 ns before
+it, so the model reads the waveform's own value there. A 1,032-conversion sine with points every 0.1 ns runs
 in about 3 s. A testbench that sets vin once a conversion, away from the sampling edge, needs none
 of this.
 
@@ -87,17 +101,40 @@ ones extracted from the layout and every other block is its schematic:
   the logic, the clock driver, the bias, the ladder and the correction, loaded by the next stage's
   sampling network) with the decisions forced by the bench. It starts from power-down and gives
   four conversions at zero input for the wake terms, eleven conversions with unrelated inputs in
-  every segment, five of them with P2 held 40 ns longer, an input step that ends 10 ns before
-  the edge that ends P1, and a 25 mV/ns ramp through all of P1.
+  every segment, five of them with P2 held 110 ns longer, an input step that ends 10 ns before
+  the edge that ends P1, and four conversions of the model_sndr sine (12.43 MHz, 0.58 V), each
+  at its own phase (60, 150, 240 and 330 degrees at the edge) and with the decision of the
+  sine's value there.
 - benches/threshold.sp, the threshold testbench with no mismatch, cut to its search at VCM.
 - benches/noise.sp, the ``.noise`` estimate of the noise row.
 
 The eleven conversions are fitted with one level per segment, one gain and the memory term
-(``residue_fit.fit_levels``). The wake terms are the first four residues less the fit, the
-settling table is each held residue at 18 ns less its value 55 ns into the held P2, the sampling
-delay is where the ramp's residue puts the input, and acquisition_per_v is the step conversion's
-residue less the fit, per volt of step. The thresholds are the bisected ones, and noise_uv is the
-noise bench's input_uv. The whole run takes 1.5 to 2 CPU minutes a corner.
+(``residue_fit.fit_levels``). The wake terms are the first four residues less the fit, and
+acquisition_per_v is the step conversion's residue less the fit, per volt of step. The thresholds
+are the bisected ones, and noise_uv is the noise bench's input_uv. The whole run took 9 to 10 CPU
+minutes a corner on the machine shared by several runs, 8.3 to 8.9 of them in the residue-path
+transient (``signoff sim`` runs of 2026-12-21, below).
+
+The settling table is each held residue at 18 ns less its value 125 ns into the held P2. The
+slowest part of the held residue decays with a time constant of about 25 ns at ss_cold, so the
+read comes five time constants into P2. The bench prints ``held_drift_mv``, the largest change of
+a held residue over the 25 ns before that read. An exponential tail leaves about 0.6 times that
+change still to come, so the figure shows whether the read is late enough at the corner.
+
+The sampling delay and curvature_ns2 come from the sine conversions (``residue_fit.fit_moving``).
+For each delay on a 1 ps grid the other terms of the model give each residue, the curvature
+weight is fitted to what is left, and the delay with the smallest sum of squares is kept. Because
+the phases lie 90 degrees apart, the delay (which moves the residue with the sine's slope) and the
+curvature term (which moves it with the sine's value) do not trade against each other. The bench
+prints ``sine_deviation_mv``, the worst sine conversion left over by the fit. model_sndr and
+model_match run the same block simulations and print both figures as well.
+
+The input of each sine conversion jumps to its own phase 25 ns into the conversion before, in
+P2, where the input switches are open. Through the conversion's own P1 it is the sine itself, so
+the auto-zero loop sees the same input as in a coherent sine. The sine is a PWL source with a
+point every 0.25 ns, within 30 uV of the true sine, and the fit reads the same points. Finer
+points would each cut ngspice's step. For the same reason CLK is written out as a PWL source
+with no edges in the holds, so that the holds run at 1 ns steps.
 
 SNDR with an ideal back end
 ---------------------------
@@ -136,27 +173,44 @@ model runs with its noise term set to zero there, because the transient's device
 Steps 14 and 18 lie 2.3 mV inside the inner thresholds, so a threshold that the block simulation
 got wrong would show as a residue 600 mV off.
 
+After the ramp, in the same transient, the input becomes a sine of 0.58 V at 175/16 MHz
+(10.94 MHz) for six conversions. It starts 25 ns into the last ramp conversion, and its phase
+moves 157.5 degrees a conversion, so the six conversions sample six phases (11.25 degrees at the
+first edge, then 168.75, 326.25, 123.75, 281.25 and 78.75). At the sampling instant, 1.5 ns
+after the edge at tt, the six inputs lie at least 20 mV from a threshold.
+The block simulations take their sine at 12.43 MHz, so this one also checks that the curvature
+term scales with the square of the frequency. The bench prints ``sine_max_error_mv``, which the
+row model_sine_agreement holds to 3 mV at tt, and ``sine_rms_error_mv``.
+
 Figures
 -------
 
-From the CI run of 2026-12-21 on commit db2b33b, the model with each corner's parameters:
+From single ``signoff sim`` runs of 2026-12-21 on branch wt-model (the benches of commit
+d848876, ring amplifiers extracted from their layout, other blocks as schematics), the model with
+each corner's parameters. CPU is the whole model_sndr run.
 
-========== =========== ================ ===================================================
-Corner     sndr_db     enob             Note
-========== =========== ================ ===================================================
-tt         60.1        9.69
-ss_cold    54.2        8.71             misses 56 dB, the residue does not settle
-ss_hot     60.3        9.72
-ff_hot     59.4        9.57
-========== =========== ================ ===================================================
+======= ======= ==== =============== ============= ============= ================= =====
+Corner  sndr_db enob sample_delay_ns curvature_ns2 held_drift_mv sine_deviation_mv CPU s
+======= ======= ==== =============== ============= ============= ================= =====
+tt      58.55   9.43 -1.485          -0.353        -0.0001       0.035             570
+ss_cold 57.30   9.23 -1.581          -3.14         -0.013        0.137             543
+ss_hot  58.89   9.49 -1.784          -1.18         0.0010        0.132             525
+ff_hot  57.71   9.30 -1.318          -0.123        0.0005        0.166             497
+======= ======= ==== =============== ============= ============= ================= =====
 
-model_match in the same run: the largest difference over the 33 steps is 0.477 mV and the rms
-0.279 mV, with every decision equal. The difference grows along the ramp (datasheet, plots),
-because the whole stage's gain is about 0.1 % below the residue path's.
+With the benches of commit 1f8a74d (55 ns read, delay from the ramp) the same runs read
+58.16 dB at tt and 57.16 dB at ss_cold, with sampling delays of -1.492 and -1.544 ns. ss_hot and
+ff_hot were not run before the change.
 
-The model does not carry every error of a moving input. The model_match ramp is still through
-P1, and on the convert bench's near-Nyquist sine the transistors show an error that the model's
-sampling delay and acquisition term do not reproduce: about 0.7 mV rms of residue at ss_hot and
-4.6 to 5.9 mV at ss_cold (Design notes, Real-number model). The model's SNDR is therefore
-optimistic by about 1 dB at ss_hot and about 4 dB at ss_cold.
+model_match has no figures on the new next stage yet. Its ``signoff sim`` run at tt ran out of
+the bench's former 30 minutes in the whole-stage transient, after 533 s of CPU in the block
+simulations, and a rerun of the transient alone had not finished when this was written. The
+last figures of model_agreement, 0.477 mV largest and 0.279 mV rms over the 33 steps, are from
+the CI run of 2026-12-21 on commit db2b33b, on the old next stage.
 
+The model now carries the auto-zero loop's lag on a moving input as the curvature term, and
+takes its sampling instant from a near-Nyquist sine. What it still leaves out is what the four
+sine conversions of the block run leave over the fit (sine_deviation_mv above), and any part of
+the lag that does not grow as the square of the frequency, which model_match's 10.94 MHz sine
+checks at tt alone. The convert bench's sine errors quoted in the design notes (Real-number
+model) were taken before the term existed and have not been compared with it.
