@@ -749,9 +749,13 @@ because the sine conversions take about twice the time points of a still one.
 
 The model_match bench at tt (``signoff sim`` of 2026-12-21, the benches of d848876) ran out of its
 30 minutes: the block simulations took 533 s of CPU and the whole-stage transient of 42
-conversions had not finished in the 20 minutes left. The bench now has 60 minutes. A rerun of its
-transient alone from the same deck had taken 25 CPU minutes without finishing when this was
-written, so neither model_agreement nor model_sine_agreement has a figure on the new next stage.
+conversions had not finished in the 20 minutes left. The bench now has 60 minutes. The transient
+alone, rerun from the same deck with ``ngspice -b``, took 1,637 s of CPU and gives 0.407 mV
+largest and 0.271 mV rms over the ramp (model_agreement, 3 mV) and 2.661 mV and 1.798 mV over the
+six sine conversions (model_sine_agreement, 3 mV), every decision equal. The sine differences
+follow the slope, so the whole stage samples about 17 ps earlier than the residue path from which
+the delay comes. The row is met with little margin, and that delay is the term to follow if it
+moves.
 
 At ss_cold the wake terms are not repeatable: wake_1_v read -55.0 mV and -2.5 mV, and wake_2_v
 -1.0 and -18.1 mV, in two runs whose circuits and inputs are the same up to the fourth

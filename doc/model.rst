@@ -202,11 +202,13 @@ With the benches of commit 1f8a74d (55 ns read, delay from the ramp) the same ru
 58.16 dB at tt and 57.16 dB at ss_cold, with sampling delays of -1.492 and -1.544 ns. ss_hot and
 ff_hot were not run before the change.
 
-model_match has no figures on the new next stage yet. Its ``signoff sim`` run at tt ran out of
-the bench's former 30 minutes in the whole-stage transient, after 533 s of CPU in the block
-simulations, and a rerun of the transient alone had not finished when this was written. The
-last figures of model_agreement, 0.477 mV largest and 0.279 mV rms over the 33 steps, are from
-the CI run of 2026-12-21 on commit db2b33b, on the old next stage.
+model_match at tt, its block simulations from a ``signoff sim`` run of 2026-12-21 on the benches
+of d848876 and its whole-stage transient rerun alone from that run's deck, since the run ran out of
+the bench's former 30 minutes: over the 33 ramp steps the largest difference is 0.407 mV and the
+rms 0.271 mV, and over the six sine conversions 2.661 mV and 1.798 mV, with every decision equal.
+The sine's differences follow the sine's slope (+2.66 mV on the steepest rising sample, -2.10 mV
+on the steepest falling one), so most of what is left is a sampling instant about 17 ps earlier in
+the whole stage than in the residue path. The transient took 1,637 s of CPU.
 
 The model now carries the auto-zero loop's lag on a moving input as the curvature term, and
 takes its sampling instant from a near-Nyquist sine. What it still leaves out is what the four
