@@ -32,6 +32,10 @@ XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready am
 VDDNEXT vdd_next 0 {vdd}
 XNEXT outp outn vcm vrefp vrefn amp vdd_next 0 next_stage
 
+* The outputs float in power-down and until the first P2, so they start at VCM. Without
+* this the operating point of the whole stage with its next stage failed at ss_cold.
+.ic v(outp)={vcm} v(outn)={vcm}
+
 .option klu
 .csparam supply={vdd}
 

@@ -47,6 +47,10 @@ RREFNNEXT vrefn_next_src vrefn_next 10
 RCMNEXT vcm_next_src vcm_next 10
 XNEXT outp outn vcm_next vrefp_next vrefn_next amp vdd_next 0 next_stage
 
+* The outputs float in power-down and until the first P2, so they start at VCM. Without
+* this the operating point of the whole stage with its next stage failed at ss_cold.
+.ic v(outp)={vcm} v(outn)={vcm}
+
 .option klu
 
 .control
