@@ -2,7 +2,6 @@ loop: residue loop gain of one ring amplifier half in P2, Tian's probe at its ou
 .include $ROOT/cells/mdac.spice
 .include $ROOT/cells/deadzone_bias.spice
 .include $ROOT/cells/common_mode_correction.spice
-.include $ROOT/cells/reference_ladder.spice
 .include $ROOT/benches/next_stage.spice
 
 * supplies, the ring amplifiers on their own source

@@ -30,14 +30,16 @@ XMDAC OUTP OUTN VREFP VREFN SUMP SUMN VCM VCM VSS VSS VSS VSS VSS VSS
 
 * sub-ADC front ends
 * Only the comparators' sampling networks load OUTP and OUTN. Their latches are left out to
-* keep the benches short, with the input pair's gate (12/0.35 um) on each top plate.
-XLADDER VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VSS VDD VDD VSS reference_ladder
-XCMP1 OUTP OUTN TAP1 TAP6 SAMPLE SAMPLEB EARLYB XP1 XN1 VDD VSS comparator_front_end
-XCMP2 OUTP OUTN TAP2 TAP5 SAMPLE SAMPLEB EARLYB XP2 XN2 VDD VSS comparator_front_end
-XCMP3 OUTP OUTN TAP3 TAP4 SAMPLE SAMPLEB EARLYB XP3 XN3 VDD VSS comparator_front_end
-XCMP4 OUTP OUTN TAP4 TAP3 SAMPLE SAMPLEB EARLYB XP4 XN4 VDD VSS comparator_front_end
-XCMP5 OUTP OUTN TAP5 TAP2 SAMPLE SAMPLEB EARLYB XP5 XN5 VDD VSS comparator_front_end
-XCMP6 OUTP OUTN TAP6 TAP1 SAMPLE SAMPLEB EARLYB XP6 XN6 VDD VSS comparator_front_end
+* keep the benches short, with the input pair's gate (12/0.35 um) on each top plate. Their
+* reference sides sample VREFP and VREFN, not a ladder's taps, which load only the
+* references: with a ladder there, the transient operating point hung at ss_cold in the wake
+* bench and in two of three mismatch samples.
+XCMP1 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP1 XN1 VDD VSS comparator_front_end
+XCMP2 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP2 XN2 VDD VSS comparator_front_end
+XCMP3 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP3 XN3 VDD VSS comparator_front_end
+XCMP4 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP4 XN4 VDD VSS comparator_front_end
+XCMP5 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP5 XN5 VDD VSS comparator_front_end
+XCMP6 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP6 XN6 VDD VSS comparator_front_end
 CGP1 XP1 VSS 35f
 CGN1 XN1 VSS 35f
 CGP2 XP2 VSS 35f

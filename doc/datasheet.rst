@@ -85,7 +85,7 @@ Temperature                       -40 to 85 C
 Reference                         VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V, through 10 ohm each
 Input                             +-0.6 V differential, CM within VCM +-25 mV, 50 ohm a side
 Clock                             200 MHz (8 ticks a conversion at 25 MS/s), 100 ps edges
-Load                              the next stage's sampling network on OUTP and OUTN
+Load                              the next stage's MDAC and comparator front ends (this stage's cells)
 ================================= ============================================================
 
 No sample-and-hold stands ahead of the stage, so the input moves during all of P1. Its residue

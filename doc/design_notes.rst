@@ -612,7 +612,8 @@ the eight input switches and units, the summing-node switch and the six comparat
 are one device each with m, which loads OUTP and OUTN as the separate devices do. Like this
 stage it lets go of its summing nodes before its input switches, so it holds the residue of its
 early edge. A 100 ns slice of convert at tt took 3.4 minutes with the old load, 2.1 minutes with
-the lumped one and 1.5 minutes with no next stage at all.
+the lumped one and 1.5 minutes with no next stage at all. The lumped load went stale as the stage
+changed, and it has since been replaced (section The stage on its real load).
 
 In the first lumped load the late phase came out inverted, so its input switches were open
 while this stage amplified and OUTP and OUTN carried about 1.3 pF less. The first-cut ring
@@ -801,12 +802,18 @@ bench read worse (3.13 %), so the deadzone bias was never its cause.
 
 The next stage (benches/next_stage.spice) is now built from the stage's own cells: the whole
 mdac cell with its well ties, summing-node NMOS and dummy, six comparator front ends (the
-sampling network of the comparator, now a subcircuit of its own in cells/comparator.spice) on
-the taps of a reference_ladder, and the input pair's gate on each top plate. Only its phases are
+sampling network of the comparator, now a subcircuit of its own in cells/comparator.spice), and
+the input pair's gate on each top plate. The front ends' reference sides sample VREFP and VREFN.
+With a reference_ladder's taps there instead, the transient operating point hung at ss_cold in
+the wake bench and in two of three samples of the mismatch bench, and the taps load only the
+references, not OUTP and OUTN. The whole-stage benches also start their floating outputs at VCM,
+as the residue-path benches did already, because the wake bench's operating point failed there
+without it. Only its phases are
 made in the bench, from AMP, with the order of this stage's clock driver. Its comparators are not
 clocked, so its decisions stay at the lowest code and its MDAC parks every unit on one reference
 in P2. For alternating full-scale residues that is the step a real next stage brings. convert,
-wake and reset give it references of its own, because its ladder draws about 37 uA. Every bench
+wake and reset give it a supply and references of its own, so that none of its current is
+counted with this stage. Every bench
 costs about 1.5 to 1.9 times the CPU time it did (settle at tt: 247 s on the lumped load, 372 s
 on this one, same machine).
 

@@ -261,3 +261,30 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - Every bench on the new load, in CI: settle, loop, gain, wake, convert, acquire,
        mismatch (now at ss_cold too) and the model benches at every corner. ``make crossed``
        outside CI.
+   * - RV-11
+     - medium
+     - sine_accuracy missed at ss_hot (3.89 mV against 1.2 mV) on a linear term. The
+       auto-zeroed gate follows the moving summing node through Coff, and the auto-zero loop
+       lags, so the stage's gain at the sine's frequency differs from its gain on a ramp.
+     - The autozero bench shows the term on the new load: -9.30e-4 per volt in phase at
+       10.94 MHz at ss_hot and -3.01e-4 at tt. With each AZ switch shorted it falls to
+       -2.72e-4, so the AZ switch is about 70 % of the loop's resistance. Two changes were
+       tried and neither kept (design notes, section Residue amplifier): a 6/12 um AZ switch
+       (ss_hot 2.11 mV, but settling at ss_cold 0.340 to 0.441 %) and that switch with 32 um
+       summing-node switches (ss_hot 1.03 mV, but tt 2.24 mV). The row stays pending.
+       convert prints the sine's own fitted gain beside the row.
+     - ``convert`` at every corner (row sine_accuracy, figure sine_gain_error_pct).
+       ``autozero`` at every corner, for the record.
+   * - RV-12
+     - medium
+     - The model's settling table read the held residue 55 ns into P2, while at ss_cold it
+       still moved by 1.2 to 1.4 mV after that, and its block run used the stale next stage
+       of RV-10. The model also took its sampling instant from a still input, so on a
+       near-Nyquist sine its residues were up to 6 mV off the transistors'.
+     - model_parameters holds each held conversion for 110 ns and reads it 125 ns into P2,
+       five of the slowest time constant at ss_cold on the new load (23 to 26 ns), and prints
+       how far the held value moved before the read. The sampling delay and a curvature term
+       for the auto-zero lag come from four conversions of a 12.43 MHz sine in the block run.
+       model_match adds six conversions of a 10.94 MHz sine beside the ramp.
+     - ``model_sndr`` at every corner (rows sndr and sndr_typical), ``model_match`` at tt
+       (rows model_agreement and model_sine_agreement, own, 3 mV).
