@@ -199,26 +199,17 @@ XMp_p1eb_2 p1eb_1 p1eb_late VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.08
 XMn_p1eb P1EB p1eb_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=2
 XMp_p1eb P1EB p1eb_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=4
 
-* P1 and P1B drivers, about 250 and 570 fF of switch gates
+* P1 and P1B drivers, about 400 fF each
 XMn_p1_1 p1_1 p1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
 XMp_p1_1 p1_1 p1_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMn_p1_2 p1_2 p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
 XMp_p1_2 p1_2 p1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=2
 XMn_p1 P1 p1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=5
 XMp_p1 P1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=10
-
-* P1B rises only once p1_2 has risen, so with P1's fall. Rising a stage earlier, it turned on
-* the comparators' bottom-plate and well-rail NMOS while P1's input switches still conducted,
-* and with a fast P1B that stretched P1's fall to 186 ps at ss_cold. P1B still falls a stage
-* ahead of P1's rise.
-XMn_p1b_1 p1b_1 p1_n p1b_s VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.25 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=1
-XMn_p1b_2 p1b_s p1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.25 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=1
+XMn_p1b_1 p1b_1 p1_n VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=1
 XMp_p1b_1 p1b_1 p1_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=2
-XMp_p1b_2 p1b_1 p1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 m=1
 XMn_p1b P1B p1b_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=5
-* The only 0.15 um device: it conducts in power-down and reset, where P1B is high, so it adds no
-* leakage, and it drives P1B's rise with less gate than a 0.25 um device of the same current.
-XMp_p1b P1B p1b_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=10
+XMp_p1b P1B p1b_1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98 ps=14.98 m=10
 
 * PQ and PQB drivers, about 150 fF each
 XMn_pq_1 pq_1 pq_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1

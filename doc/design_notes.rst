@@ -901,14 +901,14 @@ the ss_hot figure from 60.3 to about 59.5 dB. At ss_cold the same fit leaves 4.6
 model's 54.2 dB. At tt and ff_hot the sine error is 0.30 and 0.40 mV rms before any extra term.
 
 On the next stage built from the stage's own cells (commit 1f8a74d), model_sndr read 58.16 dB at
-tt and 57.16 dB at ss_cold with the benches as they were (``signoff sim`` on 2026-12-21, branch
-wt-model at 1f8a74d, ring amplifiers extracted, other blocks as schematics). The residue-path
+tt and 57.16 dB at ss_cold with the benches as they were (``signoff sim`` on 2026-12-21 at
+commit 1f8a74d, ring amplifiers extracted, other blocks as schematics). The residue-path
 transient took 423 s of CPU at tt, so the model_parameters bench, which ran out of its 8 minutes
 at tt, now has 20.
 
 The held value of the settling table was read 55 ns into the held P2, and at ss_cold on the old
 next stage the residue still moved by 1.2 to 1.4 mV after that. A scratch copy of the
-residue-path transient with 260 ns holds at ss_cold (2026-12-21, 1f8a74d with this branch's
+residue-path transient with 260 ns holds at ss_cold (2026-12-21, 1f8a74d with the new
 schedule, 607 s of CPU) shows two kinds of tail on the new load. After the +-0.6 and +-1.2 V
 residue steps of the first three held conversions the residue is within 5 uV of its final value
 from 50 ns on. After the -0.6 V step and the near-zero step of the last two it decays with a time
@@ -934,7 +934,7 @@ the input that no term of the model carries, while with 0.25 ns points the fit l
 Most likely this is a numerical difference of the two runs (default reltol), not a property of
 the stage, but it was not run down.
 
-With the new holds and the sine (``signoff sim`` model_sndr runs of 2026-12-21, branch wt-model,
+With the new holds and the sine (``signoff sim`` model_sndr runs of 2026-12-21 with
 the benches of d848876) the row reads 58.55 dB at tt, 57.30 dB at ss_cold, 58.89 dB at ss_hot and
 57.71 dB at ff_hot, so ss_cold now meets 56 dB on the new load. The sine moved the sampling delay
 from -1.492 to -1.485 ns at tt and from -1.544 to -1.581 ns at ss_cold, and the curvature term

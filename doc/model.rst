@@ -185,7 +185,7 @@ row model_sine_agreement holds to 3 mV at tt, and ``sine_rms_error_mv``.
 Figures
 -------
 
-From single ``signoff sim`` runs of 2026-12-21 on branch wt-model (the benches of commit
+From single ``signoff sim`` runs of 2026-12-21 (the benches of commit
 d848876, ring amplifiers extracted from their layout, other blocks as schematics), the model with
 each corner's parameters. CPU is the whole model_sndr run.
 
