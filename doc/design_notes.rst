@@ -575,7 +575,7 @@ same day, P1B's rise and P1's fall at ss_cold:
    * - 86 um at 0.15 um, P1B held until p1_2 rises
      - 131
      - 108
-   * - 72 um at 0.15 um, P1B held until p1_2 rises (kept)
+   * - 72 um at 0.15 um, P1B held until p1_2 rises (taken, then reverted)
      - 148
      - 108
 
@@ -584,9 +584,9 @@ comparators' bottom-plate switches and the well rails of the comparators and the
 the input switches on P1 still conducted, so P1 then had to pull down the channels of switches
 whose sources were being grounded. Holding P1B's rise until p1_2 has risen (a NAND of p1_n and
 p1_2, with a wide NMOS stack) took P1's fall back to 108 ps with the same final stage, which
-isolates the order of the two edges as the cause. The kept design has the final PMOS at
+isolates the order of the two edges as the cause. That design had the final PMOS at
 0.15 um, the only such device in the driver. It conducts in power-down and reset, where P1B is
-high, so it adds no leakage. P1 now falls 40 to 60 ps and rises about 60 ps later than before,
+high, so it adds no leakage. P1 then fell 40 to 60 ps and rose about 60 ps later than before,
 because p1_n and p1_2 carry the NAND's gates. P1E and the handover did not move. The ``signoff
 sim`` runs of commit 6c73c0e put the worst edge at 138 ps (tt), 167 ps (ss_cold), 175 ps
 (ss_hot, P1B's fall) and 146 ps (ff_hot), and the handover at 1.69, 2.07, 2.13 and 1.43 ns
@@ -597,11 +597,20 @@ against 11.93 ns and 0.093 mV on 620dd70), and the driver's own power over one c
 clock bench at tt at 354.0 against 353.6 uW. Convert at tt read the same rows (skew -0.02 ns, sine
 error 0.709 against 0.699 mV, no bad conversion), but 10.9 uW more power (1.3493 against
 1.3384 mW) and an output CM error of 18.56 against 10.49 mV. Neither move is traced yet (Active
-power, section Room to trim). The comparators' bottom plates now reach ground 0.33 ns before PQ
-rises at tt, against 0.48 ns before (copies of the clock bench), which still leaves them over
+power, section Room to trim). The comparators' bottom plates reached ground 0.33 ns before PQ
+rose at tt, against 0.48 ns before (copies of the clock bench), which still left them over
 0.5 ns before the StrongARM fires. With the fault of tests/faults/undelayed_p2.patch the new bench
 reads a handover of 0.81 ns at tt (a copy of the deck), so the row still catches it.
 
+The faster P1B did not stay. In the CI run that followed it (2026-12-21, commit 64d39a0, stopped
+once its settle runs had ended), settle at ss_cold read 0.211 % against the row's 0.2 %, where
+commit e51ca2b had read 0.146 %. The same generated deck with the clock driver of commit 1f8a74d
+put back read 0.146 % (ngspice with signoff's start-up file, same day), so the change of P1B
+alone moved it. The likely path is the output common mode, which the convert run at tt above
+shows 8 mV further off with the faster P1B, and which the correction brings back during P2. A
+binding row outweighs the plan's edge target, so the driver is back to its former P1B, and its
+slow rise (237 ps at tt, 291 ps at ss_cold) stands in signoff/pending as clock_bench_loads. A
+P1B that is fast without moving the correction's switches needs that path traced first.
 
 Common-mode correction and the whole stage
 ------------------------------------------

@@ -294,9 +294,10 @@ of commit 7c99239, all of 2026-12-21.
 The phase pre-drivers were not resized. The measurement above leaves them almost no crossover
 current to cut, and a lower fan-out would only add gate charge.
 
-P1B's final PMOS was resized for the switches' own gates (Control logic and clock driver, section
-Results). At 72 um and 0.15 um it has less gate than the former 72 um at 0.25 um, which pays for
-the NAND that now holds P1B's rise, so the driver's power did not move. In copies of the clock
+P1B's final PMOS was resized once for the switches' own gates and then put back, because the
+faster P1B moved settling at ss_cold over its row (Design notes, Control logic and clock driver).
+At 72 um and 0.15 um it had less gate than the 72 um at 0.25 um that the driver keeps, which paid
+for the NAND that held P1B's rise, so the driver's power did not move. In copies of the clock
 testbench at tt with the driver on a supply of its own, it drew 353.6 uW over one conversion
 before the change and 354.0 uW after (2026-12-21, commits 620dd70 and 6c73c0e, schematic with the
 ring amplifiers extracted). Convert at tt (``signoff sim``, same day) read 1.3493 mW on commit
@@ -304,12 +305,14 @@ ring amplifiers extracted). Convert at tt (``signoff sim``, same day) read 1.349
 runs put the output CM error at 18.56 against 10.49 mV, with every row of convert unchanged
 (skew -0.02 ns, sine error 0.709 against 0.699 mV, no bad conversion). We have not traced the
 two. The likely place is the correction's P1 switches, whose PMOS now open with their NMOS
-rather than ahead of them. The power testbench was not run on this change.
+rather than ahead of them. The power testbench was not run on this change, and the design no
+longer has it.
 
 Halving PQ's and PQB's pre-drivers and final stages took 10.6 uW off the driver in the same copy
 (343.4 uW), and PQ and PQB then rose in 109 and 120 ps at tt. PQ also rose 48 ps sooner after P1,
-because its pre-driver no longer carried a stage sized for 150 fF. With the P1B change the
-comparators' bottom plates reach ground 0.33 ns before PQ at tt, against 0.48 ns before it, and
+because its pre-driver no longer carried a stage sized for 150 fF. With the faster P1B the
+comparators' bottom plates reached ground 0.33 ns before PQ at tt, against 0.48 ns with the
+driver as it is, and
 the StrongARM fires 0.2 to 0.3 ns after PQ, so the trim would take a further part of that
 margin, which only convert's decisions would show. It is not in the design, because it has been
 through neither convert nor the slow corners.
