@@ -89,11 +89,9 @@ Each phase request is gated by the falling edge of the phase before it: the samp
 phases by P2, PQ by P1 and P2 by PQ. The non-overlap therefore follows the actual
 switch edges. Two long-channel inverter pairs hold P1E and P1 on after AZ opens.
 
-Two complements are held back at the end of the sampling phase. P1EB rises one stage after
-P1E falls, so the comparators' top plates let go just after the MDAC's summing nodes. P1B
-rises only once P1's pre-driver has switched, so the comparators' bottom-plate switches and
-the well rails turn on as the input switches turn off. Both still fall ahead of their true
-phase at the start of P1.
+P1EB rises one stage after P1E falls, so the comparators' top plates let go just after the
+MDAC's summing nodes. P1B has one stage fewer than P1, so it switches about a stage ahead of
+P1 at both ends of the sampling phase.
 
 P2 outlasts AMP. AMP and L2 fall on the same CLK edge, and the next stage takes its sample
 when its summing-node switches open shortly after AMP falls. If P2 fell first, the output
@@ -110,23 +108,23 @@ logic in d_cosim, its inputs at VCM and the next stage on AMP, so every phase dr
 of the stage's own switches (MDAC, six comparators, both ring amplifiers, deadzone bias,
 correction and ladder) and the estimated wire loads of the top level. It runs two conversions,
 power-down in P2 and in P1 and the releases in between (185 ns), and reads the second
-conversion. The figures below come from ``signoff sim`` runs at the four corners on
-2026-12-21 on commit 6c73c0e, with the ring amplifiers extracted from their layout (capacitance
-only) and every other block a schematic.
+conversion. The figures below come from the CI run of 2026-12-21 on commit cceab7a, with the
+ring amplifiers extracted from their layout (capacitance only) and every other block a
+schematic.
 
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot
 ================================== ============ ============ ============ ============
 P1E fall after AZ (ns)             0.34         0.44         0.44         0.28
-P1 fall after AZ (ns)              0.86         1.03         1.12         0.75
-PQ rise after P1 fall (ns)         0.50         0.60         0.62         0.44
+P1 fall after AZ (ns)              0.82         0.97         1.06         0.71
+PQ rise after P1 fall (ns)         0.50         0.60         0.62         0.43
 P2 rise after PQ fall (ns)         0.65         0.78         0.80         0.57
-AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.93 0.80 to 1.09 0.78 to 1.15 0.53 to 0.82
+AZ, P1E, P1 rise after P2 (ns)     0.63 to 0.87 0.80 to 1.03 0.78 to 1.07 0.53 to 0.77
 Least non-overlap at 10 % (ns)     0.42         0.51         0.51         0.35
-Worst 10-90 % edge (ps)            138          167          175          146
+Worst 10-90 % edge (ps)            237          293          281          211
 P2 low after PD in P2 (ns)         1.11         1.26         1.40         1.00
-Highest phase in power-down (mV)   0.30         2.8          7.8          0.21
-CLKG in power-down (mV)            0.073        0.061        0.088        0.088
+Highest phase in power-down (mV)   0.29         2.1          7.4          0.23
+CLKG in power-down (mV)            0.069        0.061        0.086        0.081
 ================================== ============ ============ ============ ============
 
 The 10-90 % edges at the switch gates, rise and fall in ps, from the same runs:
@@ -134,20 +132,21 @@ The 10-90 % edges at the switch gates, rise and fall in ps, from the same runs:
 ========= ============ ============ ============ ============
 Phase     tt           ss_cold      ss_hot       ff_hot
 ========= ============ ============ ============ ============
-AZ        129, 85      165, 85      153, 110     111, 84
-AZB       133, 96      167, 96      160, 124     117, 96
-P1        138, 108     156, 110     165, 134     132, 112
-P1B       126, 137     148, 134     157, 175     121, 146
-P1E       84, 64       96, 66       105, 80      80, 64
-P1EB      90, 76       104, 76      110, 96      83, 76
-PQ        76, 60       86, 63       94, 76       72, 61
-PQB       80, 61       91, 63       100, 78      76, 62
-P2        112, 79      130, 82      134, 98      109, 79
-P2B       131, 94      154, 95      160, 123     122, 101
+AZ        129, 84      164, 86      153, 109     111, 84
+AZB       132, 96      167, 97      162, 125     117, 97
+P1        132, 107     153, 115     157, 129     124, 104
+P1B       237, 139     293, 134     281, 178     211, 149
+P1E       84, 64       95, 66       105, 79      80, 63
+P1EB      90, 76       104, 77      110, 95      83, 76
+PQ        75, 61       85, 64       94, 75       72, 61
+PQB       81, 62       90, 64       100, 78      76, 62
+P2        111, 78      129, 83      132, 97      105, 79
+P2B       130, 93      155, 95      160, 120     122, 99
 ========= ============ ============ ============ ============
 
-Every edge is under 200 ps. In power-down every phase stays within 8 mV of ground, so the
-switches it drives are off.
+Every edge but P1B's rise is under 200 ps. P1B rises in 237 ps at tt and 293 ps at ss_cold,
+which stands in signoff/pending (clock_bench_loads). In power-down every phase stays within 8 mV
+of ground, so the switches it drives are off.
 
 The handover to the next stage, from the same runs. The next stage's edge is its
 summing-node phase at 10 % of VDD, and P2's fall starts at 90 %.
@@ -155,9 +154,9 @@ summing-node phase at 10 % of VDD, and P2's fall starts at 90 %.
 ================================== ============ ============ ============ ============
 Figure                             tt           ss_cold      ss_hot       ff_hot
 ================================== ============ ============ ============ ============
-Next stage's edge after AMP (ns)   0.16         0.19         0.19         0.14
-P2 fall (50 %) after AMP (ns)      1.89         2.31         2.37         1.61
-P2 fall start after the edge (ns)  1.69         2.07         2.13         1.43
+Next stage's edge after AMP (ns)   0.17         0.20         0.20         0.15
+P2 fall (50 %) after AMP (ns)      1.88         2.31         2.37         1.61
+P2 fall start after the edge (ns)  1.67         2.06         2.12         1.42
 ================================== ============ ============ ============ ============
 
 The row handover asks 1 ns for the last figure, which allows a next stage that samples up to
@@ -165,16 +164,14 @@ The row handover asks 1 ns for the last figure, which allows a next stage that s
 
 The testbench used to drive fixed capacitors (P1 and P1B 400 fF, P2 and P2B 300 fF, P1E, P1EB,
 PQ and PQB 150 fF, AZ and AZB 30 fF). On the stage's own switches P1B carries the most gate,
-most of it the PMOS sampling switches of the MDAC and the comparators, and the driver of commit
-1f8a74d gave it a 237 ps rise at tt and 291 ps at ss_cold (clock testbench on commit 620dd70).
-P1B's final PMOS is now 72 um at 0.15 um, and P1B rises only once P1's pre-driver has switched,
-so that the comparators' bottom-plate switches turn on as P1's input switches turn off and not
-before. The table compares the two drivers in the same testbench on 2026-12-21, at tt from a
-copy of the generated deck run with ngspice and at ss_cold from ``signoff sim``:
+most of it the PMOS sampling switches of the MDAC and the comparators, so its rise is the slow
+edge. A P1B driver with its final PMOS at 0.15 um, rising only once P1's pre-driver had switched,
+met the target in the same testbench (2026-12-21, commit 6c73c0e, tt from a copy of the generated
+deck run with ngspice and ss_cold from ``signoff sim``):
 
 ================================== ============ ============ ============ ============
-Figure                             tt, before   tt, after    ss_cold,     ss_cold,
-                                                             before       after
+Figure                             tt, as is    tt, faster   ss_cold,     ss_cold,
+                                                P1B          as is        faster P1B
 ================================== ============ ============ ============ ============
 P1B rise (ps)                      237          126          291          148
 P1B fall (ps)                      138          137          134          134
@@ -185,9 +182,8 @@ P1E fall after AZ (ns)             0.34         0.34         0.44         0.44
 P2 fall start after the edge (ns)  1.69         1.69         2.07         2.07
 ================================== ============ ============ ============ ============
 
-P1 now falls 40 to 60 ps later and rises about 60 ps later, because P1B's gate hangs on
-p1_2 as well as on p1_n. P1E, which sets the MDAC's sampling instant, and the handover did not
-move.
+It was not kept, because settling at ss_cold went from 0.146 % to 0.211 % with it, over the
+row's 0.2 % (Design notes, Control logic and clock driver).
 
 CLKG follows CLK by 0.26 ns at tt on rising edges, from copies of the former testbench with the
 driver's supplies split and 10 fF on CLKG (uncommitted, 2026-12-21). With the CLK NAND and its
