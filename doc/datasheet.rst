@@ -120,9 +120,9 @@ active_power holds the analog part alone, and the two are added here.
 ================================================= ======== ==============================
 Part                                              Power    Run
 ================================================= ======== ==============================
-Analog blocks and clock driver (row active_power) 1.327 mW convert, tt, CI run of db2b33b
-Control logic, routed                             0.143 mW logic_flow, CI run of db2b33b
-Stage with its logic                              1.470 mW sum, against the 1.5 mW row
+Analog blocks and clock driver (row active_power) 1.315 mW convert, tt, CI run of cceab7a
+Control logic, routed                             0.143 mW logic_flow, CI run of cceab7a
+Stage with its logic                              1.458 mW sum, against the 1.5 mW row
 ================================================= ======== ==============================
 
 The split by block is in Active power, section Power by block. In power-down every switch to the
@@ -132,14 +132,14 @@ stopped at the macro input, so only leakage remains:
 ============================================= ======= ===============================
 Part                                          Current Run
 ============================================= ======= ===============================
-Analog blocks (row powerdown_current, ff_hot) 1.25 uA wake, ff_hot, CI run of db2b33b
-Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of db2b33b
+Analog blocks (row powerdown_current, ff_hot) 1.25 uA wake, ff_hot, CI run of cceab7a
+Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of cceab7a
 Stage with its logic                          1.73 uA sum, against the 5 uA row
 ============================================= ======= ===============================
 
 The kit has no logic view at 1.89 V and 85 C, so the logic's leakage is taken at the nearest
 view above it. While RESET_N is held low the analog blocks sit in power-down too (row
-reset_current, 1.10 uA at ff_hot).
+reset_current, 1.18 uA at ff_hot).
 
 Wake
 ----
@@ -156,10 +156,11 @@ The wake bench starts the whole stage from the DC operating point of power-down 
 bias nodes near 0 V), releases PD and converts a constant input. The row wake counts the
 conversions from the release to the first residue after which every residue is within 0.2 % of
 its held value. It reads 1.29 cycles at tt, 2.29 at ss_hot and 1.28 at ff_hot, so the
-first residue is settled at tt and ff_hot and the second at ss_hot. At ss_cold no residue of the
-bench settles to 0.2 %, because the settling row misses there. READY rises with the third CODE
-after the release, so a back end that waits for READY never uses an unsettled residue at the
-three corners that settle.
+first residue is settled at tt and ff_hot and the second at ss_hot. At ss_cold it reads 7.29
+cycles, against the row's 4: from the third residue on every error is 0.13 to 0.25 %, and the
+negative full-scale residues miss 0.2 % by up to 0.05 %, from the settling tail that also makes
+the memory row miss there. READY rises with the third CODE after the release, so a back end that
+waits for READY never uses an unsettled residue at the three corners that meet the row.
 
 .. image:: datasheet_wake.png
 

@@ -815,7 +815,9 @@ sampling network of the comparator, now a subcircuit of its own in cells/compara
 the input pair's gate on each top plate. The front ends' reference sides sample VREFP and VREFN.
 With a reference_ladder's taps there instead, the transient operating point hung at ss_cold in
 the wake bench and in two of three samples of the mismatch bench, and the taps load only the
-references, not OUTP and OUTN. The whole-stage benches also start their floating outputs at VCM,
+references, not OUTP and OUTN. That took the hang out of the wake bench, but in the CI run of
+commit cceab7a the second mismatch sample at ss_cold still hung in its operating point until the
+bench's 16 minutes ran out, so the mismatch rows stand open there (signoff/pending). The whole-stage benches also start their floating outputs at VCM,
 as the residue-path benches did already, because the wake bench's operating point failed there
 without it. Only its phases are
 made in the bench, from AMP, with the order of this stage's clock driver. Its comparators are not
@@ -849,6 +851,8 @@ finishing devices in the opposite wells            0.353 %    tt 0.0024 %, p-wel
 the same, four times as wide (scratch)             0.408 %    not kept
 the same, eight times as wide (scratch)            0.423 %    not kept
 opposite wells, SAMPLEB ahead of SAMPLE (scratch)  0.196 %    the load now in every bench
+the same, ``signoff sim`` on commit e51ca2b        0.146 %
+the same, CI run of commit cceab7a                 0.146 %    tt 0.0023 %, ss_hot 0.012 %
 =================================================  =========  ==================================
 
 Wider finishing devices made it worse, and the wells were close to the output by the read, so
@@ -865,6 +869,17 @@ ss_cold. That leaves almost no margin, and a
 tie whose rail devices open before its signal devices close in both orders would take the kick
 out. It needs a phase that neither P1 nor P1B gives, so it waits for the MDAC's layout, where
 its well ties are drawn.
+
+The scratch runs above used ngspice without signoff's start-up file, so they read a little
+differently from the ``signoff sim`` and CI runs of the same deck (0.196 against 0.146 %).
+
+With settling met at ss_cold, the rows settling_mismatch and gain_mismatch now run there too. In
+the CI run of commit cceab7a the three fixed-seed samples read 0.731 % and 0.279 % of settling
+error (gain -0.91 and -1.07 %), and the third hung in its operating point. The nominal 0.146 %
+leaves little room for mismatch, and which devices' mismatch takes it over has not been
+isolated. The memory row at ss_cold (2.24 mV against 1.2 mV) and the wake row there (7.29
+cycles) come from the same tail: after the gain bench's larger steps and the wake bench's
+negative full-scale residues the residue is still 0.1 to 0.3 % short at the read.
 
 Of the earlier changes made for ss_cold, the third cut of the ring amplifier (loop gain in the
 output stage) stays, because the gain row and the loop margin at ss_cold rest on it. The

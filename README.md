@@ -29,20 +29,21 @@ failure met so far (doc/design_notes.rst).
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit db2b33b
-(the design as committed here), each at the row's corners. The ring amplifiers are extracted from
-their layout (capacitance only) in every bench, and every other block is a schematic. The sndr
-rows are figures of the model, with parameters from block simulations that model_sndr runs at
-the corner, and model_agreement compares the model with the whole stage on transistors. The
-logic rows come from Icarus (logic) and from the routed logic after the stock OpenROAD flow
-(logic_flow). Settle,
-settle40, mismatch, acquire and gain hold the residue path with its decisions driven by the bench
-(benches/residue_stage.spice), convert, wake and reset hold the whole stage with its logic in
-d_cosim, and correction holds the common-mode correction alone. The threshold figures are the
+The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit cceab7a
+(the design as committed here; the commits after it change documents and signoff/pending only),
+each at the row's corners. The ring amplifiers are extracted from their layout (capacitance
+only) in every bench, and every other block is a schematic. Every bench loads OUTP and OUTN with
+the next stage built from the stage's own MDAC and comparator front ends
+(benches/next_stage.spice). The sndr rows are figures of the model, with parameters from block
+simulations that model_sndr runs at the corner, and model_agreement and model_sine_agreement
+compare the model with the whole stage on transistors. The logic rows come from Icarus (logic)
+and from the routed logic after the stock OpenROAD flow (logic_flow). Settle, settle40,
+mismatch, acquire and gain hold the residue path with its decisions driven by the bench
+(benches/residue_stage.spice), convert, wake, reset and clock hold the whole stage with its logic
+in d_cosim, and correction holds the common-mode correction alone. The threshold figures are the
 lowest mean - 3 sigma and the highest mean + 3 sigma over the six slices with 30 mismatch
-samples, and the mismatch rows give the worst of 3 fixed-seed samples. Values marked * miss their
-row and stand in `signoff/pending`. Rows marked own are the project's own. At ss_cold the wake
-bench found no residue within 0.2 % of its held value, so it printed no figure there.
+samples, and the mismatch rows give the range of 3 fixed-seed samples. Values marked * miss
+their row and stand in `signoff/pending`. Rows marked own are the project's own.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -84,18 +85,19 @@ section Common-mode correction and the whole stage).
 
 The logic runs in d_cosim, which draws no current, so the power figures hold the analog blocks and
 the clock driver only. The routed logic draws 143 uW at tt and 200 MHz (logic_flow, gate-level
-activity of the routed netlist, same CI run), so the stage with its logic draws 1.470 mW against
-the 1.5 mW row. The logic leaks 0.48 uA at ff, 1.95 V and 100 C (the kit's nearest view to the fast
-corner at 85 C), so power-down comes to 1.73 uA with the logic against the 5 uA row. The power-down figure is the worse of CLK running and
-CLK stopped, and the reset figure the worse of reset with CLK running and PD released with CLK
-stopped.
+activity of the routed netlist, same CI run), so the stage with its logic draws 1.458 mW against
+the 1.5 mW row. The logic leaks 0.48 uA at ff, 1.95 V and 100 C (the kit's nearest view to the
+fast corner at 85 C), so power-down comes to 1.73 uA with the logic against the 5 uA row. The
+power-down figure is the worse of CLK running and CLK stopped, and the reset figure the worse of
+reset with CLK running and PD released with CLK stopped. The next stage has a supply and
+references of its own in every bench that reads power, so none of its current is counted.
 
 Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
-![Residue and control gates through P2](doc/datasheet_settle.png)
+![Settling error through P2 at every corner, and the control gates at tt](doc/datasheet_settle.png)
 
 scripts/datasheet.py drew the plot, and the datasheet's other plots and row table, from the CI
-run of commit db2b33b (`make datasheet SIGNOFF_RUN=FOLDER RUN_LABEL=NAME` renews them from the
+run of commit cceab7a (`make datasheet SIGNOFF_RUN=FOLDER RUN_LABEL=NAME` renews them from the
 folder of any full `signoff run`, by default build/signoff/pilot_ring after `make test`).
 
 The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 80.1 x 22.7 um, LVS
