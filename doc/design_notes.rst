@@ -875,7 +875,7 @@ differently from the ``signoff sim`` and CI runs of the same deck (0.196 against
 
 With settling met at ss_cold, the rows settling_mismatch and gain_mismatch now run there too. In
 the CI run of commit cceab7a the three fixed-seed samples read 0.731 % and 0.279 % of settling
-error (gain -0.91 and -1.07 %), and the third hung in its operating point. The nominal 0.146 %
+error (gain -0.91 and -1.07 %) in samples 1 and 3, and sample 2 hung in its operating point. The nominal 0.146 %
 leaves little room for mismatch, and which devices' mismatch takes it over has not been
 isolated. The memory row at ss_cold (2.24 mV against 1.2 mV) and the wake row there (7.29
 cycles) come from the same tail: after the gain bench's larger steps and the wake bench's
