@@ -90,8 +90,10 @@ Load                              the next stage's MDAC and comparator front end
 
 No sample-and-hold stands ahead of the stage, so the input moves during all of P1. Its residue
 meets 0.2 % of Vref (1.2 mV) if the input has been still since 11.92 ns before the CLK edge that
-ends P1, at every corner (row acquisition_time, 12 ns). A full-scale input step that ends 10 ns
-before that edge leaves at most 1.18 mV at the residue (row acquisition_error).
+ends P1 at tt, ss_hot and ff_hot (row acquisition_time, 12 ns), and since 12.98 ns at ss_cold,
+which misses the row. A full-scale input step that ends 10 ns before that edge leaves at most
+0.13 mV at the residue at those three corners and 2.39 mV at ss_cold (row acquisition_error,
+1.2 mV). Both ss_cold figures stand in signoff/pending (acquire, CI run of cceab7a).
 
 Performance
 -----------

@@ -78,10 +78,11 @@ their row and stand in `signoff/pending`. Rows marked own are the project's own.
 | logic_setup_slow, logic_hold_slow (ns, ss 1.60 V 100 C, 5 % derate) | >= 0 | 0.724, 0.360 |  |  |  |
 | logic_setup_fast, logic_hold_fast (ns, ff 1.95 V -40 C, 5 % derate) | >= 0 | 2.081, 0.194 |  |  |  |
 
-The acquisition error at ss_cold holds a drift of about 0.54 mV that is not acquisition: with the
-input still for all of P1 in every conversion, a copy of the acquire bench read 0.541 mV there,
-because its reference conversions fall early in the correction's wake (doc/design_notes.rst,
-section Common-mode correction and the whole stage).
+The acquisition rows miss at ss_cold on the real load (12.98 ns and 2.39 mV, against 11.86 ns and
+1.18 mV on the lumped load). The acquire bench's reference conversions fall early after
+power-down, and on the lumped load a copy of the bench with the input still for all of P1 read
+0.541 mV there, the correction's wake rather than acquisition (doc/design_notes.rst, section
+Common-mode correction and the whole stage). The rise on the real load has not been isolated.
 
 The logic runs in d_cosim, which draws no current, so the power figures hold the analog blocks and
 the clock driver only. The routed logic draws 143 uW at tt and 200 MHz (logic_flow, gate-level
