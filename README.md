@@ -47,36 +47,37 @@ their row and stand in `signoff/pending`. Rows marked own are the project's own.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.0034 | 2.21 * | 0.0090 | 0.0041 |
-| stability (settle.ringing_pct) | <= 0.2 % | 9.2e-05 | 0.483 * | 0.00098 | 0.000181 |
-| gain (gain.error_pct) | +-1.5 % | -0.43 | -0.85 | -0.32 | -0.63 |
+| settling (settle.error_pct) | <= 0.2 % | 0.00225 | 0.146 | 0.0122 | 0.00423 |
+| stability (settle.ringing_pct) | <= 0.2 % | 9.8e-05 | 0.00341 | 0.00225 | 0.000181 |
+| gain (gain.error_pct) | +-1.5 % | -0.432 | -0.134 | -0.324 | -0.628 |
 | threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 23.9 | -25.3 to 26.1 | -30.2 to 31.4 |
-| wake (wake.cycles) | <= 4 cycles | 1.29 | none * | 2.29 | 1.28 |
+| wake (wake.cycles) | <= 4 cycles | 1.28 | 7.29 * | 2.29 | 1.28 |
 | function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
-| active_power (convert.power_mw) | <= 1.5 mW | 1.33 |  |  |  |
+| active_power (convert.power_mw) | <= 1.5 mW | 1.31 |  |  |  |
 | powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.25 |
 | noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 217 * | 235 * | 195 * | 232 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.118 |  |  |  |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.0547 |  |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
-| handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.73 | 2.13 | 2.19 | 1.47 |
-| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 87.8 | 65.3 | 82.7 | 87.3 |
-| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.202 | 3.00 * | 0.863 | 0.065 |
-| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.468 | 10.1 * | 3.89 * | 0.600 |
-| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.05 | -0.03 | -0.03 |
-| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.59 | 11.86 | 11.92 | 9.41 |
-| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.054 | 1.178 | 0.134 | 0.018 |
-| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.035 |  | 0.085 |  |
-| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.49 |  | -0.60 |  |
-| correction_gain, own (correction.loop_gain) | 0.3 to 1.2 | 0.919 | 0.882 | 0.685 | 0.876 |
+| handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.67 | 2.06 | 2.12 | 1.42 |
+| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 80.6 | 66.9 | 74 | 85 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.205 | 2.24 * | 0.87 | 0.046 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.6 | 11.7 * | 4.21 * | 0.606 |
+| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.03 | -0.04 | -0.03 |
+| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.59 | 13 * | 11.9 | 9.41 |
+| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.032 | 2.38 * | 0.129 | 0.001 |
+| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.0225 to 0.0527 | 0.279 to 0.731 * | 0.0526 to 0.0738 |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.566 to -0.484 | -1.13 to -0.91 | -0.659 to -0.524 |  |
+| correction_gain, own (correction.loop_gain) | 0.3 to 1.2 | 0.919 | 0.882 | 0.684 | 0.876 |
 | correction_settling, own (correction.missing_pct) | <= 0.25 % | 0 | 0.0014 | 0 | 0 |
-| reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.10 |
-| sndr (model_sndr.sndr_db), model | >= 56 dB | 60.1 | 54.2 * | 60.3 | 59.4 |
-| sndr_typical, own (model_sndr.sndr_db), model | >= 56 dB | 60.1 |  |  |  |
-| model_agreement (model_match.max_error_mv) | <= 3 mV | 0.477 |  |  |  |
+| reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.18 |
+| sndr (model_sndr.sndr_db), model | >= 56 dB | 59.9 | 59.3 | 60.3 | 59.7 |
+| sndr_typical, own (model_sndr.sndr_db), model | >= 56 dB | 59.9 |  |  |  |
+| model_agreement (model_match.max_error_mv) | <= 3 mV | 0.44 |  |  |  |
+| model_sine_agreement, own (model_match.sine_max_error_mv) | <= 3 mV | 1.67 |  |  |  |
 | logic_bench (logic.failures) | 0 | 0 |  |  |  |
 | logic_routing (logic_flow.violations) | 0 | 0 |  |  |  |
-| logic_setup_slow, logic_hold_slow (ns, ss 1.60 V 100 C, 5 % derate) | >= 0 | 0.724, 0.360 |  |  |  |
-| logic_setup_fast, logic_hold_fast (ns, ff 1.95 V -40 C, 5 % derate) | >= 0 | 2.081, 0.194 |  |  |  |
+| logic_setup_slow, logic_hold_slow (ns, ss 1.60 V 100 C, 5 % derate) | >= 0 | 0.724, 0.36 |  |  |  |
+| logic_setup_fast, logic_hold_fast (ns, ff 1.95 V -40 C, 5 % derate) | >= 0 | 2.08, 0.194 |  |  |  |
 
 The acquisition rows miss at ss_cold on the real load (12.98 ns and 2.39 mV, against 11.86 ns and
 1.18 mV on the lumped load). The acquire bench's reference conversions fall early after
@@ -165,35 +166,40 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 `.ci/run` installs what the project uses, runs `make test` and prints the wall time and the CPU
 time (user and system) of everything that it ran. `make test` runs pytest and then `signoff run` on
-each configuration, the two configurations side by side. In the CI run of 2026-12-21 on commit
-db2b33b, with no other runs on the machine, `make test` took 975 s (16 minutes) on 8 cores and
-95 CPU minutes (user 93.1 and system 1.7), against the 30 minutes and 200 CPU minutes that CI aims
-at. pytest passed 133 tests. The CI run of commit f4c49d5, with fewer benches, had once taken
-1,516 s and 180 CPU minutes, and we have not traced that difference, so the budget should be read
-with a margin. A machine with 2 cores would need about 50 to 90 minutes, within CI's hard limit of
-120.
-Bench time-outs allow about twice the longest run measured.
+each configuration, the two configurations side by side.
+
+CI is now over its aim. The CI run of 2026-12-21 on commit cceab7a took about 58 minutes of wall
+time on 8 cores, against the 30 minutes that CI aims at, and its benches' runs add up to about
+380 run-minutes, against 200 CPU minutes. That run ended on signoff/pending rows that were
+written before it (the acquisition rows at ss_cold were missing), so `make test` stopped before
+it printed its CPU time, and the run-minutes are read from the run folders instead. pytest passed
+151 tests. The threshold bench, which the next stage does not touch, took 31 minutes against 14
+in the CI run of db2b33b, so the machine ran slower that day than before, but the next stage,
+the clock bench on the whole stage and the longer model runs cost most of the rise. A machine
+with 2 cores would need over two hours, beyond CI's hard limit of 120 minutes, so the benches
+must be made shorter before CI can run there. Bench time-outs allow about twice the longest run
+measured (mismatch now has 32 minutes, after one sample at ss_cold took 15.3).
 
 ### CI time
 
-The table gives the minutes of each bench's runs in the CI run of commit db2b33b, from each run
+The table gives the minutes of each bench's runs in the CI run of commit cceab7a, from each run
 folder's first and last file, with eight runs sharing 8 cores, so they stand close to CPU time.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| convert | 4 | 20.0 | 5.7 |
-| threshold | 120 | 14.3 | 0.2 |
-| gain | 4 | 8.5 | 2.3 |
-| wake | 4 | 8.3 | 2.4 |
-| settle | 4 | 8.3 | 2.3 |
-| model_match | 1 | 8.3 | 8.3 |
-| model_sndr | 4 | 7.6 | 2.0 |
-| mismatch | 6 | 5.1 | 1.0 |
-| acquire | 4 | 2.9 | 0.8 |
-| settle40 | 1 | 2.1 | 2.1 |
-| logic_flow | 1 | 2.0 | 2.0 |
-| clock, loop, noise, reset, correction, logic | 18 | 2.7 | 0.5 |
-| faults: mdac_unit_size, undelayed_p2, unreset_code | 3 | 3.1 | 2.0 |
+| convert | 4 | 66.2 | 18.5 |
+| mismatch | 9 | 54.4 | 15.3 |
+| model_sndr | 4 | 34.1 | 9.2 |
+| gain | 4 | 34.1 | 8.7 |
+| model_match | 1 | 33.1 | 33.1 |
+| settle | 4 | 33.0 | 8.8 |
+| threshold | 120 | 31.2 | 0.3 |
+| wake | 4 | 22.3 | 6.0 |
+| acquire | 4 | 15.2 | 4.3 |
+| clock | 4 | 13.8 | 3.7 |
+| settle40 | 1 | 8.1 | 8.1 |
+| loop, logic_flow, reset, correction, noise, logic | 15 | 7.6 | 2.7 |
+| faults: mdac_unit_size, undelayed_p2, unreset_code | 3 checks | 6.8 of wall time in all | |
 
 Against the CI run of commit 8b1473d (50 minutes, about 363 run-minutes), four changes brought CI
 within its aim (doc/design_notes.rst, section CI time). ngspice cuts its truncation-error tolerance
