@@ -188,18 +188,18 @@ own input:
    conversions = run_model(Path("model.params"), Path("build/mine"), [(0, 0.0), (2000, 0.5)], 40)
 
 Each conversion gives the input at the sampling instant, D, CODE and the residue read 18 ns into
-P2. The model agrees with the transistors within 0.48 mV on the 33-step ramp at tt (row
-model_agreement). It does not carry every error of a moving input: on the convert bench's
-near-Nyquist sine it would miss about 0.7 mV rms of residue error at ss_hot and several mV at
-ss_cold (Design notes, Real-number model), so its SNDR there is optimistic by about 1 dB and
-4 dB.
+P2. The model agrees with the transistors within 0.44 mV on the 33-step ramp at tt (row
+model_agreement) and within 1.67 mV on six conversions of a 10.94 MHz sine in the same
+transient (row model_sine_agreement, 3 mV), both in the CI run of cceab7a. It follows a moving
+input through a sampling delay and a curvature term (the auto-zero loop's lag) that its block
+run takes from conversions of a near-Nyquist sine (Real-number model).
 
 Planted faults
 --------------
 
 Each fault is a patch that signoff applies to a copy of the project in every CI run. It then
 reruns the check that the fault names, which must pass on the design as committed and fail with
-the patch. All four were caught in the CI run of db2b33b.
+the patch. All four were caught in the CI run of cceab7a.
 
 ========================= ============ =========================================== ====================
 Fault                     Part         Slip                                        Caught by
@@ -212,8 +212,9 @@ unreset_code              logic        CODE left out of the reset branch        
 open_deadzone_resistor    layout       the via2 of each R_dz riser left out        LVS, ring_amplifier
 ========================= ============ =========================================== ====================
 
-The mis-sized unit moves the model's SNDR at tt from 60.1 dB to 45.0 dB. It is judged on the
-row at tt alone (sndr_typical), because the every-corner sndr row already misses at ss_cold.
+The mis-sized unit moves the model's SNDR at tt from 59.9 dB to 45.0 dB. It is judged on the
+row at tt alone (sndr_typical), which was added while the every-corner sndr row still missed at
+ss_cold. The faulty P2 delay reads a handover of 0.69 to 0.99 ns over the corners.
 
 Plots
 -----
