@@ -167,7 +167,7 @@ def plot_settle(run, label, output):
     top.set_ylim(1e-4, 100)
     top.set_ylabel("settling error (%)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(f"settle, worst held step at each corner, ring amplifiers extracted ({label})",
+    top.set_title(f"settle, worst held step a corner, ring amplifiers extracted\n({label})",
                   fontsize=9)
 
     (plot,) = read_raw(run / "spec/settle/tt/settle.raw")
