@@ -22,8 +22,8 @@ VPD pd_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RPD pd_src pd 50
 
 * input: 3 conversions at zero, 9 steps of (k + 0.5) 1.2/9 - 0.6 V, which visit every
-* decision segment, one step at +75.001 mV, then 15 conversions of a full-scale sine at
-* 175/16 MHz. Steps change 25 ns into the conversion before (about 4 ns into its P2),
+* decision segment, one step at +75.001 mV, then 16 conversions of a full-scale sine at
+* 175/16 MHz, seven cycles. Steps change 25 ns into the conversion before (about 4 ns into its P2),
 * clear of the sampling edge.
 VRAMP ramp 0 pwl(0n 0 137.5n 0 138.5n -0.5333333 177.5n -0.5333333 178.5n -0.4 217.5n -0.4
 + 218.5n -0.2666667 257.5n -0.2666667 258.5n -0.1333333 297.5n -0.1333333 298.5n 0 337.5n 0
@@ -62,7 +62,7 @@ set xtrtol=3
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xnext.early) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) i(vdd) i(vrefps) i(vrefns) i(vcms)
 + v(xdut.pq) v(xdut.xcmp4.xp) v(xdut.xcmp4.xn)
-tran 200p 1160n
+tran 200p 1200n
 write convert.raw
 .endc
 .end

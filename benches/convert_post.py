@@ -7,17 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
+from pilot_ring import backend
 from pilot_ring.conversions import (WHOLE_STAGE, average_power, crossings, first_after,
                                     read_conversions)
 from pilot_ring.rawfile import read_raw
 from pilot_ring.residue_fit import fit_best_instant, fit_residues
 from pilot_ring.settling import value_at
+from pilot_ring.spectrum import sndr_db
 
 FIRST_START_NS = 32.5
 PERIOD_NS = 40.0
 WARM_UP = 3
 STEPS = 9 + 1
-SINE = 15
+SINE = 16
+SINE_CYCLES = 7
 SAMPLE_NS = 15.2
 SETTLE_NS = 18.0
 CODE_NS = 15.0
@@ -41,6 +44,17 @@ def counted_conversions(plot, vdd, nodes=WHOLE_STAGE):
             sys.exit(f"conversion {index} sampled at {conversion.sample_time * 1e9:.2f} ns, "
                      f"expected near {expected * 1e9:.2f} ns")
     return counted
+
+
+def held_residues(plot, vdd, counted):
+    """Each residue on the next stage's capacitors, read where its switches have opened."""
+    time = plot["time"]
+    residue = plot["v(outp)"] - plot["v(outn)"]
+    edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
+    try:
+        return [value_at(time, residue, first_after(edges, c.amplify_start, 30e-9)) for c in counted]
+    except ValueError as error:
+        sys.exit(f"next stage's sampling edge: {error}")
 
 
 def power_window(counted):
@@ -88,13 +102,7 @@ def main():
     differential = plot["v(inp)"] - plot["v(inn)"]
     counted = counted_conversions(plot, vdd)
 
-    # residue on the next stage's capacitors, read where its switches have opened
-    handover_edges = crossings(time, plot["v(xnext.early)"], HANDOVER_LEVEL * vdd, rising=False)
-    try:
-        handover = [value_at(time, residue, first_after(handover_edges, c.amplify_start, 30e-9))
-                    for c in counted]
-    except ValueError as error:
-        sys.exit(f"next stage's sampling edge: {error}")
+    handover = held_residues(plot, vdd, counted)
 
     # Five percent of Vref on the residue of a step, about three times the gain row's error
     # at full scale. The sine's residues are judged by range, bits and code here, and by
@@ -146,6 +154,16 @@ def main():
                               lambda inputs: slope * inputs + intercept,
                               "the comparators' sampling instant")
 
+    # The sine through an ideal 8-bit back end, which takes each residue as the next stage
+    # holds it, with the stage gain from a foreground calibration on the ramp
+    codes, clipped = backend.quantize(handover)
+    try:
+        calibrated = backend.calibrate_gain([c.decision for c in ramp], codes[:STEPS], [c.input_v for c in ramp])
+        output = backend.combine(decisions, codes[STEPS:], calibrated)
+        sndr = sndr_db(output, SINE_CYCLES)
+    except ValueError as error:
+        sys.exit(f"SNDR of the sine: {error}")
+
     begin, end = power_window(counted)
     power = average_power(plot, {"i(vdd)": vdd, "i(vrefps)": vrefp, "i(vrefns)": vrefn,
                                  "i(vcms)": vcm}, begin, end)
@@ -162,6 +180,9 @@ def main():
     print(f"sine_gain_error_pct = {sine_fit.gain_error_pct():.3f}")
     print(f"sine_fit_offset_ns = {OFFSETS_NS[index]:.2f}")
     print(f"sine_fit_error_mv = {sine_fit.worst_deviation_v * 1e3:.3f}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"backend_gain = {calibrated:.5f}")
+    print(f"clipped = {clipped}")
     print(f"sample_offset_ns = {best[1]:.2f}")
     print(f"comparator_offset_ns = {comparator[1]:.2f}")
     print(f"skew_ns = {best[1] - comparator[1]:.2f}")
