@@ -5,14 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from convert_post import STEPS, counted_conversions, held_residues
 from pilot_ring.backend import calibrate_gain, combine, quantize
 from pilot_ring.rawfile import read_raw
-from pilot_ring.spectrum import sndr_db
+from pilot_ring.spectrum import in_phase_order, sndr_db
 
-PHASES = 16
 # conversion k takes the sine at 11.25 + 202.5 k degrees, which is 9 k steps of 22.5 degrees
 PHASE_STEP = 9
 
@@ -32,11 +29,8 @@ def main():
     except ValueError as error:
         sys.exit(f"back end: {error}")
 
-    # in order of phase the 16 words hold exactly one cycle
-    record = np.empty(PHASES)
-    record[(PHASE_STEP * np.arange(PHASES)) % PHASES] = output
     try:
-        sndr = sndr_db(record, 1)
+        sndr = sndr_db(in_phase_order(output, PHASE_STEP), 1)
     except ValueError as error:
         sys.exit(f"SNDR of the sine: {error}")
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pilot_ring.spectrum import sndr_db
+from pilot_ring.spectrum import in_phase_order, sndr_db
 
 LENGTH = 4096
 CYCLES = 1021
@@ -42,3 +42,27 @@ def test_short_or_clean_record_fails():
     n = np.arange(64)
     with pytest.raises(ValueError):
         sndr_db(np.sin(2 * np.pi * 5 * n / 64), 5)
+
+
+def phase_words(step, harmonic_db):
+    """Words of a sine taken at phase step k of 16, with a third harmonic."""
+    phases = 2 * np.pi * (step * np.arange(16) % 16) / 16 + 0.2
+    return np.sin(phases) + 10 ** (harmonic_db / 20) * np.sin(3 * phases)
+
+
+def test_phase_order_gives_one_cycle():
+    record = in_phase_order(phase_words(9, -50), 9)
+    assert sndr_db(record, 1) == pytest.approx(50.0, abs=0.01)
+    assert sndr_db(in_phase_order(phase_words(9, -44), 9), 1) == pytest.approx(44.0, abs=0.01)
+
+
+def test_wrong_phase_step_shows():
+    # words taken at step 9 but ordered as if at step 3 no longer hold one clean cycle
+    assert sndr_db(in_phase_order(phase_words(9, -50), 3), 1) < 10
+
+
+def test_phase_step_sharing_a_factor_fails():
+    with pytest.raises(ValueError):
+        in_phase_order(phase_words(9, -50), 4)
+    with pytest.raises(ValueError):
+        in_phase_order(np.zeros(8), 3)

@@ -23,3 +23,18 @@ def sndr_db(samples, cycles):
     if rest <= 0:
         raise ValueError("no noise or distortion in the record")
     return float(10 * np.log10(signal / rest))
+
+
+def in_phase_order(words, step):
+    """Words of an equivalent-time record, word k taken at step k of the record's phase grid
+    (one cycle over len(words) steps), placed in order of phase so that the result holds
+    exactly one cycle."""
+    words = np.asarray(words, dtype=float)
+    length = words.size
+    if length < 16:
+        raise ValueError("record too short for a spectrum")
+    if np.gcd(step, length) != 1:
+        raise ValueError(f"a step of {step} in {length} phases visits some phases twice")
+    record = np.empty(length)
+    record[(step * np.arange(length)) % length] = words
+    return record
