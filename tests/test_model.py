@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pilot_ring.model import parse_conversions, run_model, sample_edges, second_difference
+from pilot_ring.model import (backward_slope, parse_conversions, run_model, sample_edges,
+                               second_difference)
 
 CASES = Path(__file__).parent / "cases/model"
 THRESHOLDS = [-0.375, -0.225, -0.075, 0.075, 0.225, 0.375]
@@ -45,7 +46,7 @@ def test_ramp_is_read_at_the_sampling_edge(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["missing_name", "unknown_name", "repeated_name",
-                                  "garbled_value", "extra_point"])
+                                  "garbled_value", "extra_point", "missing_delay_square"])
 def test_bad_parameter_file_fails(tmp_path, case):
     with pytest.raises(RuntimeError):
         run_model(CASES / f"{case}.params", tmp_path, [(0.0, 0.1)], 2)
@@ -125,6 +126,43 @@ def test_curvature_term_on_a_parabola(tmp_path):
     converted = run_model(parameters, tmp_path, points, 6)
     for conversion in converted:
         assert conversion.residue == pytest.approx(ideal_residue(conversion) + 1e-3, abs=1e-6)
+
+
+def test_level_dependent_delay_on_a_sine(tmp_path):
+    # 0.5 ns/V2 moves the instant back by up to 0.125 ns on a 0.5 V sine, up to 7.5 mV of
+    # residue, while the one-sided slope is within 1 % of the sine's own
+    parameters = tmp_path / "delay_square.params"
+    text = (CASES / "ideal.params").read_text()
+    parameters.write_text(text.replace("delay_square_ns_v2 0\n", "delay_square_ns_v2 0.5\n"))
+    omega = 2 * np.pi * 0.01243
+    times = np.arange(0.0, 400.05, 0.1)
+    points = list(zip(times, 0.5 * np.sin(omega * times + 0.3)))
+    converted = run_model(parameters, tmp_path, points, 8)
+    edges = sample_edges(8)
+    values = 0.5 * np.sin(omega * edges + 0.3)
+    slopes = backward_slope(points, edges)
+    steepest = 0.0
+    for conversion, value, slope, edge in zip(converted, values, slopes, edges):
+        expected = -4 * 0.5 * value ** 2 * slope
+        assert conversion.residue - ideal_residue(conversion) == pytest.approx(expected, abs=1e-6)
+        # against a stage that really samples that much earlier
+        shifted = 0.5 * np.sin(omega * (edge - 0.5 * value ** 2) + 0.3)
+        assert conversion.residue == pytest.approx(4 * shifted - 0.6 * conversion.d, abs=3e-4)
+        steepest = max(steepest, abs(expected))
+    assert steepest > 0.005
+
+
+def test_backward_slope_of_known_waveforms():
+    assert backward_slope([(0.0, -0.2), (100.0, 0.3)], [10.0, 55.5]) == pytest.approx([0.005] * 2)
+    # a parabola's three-point slope is exact
+    parabola = [(t, 0.003 * t * t) for t in np.arange(0.0, 20.05, 0.5)]
+    assert backward_slope(parabola, [6.0, 13.2]) == pytest.approx([0.036, 0.0792], abs=1e-12)
+    # a step at 10 ns reads 3/4 per volt from 11 ns and (3 - 4) / 4 from 13 ns
+    step = [(0.0, 0.0), (9.999, 0.0), (10.0, 1.0)]
+    assert backward_slope(step, [11.0, 13.0]) == pytest.approx([0.75, -0.25])
+    for waveform in ([], [(0.0, float("nan"))], [(5.0, 0.1), (2.0, 0.2)]):
+        with pytest.raises(ValueError):
+            backward_slope(waveform, [1.0])
 
 
 def test_second_difference_of_known_waveforms():

@@ -14,6 +14,7 @@ def test_reads_every_value():
     assert values["level_7"] == -1.805
     assert values["acquisition_per_v"] == 2.5e-4
     assert values["curvature_ns2"] == 0.15
+    assert values["delay_square_ns_v2"] == 0.42
     assert values["settle_error_1_v"] == 2e-5
     assert values["settle_error_4_v"] == -2e-5
 
@@ -29,7 +30,8 @@ def test_written_file_reads_back(tmp_path):
 
 @pytest.mark.parametrize("name", [
     "missing_level", "short_table", "repeated_gain", "unknown_name", "garbled_value",
-    "missing_value", "not_finite", "missing_curvature",
+    "missing_value", "not_finite", "missing_curvature", "missing_delay_square",
+    "garbled_delay_square",
 ])
 def test_broken_files_fail(name):
     with pytest.raises(ValueError):

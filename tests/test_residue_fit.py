@@ -196,3 +196,93 @@ def test_moving_fit_worst_in_both_orders():
     for deviations in ([0.001, -0.003], [-0.003, 0.001]):
         fit = MovingFit(delay_ns=0.0, curvature_ns2=0.0, deviations_v=np.array(deviations))
         assert fit.worst_deviation_v == pytest.approx(0.003)
+
+
+# A gain-4 stage on a 0.58 V, 12.43 MHz sine: residue errors of a sampling instant d0 before
+# the edge, a curvature weight and an instant that moves d2 v^2 further back
+SINE_V = 0.58
+
+
+def level_stage(phases_deg, delay_ns, weight, square):
+    phases = np.radians(np.asarray(phases_deg, dtype=float))
+
+    def value(delay):
+        return SINE_V * np.sin(phases - OMEGA * delay)
+
+    def line(delay):
+        return 4 * value(delay)
+
+    def curvature(delay):
+        return -OMEGA ** 2 * value(delay)
+
+    def level(delay):
+        slope = SINE_V * OMEGA * np.cos(phases - OMEGA * delay)
+        return -4 * value(delay) ** 2 * slope
+
+    residues = line(delay_ns) + weight * curvature(delay_ns) + square * level(delay_ns)
+    return residues, line, curvature, level
+
+
+SIX_PHASES = [0.0, 60.0, 120.0, 180.0, 240.0, 300.0]
+FOUR_PHASES = [60.0, 150.0, 240.0, 330.0]
+SPAN_NS = (-3.0, 1.0)
+
+
+@pytest.mark.parametrize("delay_ns, weight, square", [(-1.58, -3.1, 0.52), (-1.49, 0.4, -0.07)])
+def test_moving_fit_finds_level_dependent_delay(delay_ns, weight, square):
+    residues, line, curvature, level = level_stage(SIX_PHASES, delay_ns, weight, square)
+    fit = fit_moving(residues, line, curvature, SPAN_NS, level=level)
+    assert fit.delay_ns == pytest.approx(delay_ns, abs=2e-4)
+    assert fit.curvature_ns2 == pytest.approx(weight, abs=0.01)
+    assert fit.delay_square_ns_v2 == pytest.approx(square, abs=0.005)
+    assert fit.worst_deviation_v < 2e-5
+
+
+def test_level_dependent_delay_of_a_shifted_instant():
+    # residues of a stage that really samples d2 v^2 earlier, not of the linear term
+    phases = np.radians(np.arange(0.0, 360.0, 45.0))
+    delay_ns, square = -1.5, 0.5
+
+    def value(delay):
+        return SINE_V * np.sin(phases - OMEGA * delay)
+
+    instant = delay_ns + square * value(delay_ns) ** 2
+    residues = 4 * value(instant)
+
+    def level(delay):
+        return -4 * value(delay) ** 2 * SINE_V * OMEGA * np.cos(phases - OMEGA * delay)
+
+    fit = fit_moving(residues, lambda delay: 4 * value(delay),
+                     lambda delay: -OMEGA ** 2 * value(delay), SPAN_NS, level=level)
+    assert fit.delay_square_ns_v2 == pytest.approx(square, rel=0.05)
+    assert fit.delay_ns == pytest.approx(delay_ns, abs=0.01)
+    assert abs(fit.curvature_ns2) < 0.1
+
+
+def test_four_phases_absorb_a_level_dependent_delay():
+    residues, line, curvature, level = level_stage(FOUR_PHASES, -1.5, -3.0, 0.5)
+    plain = fit_moving(residues, line, curvature, SPAN_NS)
+    assert plain.worst_deviation_v < 1e-5
+    assert abs(plain.delay_ns + 1.5) > 0.02
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, SPAN_NS, level=level)
+
+    # at six phases the fit without the term is left with the error
+    residues, line, curvature, level = level_stage(SIX_PHASES, -1.5, -3.0, 0.5)
+    assert fit_moving(residues, line, curvature, SPAN_NS).worst_deviation_v > 1e-3
+
+
+def test_level_fit_refuses_bad_input():
+    residues, line, curvature, level = level_stage(SIX_PHASES, -1.5, -3.0, 0.5)
+    with pytest.raises(ValueError):
+        fit_moving(residues[:3], lambda delay: line(delay)[:3], lambda delay: curvature(delay)[:3],
+                   SPAN_NS, level=lambda delay: level(delay)[:3])
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, SPAN_NS, level=lambda delay: level(delay)[:5])
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, SPAN_NS,
+                   level=lambda delay: np.where(np.arange(6) == 2, np.nan, level(delay)))
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, SPAN_NS, level=lambda delay: np.zeros(6))
+    with pytest.raises(ValueError):
+        fit_moving(residues, line, curvature, SPAN_NS, level=lambda delay: 2 * curvature(delay))

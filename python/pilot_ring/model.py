@@ -91,6 +91,16 @@ def second_difference(waveform, instants):
     return (values[0] - 2 * values[1] + values[2]) / CURVE_NS ** 2
 
 
+def backward_slope(waveform, instants):
+    """The waveform's slope in V/ns at each instant, taken as the model takes it, by the
+    one-sided three-point difference over the instant and the points CURVE_NS and twice
+    CURVE_NS before it."""
+    times, volts = waveform_points(waveform)
+    instants = np.asarray(instants, dtype=float)
+    values = [waveform_at(times, volts, instants - k * CURVE_NS) for k in range(3)]
+    return (3 * values[0] - 4 * values[1] + values[2]) / (2 * CURVE_NS)
+
+
 def write_points(path, parameters, waveform, conversions, sleep=None):
     """Writes the testbench's updates of vin.
 

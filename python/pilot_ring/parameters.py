@@ -6,8 +6,9 @@ import re
 LEVELS = [f"level_{k}" for k in range(1, 8)]
 THRESHOLDS = [f"threshold_{k}_v" for k in range(1, 7)]
 WAKE = [f"wake_{k}_v" for k in range(1, 5)]
-FIXED = (["gain"] + LEVELS + ["memory", "sample_delay_ns", "acquisition_per_v", "curvature_ns2"] + THRESHOLDS
-         + ["settle_points", "noise_uv"] + WAKE)
+FIXED = (["gain"] + LEVELS
+         + ["memory", "sample_delay_ns", "acquisition_per_v", "curvature_ns2", "delay_square_ns_v2"]
+         + THRESHOLDS + ["settle_points", "noise_uv"] + WAKE)
 SETTLE_POINTS = range(3, 9)
 
 

@@ -128,36 +128,53 @@ class MovingFit:
     delay_ns: float
     curvature_ns2: float
     deviations_v: np.ndarray
+    delay_square_ns_v2: float = 0.0
 
     @property
     def worst_deviation_v(self):
         return float(np.max(np.abs(self.deviations_v)))
 
 
-def fit_moving(residues, line, curvature, span_ns, step_ns=0.001):
-    """Sampling delay and curvature weight that best give the residues of a moving input.
+# Least singular value, over the largest, of the fit's unit-scaled columns. Four sine phases
+# 90 degrees apart read about 1e-5 here, because there a level-dependent delay is a sum of a
+# constant delay and a curvature term, and six phases 60 degrees apart read about 0.2.
+SEPARATION = 1e-3
+
+
+def fit_moving(residues, line, curvature, span_ns, step_ns=0.001, level=None):
+    """Sampling delay, curvature weight and level-dependent delay that best give the residues
+    of a moving input.
 
     line(delay_ns) gives the residues that every other term of the model predicts with the
-    sampling instant delay_ns before the edge, and curvature(delay_ns) the input's second
-    difference there in V/ns2, one value a conversion each. The delay is searched over
-    span_ns (first, last) with the weight fitted at every step, and the best one must lie
-    inside the span.
+    sampling instant delay_ns before the edge, curvature(delay_ns) the input's second
+    difference there in V/ns2, and level(delay_ns), when given, the residue that 1 ns/V2 of
+    level-dependent delay adds, one value a conversion each. The delay is searched over
+    span_ns (first, last) with the weights fitted at every step, and the best one must lie
+    inside the span. The fit fails when the conversions cannot tell the delay, the curvature
+    and the level-dependent delay apart.
     """
     residues = _checked("residues", residues)
-    if residues.size < 3:
-        raise ValueError(f"{residues.size} conversions cannot fit a delay and a curvature weight")
+    terms = 2 if level is None else 3
+    if residues.size <= terms:
+        raise ValueError(f"{residues.size} conversions cannot fit {terms} terms of a moving input")
     first, last = map(float, span_ns)
     if not (np.isfinite(first) and np.isfinite(last) and first < last and step_ns > 0):
         raise ValueError(f"the delay span {span_ns} with steps of {step_ns} ns is empty")
     delays = np.arange(first, last + step_ns / 2, step_ns)
 
+    def columns(delay):
+        found = [_checked("curvature", curvature(delay), residues.size)]
+        if level is not None:
+            found.append(_checked("level", level(delay), residues.size))
+        return np.column_stack(found)
+
     def solved(delay):
         left = residues - _checked("line", line(delay), residues.size)
-        column = _checked("curvature", curvature(delay), residues.size)
-        if not np.any(column):
+        matrix = columns(delay)
+        if not np.any(matrix[:, 0]):
             raise ValueError("the input has no curvature at the sampling instants")
-        weight = float(column @ left / (column @ column))
-        return weight, left - weight * column
+        weights, *_ = np.linalg.lstsq(matrix, left, rcond=None)
+        return weights, left - matrix @ weights
 
     costs = np.array([np.sum(solved(delay)[1] ** 2) for delay in delays])
     best = int(np.argmin(costs))
@@ -169,5 +186,20 @@ def fit_moving(residues, line, curvature, span_ns, step_ns=0.001):
     bend = low - 2 * middle + high
     shift = 0.5 * (low - high) / bend if bend > 0 else 0.0
     delay = float(delays[best] + shift * step_ns)
-    weight, deviations = solved(delay)
-    return MovingFit(delay_ns=delay, curvature_ns2=weight, deviations_v=deviations)
+
+    # The delay moves the residues along the line's change with delay, so that change is a
+    # column of its own when the terms are checked for separation.
+    moved = (_checked("line", line(delay + step_ns), residues.size)
+             - _checked("line", line(delay - step_ns), residues.size)) / (2 * step_ns)
+    matrix = np.column_stack([moved, columns(delay)])
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise ValueError("a term of the fit is zero at every conversion")
+    singular = np.linalg.svd(matrix / scale, compute_uv=False)
+    if singular[-1] < SEPARATION * singular[0]:
+        raise ValueError("the conversions do not tell the delay, the curvature and the "
+                         "level-dependent delay apart")
+
+    weights, deviations = solved(delay)
+    return MovingFit(delay_ns=delay, curvature_ns2=float(weights[0]), deviations_v=deviations,
+                     delay_square_ns_v2=float(weights[1]) if level is not None else 0.0)

@@ -1,8 +1,8 @@
 // Real-number model of the pilot-ring stage, run around the stage's own control logic.
 // Each conversion reads vin at the MDAC's effective sampling instant, adds input-referred
 // noise and compares the sum with the six thresholds. The residue is the line of that
-// decision segment plus the memory, acquisition, curvature, settling and wake terms, every
-// figure taken from a parameter file of block simulations at one corner.
+// decision segment plus the memory, acquisition, curvature, level-dependent delay, settling and
+// wake terms, every figure taken from a parameter file of block simulations at one corner.
 
 `timescale 1ns / 1ps
 
@@ -43,6 +43,7 @@ module pilot_ring_model #(
   real sample_delay_ns;
   real acquisition_per_v;
   real curvature_ns2;
+  real delay_square_ns_v2;
   real threshold [1:THRESHOLDS];
   int  settle_points;
   real settle_step [1:MAX_POINTS];
@@ -51,7 +52,7 @@ module pilot_ring_model #(
   real wake [1:WAKE_TERMS];
 
   // Parameter file
-  localparam int NAMES = 1 + LEVELS + 4 + THRESHOLDS + 1 + 2 * MAX_POINTS + 1 + WAKE_TERMS;
+  localparam int NAMES = 1 + LEVELS + 5 + THRESHOLDS + 1 + 2 * MAX_POINTS + 1 + WAKE_TERMS;
 
   string name_list [0:NAMES-1];
   real   value_list [0:NAMES-1];
@@ -95,6 +96,7 @@ module pilot_ring_model #(
     name_list[index++] = "sample_delay_ns";
     name_list[index++] = "acquisition_per_v";
     name_list[index++] = "curvature_ns2";
+    name_list[index++] = "delay_square_ns_v2";
     for (int k = 1; k <= THRESHOLDS; k++) name_list[index++] = $sformatf("threshold_%0d_v", k);
     name_list[index++] = "settle_points";
     for (int k = 1; k <= MAX_POINTS; k++) begin
@@ -142,6 +144,7 @@ module pilot_ring_model #(
     sample_delay_ns = named("sample_delay_ns");
     acquisition_per_v = named("acquisition_per_v");
     curvature_ns2 = named("curvature_ns2");
+    delay_square_ns_v2 = named("delay_square_ns_v2");
     for (int k = 1; k <= THRESHOLDS; k++) threshold[k] = named($sformatf("threshold_%0d_v", k));
     for (int k = 1; k <= settle_points; k++) begin
       settle_step[k] = named($sformatf("settle_step_%0d_v", k));
@@ -253,6 +256,9 @@ module pilot_ring_model #(
     real instant;
     real noise;
     real sample;
+    real earlier;
+    real earliest;
+    real slope;
     real settled;
     int  start_epoch;
     int  below;
@@ -283,10 +289,16 @@ module pilot_ring_model #(
 
         // The auto-zero loop lags a moving input. Its in-phase part grows as the square of
         // the frequency, so it is carried on the input's second difference before the instant.
+        // The sampling switches' lag also grows with the input's level, which moves their
+        // instant earlier by delay_square_ns_v2 vs^2. It is carried on the slope, so the
+        // decisions, taken through the comparators' own switches, stay as they are.
+        earlier = input_at(instant - CURVE_NS);
+        earliest = input_at(instant - 2.0 * CURVE_NS);
+        slope = (3.0 * sampled_vin - 4.0 * earlier + earliest) / (2.0 * CURVE_NS);
         settled = gain * sample + level[segment + 4] + memory * previous_sample
                 + acquisition_per_v * (sample - input_at(instant - ACQUIRE_NS))
-                + curvature_ns2 * (sampled_vin - 2.0 * input_at(instant - CURVE_NS)
-                                   + input_at(instant - 2.0 * CURVE_NS)) / (CURVE_NS * CURVE_NS);
+                + curvature_ns2 * (sampled_vin - 2.0 * earlier + earliest) / (CURVE_NS * CURVE_NS)
+                - gain * delay_square_ns_v2 * sample * sample * slope;
         next_residue = settled + settling_error(settled - previous_settled);
         if (since_release <= WAKE_TERMS) next_residue += wake[since_release];
 
