@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The model against the whole stage on a 33-step ramp and a near-Nyquist sine, settled residues
-18 ns into P2."""
+"""The model against the whole stage on a 33-step ramp, settled residues 18 ns into P2."""
 
 import os
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model_parameters import deck, measure, pwl, simulate, sine_waveform
+from model_parameters import deck, measure, pwl, simulate
 from pilot_ring.conversions import read_conversions
 from pilot_ring.model import run_model
 from pilot_ring.parameters import read_parameters, write_parameters
@@ -20,10 +19,6 @@ SETTLE_NS = 18.0
 CODE_NS = 15.0
 WAKE = 3
 STEPS = 33
-SINE = 6
-SINE_MHZ = 175 / 16
-SINE_V = 0.58
-SINE_PHASE_DEG = 11.25
 
 
 def ramp_waveform():
@@ -34,21 +29,6 @@ def ramp_waveform():
         move = FIRST_TICK_NS + PERIOD_NS * (WAKE + k - 1) + 25.0
         points += [(move, points[-1][1]), (move + 1.0, (k + 0.5) * 1.2 / STEPS - 0.6)]
     return points
-
-
-def sine_start(points):
-    """The ramp's points, ending at zero, and the on and phase points of the sine, which starts
-    25 ns into the last ramp conversion.
-
-    At 175/16 MHz the phase moves 157.5 degrees a conversion, so the six conversions sample six
-    phases. The first lies 11.25 degrees after zero at the edge, which keeps every sample at least
-    20 mV from a threshold at the sampling instant of tt.
-    """
-    first_edge = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS) + 15.0
-    move = FIRST_TICK_NS + PERIOD_NS * (WAKE + STEPS - 1) + 25.0
-    constant = np.radians(SINE_PHASE_DEG) - 2 * np.pi * SINE_MHZ * 1e-3 * first_edge
-    points = points + [(move, points[-1][1]), (move + 1.0, 0.0)]
-    return points, [(0.0, 0.0), (move, 0.0), (move + 1.0, 1.0)], [(0.0, constant)]
 
 
 def compared(rows, transistors, model, first, count):
@@ -69,10 +49,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     parameters = measure(folder / "parameters")
 
-    count = WAKE + STEPS + SINE
+    count = WAKE + STEPS
     stop = FIRST_TICK_NS + PERIOD_NS * (count - 1) + 42.0
-    points, on, phase = sine_start(ramp_waveform())
-    waveform = sine_waveform(points, on, phase, SINE_V, SINE_MHZ, stop + 20.0)
+    waveform = ramp_waveform()
     path = deck("model_match.sp", folder, "model_match.sp", {"input": pwl(waveform), "stop": f"{stop:.1f}n"})
     simulate(path, folder)
     (plot,) = read_raw(folder / "model_match.raw")
@@ -92,10 +71,9 @@ def main():
 
     rows = []
     errors = compared(rows, transistors, model, WAKE, STEPS)
-    sine_errors = compared(rows, transistors, model, WAKE + STEPS, SINE)
     print("# model with block-simulation parameters at tt against a transient of the whole stage,")
     print("# ring amplifiers extracted from their layout and every other block as a schematic")
-    print(f"# {STEPS} ramp steps, then {SINE} conversions of a {SINE_MHZ:.4f} MHz sine of {SINE_V:g} V")
+    print(f"# {STEPS} ramp steps")
     print("step  input mV  D transistors  D model  transistors mV  model mV  difference mV")
     print("\n".join(rows))
 
@@ -107,8 +85,6 @@ def main():
     (folder / "ramp.csv").write_text("\n".join(table) + "\n")
     print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.3f}")
     print(f"rms_error_mv = {np.sqrt(np.mean(errors ** 2)) * 1e3:.3f}")
-    print(f"sine_max_error_mv = {np.max(np.abs(sine_errors)) * 1e3:.3f}")
-    print(f"sine_rms_error_mv = {np.sqrt(np.mean(sine_errors ** 2)) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

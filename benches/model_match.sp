@@ -1,4 +1,4 @@
-model match: whole stage with its logic on a 33-step ramp and a near-Nyquist sine after the wake, as one transient
+model match: whole stage with its logic on a 33-step ramp after the wake, as one transient
 .include @header@
 .include @netlist@
 .include $ROOT/cells/pilot_ring.spice

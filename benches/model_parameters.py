@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from pilot_ring.conversions import RESIDUE_PATH, read_conversions
-from pilot_ring.model import ACQUIRE_NS, second_difference, waveform_at, waveform_points
+from pilot_ring.model import (ACQUIRE_NS, backward_slope, second_difference, waveform_at,
+                              waveform_points)
 from pilot_ring.parameters import write_parameters
 from pilot_ring.rawfile import read_raw
 from pilot_ring.reports import read_figures
@@ -60,8 +61,9 @@ def sine_conversion(phase_deg):
 # The wake conversions sit at zero, as after release in the model's runs. The fitted
 # conversions jump across the full scale, and the held ones give residue steps of about
 # +0.6, -1.2, +1.2, -0.6 and 0 V. The acquisition step follows a conversion at the other end
-# of the scale. The sine conversions each take the sine of model_sndr at its own phase, 90
-# degrees apart, so that the slope and the curvature at the edge are unrelated.
+# of the scale. The sine conversions each take the sine of model_sndr at its own phase, 60
+# degrees apart. Four phases 90 degrees apart cannot tell a level-dependent delay from a
+# constant delay and a curvature term, and six can.
 SCHEDULE = (
     [Planned("wake", 0.0, 0)] * WAKE
     + [Planned("fit", 0.600, 3, True),
@@ -76,7 +78,7 @@ SCHEDULE = (
        Planned("fit", -0.150, -1),
        Planned("fit", -0.5625, -3),
        Planned("step", 0.5625, 3)]
-    + [sine_conversion(phase) for phase in (60.0, 150.0, 240.0, 330.0)]
+    + [sine_conversion(phase) for phase in (0.0, 60.0, 120.0, 180.0, 240.0, 300.0)]
 )
 
 
@@ -290,9 +292,9 @@ def stage_figures(plot, vdd):
     (step,) = [index for index, planned in enumerate(schedule) if planned.role == "step"]
     acquisition = unexplained(step) / (inputs[step] - inputs[step - 1])
 
-    # Sampling instant and curvature: the delay before the edge, and the weight of the input's
-    # second difference there, that best give the sine conversions' residues with every
-    # other term of the model.
+    # Sampling instant, curvature and level-dependent delay: the delay before the edge, and
+    # the weights of the input's second difference and of its level squared times its slope
+    # there, that best give the sine conversions' residues with every other term of the model.
     sines = np.array([index for index, planned in enumerate(schedule) if planned.role == "sine"])
     if sines[0] < 1 or np.any(np.diff(sines) != 1):
         raise RuntimeError("the sine conversions must follow one another after a still one")
@@ -311,13 +313,20 @@ def stage_figures(plot, vdd):
     def curvature(delay_ns):
         return second_difference(waveform, edges - delay_ns)
 
-    moving = fit_moving(residues[sines] - settling[sines], line, curvature, DELAY_SPAN_NS)
+    def level(delay_ns):
+        instants = edges - delay_ns
+        return -fit.gain * waveform_at(times, volts, instants) ** 2 * backward_slope(waveform, instants)
+
+    moving = fit_moving(residues[sines] - settling[sines], line, curvature, DELAY_SPAN_NS, level=level)
 
     print(f"line fit of {fitted.sum()} conversions: worst deviation "
           f"{fit.worst_deviation_v * 1e3:.3f} mV", file=sys.stderr)
+    print("sine conversions off the fit, mV: "
+          + " ".join(f"{schedule[index].phase_deg:g} deg {deviation * 1e3:+.3f}"
+                     for index, deviation in zip(sines, moving.deviations_v)), file=sys.stderr)
     values = {"gain": fit.gain, "memory": fit.memory, "sample_delay_ns": moving.delay_ns,
               "acquisition_per_v": acquisition, "curvature_ns2": moving.curvature_ns2,
-              "settle_points": len(table)}
+              "delay_square_ns_v2": moving.delay_square_ns_v2, "settle_points": len(table)}
     record = {"held_drift_mv": drift * 1e3, "sine_deviation_mv": moving.worst_deviation_v * 1e3}
     values.update({f"level_{k}": fit.levels_v[k - 4] for k in range(1, 8)})
     values.update({f"wake_{k}_v": wake[k - 1] for k in range(1, WAKE + 1)})
