@@ -1,9 +1,9 @@
-model stage: residue path with forced decisions, from power-down release through the model's parameter conversions
+model stage: residue path with forced decisions and the comparators as load, from power-down release through the model's parameter conversions
 .include @header@
 .include @netlist@
 .include $ROOT/cells/control_logic.spice
 .include $ROOT/benches/next_stage.spice
-.include $ROOT/benches/residue_stage.spice
+.include $ROOT/benches/model_residue_stage.spice
 
 * supplies, the ring amplifiers on their own source
 VDD vdd 0 {vdd}
@@ -47,7 +47,7 @@ RD5 d5_src d5 50
 RD6 d6_src d6 50
 
 XSTAGE inp inn outp outn vrefp vrefn vcm clk reset_n pd d1 d2 d3 d4 d5 d6 amp vdd vdda 0
-+ residue_stage
++ model_residue_stage
 XNEXT outp outn vcm vrefp vrefn amp vdd 0 next_stage
 
 * The outputs float until the first P2, so they start at VCM.

@@ -16,6 +16,7 @@ decisions and D. The residue, which appears at the start of P2, is
 
    residue = gain vs + level[D] + memory vs_previous + acquisition_per_v (vs - vin(t - 10 ns))
              + curvature_ns2 (vin(t) - 2 vin(t - 2 ns) + vin(t - 4 ns)) / (2 ns)^2
+             - gain delay_square_ns_v2 vs^2 (3 vin(t) - 4 vin(t - 2 ns) + vin(t - 4 ns)) / (4 ns)
              + settling error(residue step) + wake_k
 
 where t is the sampling instant, the residue step is the settled residue less the previous
@@ -29,10 +30,23 @@ frequency f the term is close to -curvature_ns2 (2 pi f)^2 vin, a gain change th
 or a ramp never shows. At the 12.43 MHz of model_sndr, (2 pi f)^2 is 6.10e-3 per ns^2. The
 block simulations give -0.353 ns^2 at tt and -3.14 ns^2 at ss_cold (Figures), which add 0.22 %
 and 1.9 % of the input to the residue, or 0.054 % and 0.48 % of the stage gain. The part of the
-lag in quadrature is a delay and sits in ``sample_delay_ns``. In reset or
-power-down the residue is 0.0 and the decisions are 0, and the previous input and residue count as
-zero after each release. Note that the noise is the input-referred estimate from ``.noise``
-(sampling kT/C, auto-zero and amplification), not a simulated noise.
+lag in quadrature is a delay and sits in ``sample_delay_ns``.
+
+The delay term carries the sampling switches. The MDAC samples through CMOS pairs, and where
+both devices are weak (ss_cold) a pair's on-resistance peaks near mid-rail, so each side tracks
+with a delay that depends on its own level. The two sides move in opposite directions, so the
+odd part of that dependence cancels and the differential sampling instant lies
+``sample_delay_ns + delay_square_ns_v2 vs^2`` before the edge. On a moving input the extra
+delay takes gain delay_square_ns_v2 vs^2 times the slope off the residue, an error that is odd in
+the input and grows with frequency. The model takes the slope from the values that it already
+reads, by the one-sided three-point difference at t, t - 2 ns and t - 4 ns. As an example,
+0.5 ns/V^2 on the 0.58 V, 12.43 MHz sine of model_sndr moves the instant by up to 0.17 ns and
+the residue by up to 11.7 mV. The decisions come through the comparators' own switches, so they
+are still taken on vs.
+
+In reset or power-down the residue is 0.0 and the decisions are 0, and the previous input and
+residue count as zero after each release. Note that the noise is the input-referred estimate from
+``.noise`` (sampling kT/C, auto-zero and amplification), not a simulated noise.
 
 Parameter file
 --------------
@@ -58,6 +72,8 @@ once, and the model stops with ``$fatal`` on a missing, repeated, unknown or gar
    * - curvature_ns2
      - residue error per V/ns^2 of the input's second difference over the 4 ns before the
        sampling instant
+   * - delay_square_ns_v2
+     - added sampling delay per V^2 of vs, in ns/V^2 (positive is earlier)
    * - threshold_1_v .. threshold_6_v
      - comparator thresholds with the corner's systematic offsets
    * - settle_points

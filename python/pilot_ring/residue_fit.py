@@ -136,8 +136,9 @@ class MovingFit:
 
 
 # Least singular value, over the largest, of the fit's unit-scaled columns. Four sine phases
-# 90 degrees apart read about 1e-5 here, because there a level-dependent delay is a sum of a
-# constant delay and a curvature term, and six phases 60 degrees apart read about 0.2.
+# 90 degrees apart read about 2e-4 in the block run, because at such phases a level-dependent
+# delay is the sum of a constant delay and a curvature term. Six phases 60 degrees apart read
+# about 0.5.
 SEPARATION = 1e-3
 
 

@@ -1,0 +1,57 @@
+* Residue path with decisions forced from outside, as in the whole stage: the sub-ADC's
+* comparators load the input and the phases, and the phases carry the top level's wire loads
+.subckt model_residue_stage INP INN OUTP OUTN VREFP VREFN VCM CLK RESET_N PD D1 D2 D3 D4 D5 D6 AMP
++ VDD VAMP VSS
+
+* D1 to D6 stand in for the six comparators' decisions, whose own go nowhere
+XLOGIC CLKG RESET_N PDL D1 D2 D3 D4 D5 D6 L1 LQ L2 CODE0 CODE1 CODE2 READY AMP AWAKE
++ VDD VSS control_logic
+XCLOCK CLK PD RESET_N L1 LQ L2 AWAKE CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS
++ clock_driver
+
+XLADDER VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 PDA PDAB VDD VSS reference_ladder
+XCMP1 INP INN TAP1 TAP6 P1 P1B P1E P1EB PQ PQB UNUSED1 VDD VSS comparator
+XCMP2 INP INN TAP2 TAP5 P1 P1B P1E P1EB PQ PQB UNUSED2 VDD VSS comparator
+XCMP3 INP INN TAP3 TAP4 P1 P1B P1E P1EB PQ PQB UNUSED3 VDD VSS comparator
+XCMP4 INP INN TAP4 TAP3 P1 P1B P1E P1EB PQ PQB UNUSED4 VDD VSS comparator
+XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB UNUSED5 VDD VSS comparator
+XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB UNUSED6 VDD VSS comparator
+
+XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6
++ P1 P1B P1E P1EB P2 P2B VDD VSS mdac
+XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
+XAMPN SUMN OUTN VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
+XBIAS VDZN VDZP PDA PDAB VDD VSS deadzone_bias
+XCM OUTP OUTN SUMP SUMN VCM P1 P1B P2 P2B PDA PDAB VDD VSS common_mode_correction
+
+* estimated wiring, as in the top level
+CWP1 P1 VSS 30f
+CWP1B P1B VSS 30f
+CWP1E P1E VSS 20f
+CWP1EB P1EB VSS 20f
+CWAZ AZ VSS 10f
+CWAZB AZB VSS 10f
+CWPQ PQ VSS 20f
+CWPQB PQB VSS 20f
+CWP2 P2 VSS 30f
+CWP2B P2B VSS 30f
+CWAWAKE AWAKE VSS 10f
+CWSUMP SUMP VSS 5f
+CWSUMN SUMN VSS 5f
+CWOUTP OUTP VSS 20f
+CWOUTN OUTN VSS 20f
+CWVDZN VDZN VSS 10f
+CWVDZP VDZP VSS 10f
+CWD1 D1 VSS 5f
+CWD2 D2 VSS 5f
+CWD3 D3 VSS 5f
+CWD4 D4 VSS 5f
+CWD5 D5 VSS 5f
+CWD6 D6 VSS 5f
+CWUNUSED1 UNUSED1 VSS 5f
+CWUNUSED2 UNUSED2 VSS 5f
+CWUNUSED3 UNUSED3 VSS 5f
+CWUNUSED4 UNUSED4 VSS 5f
+CWUNUSED5 UNUSED5 VSS 5f
+CWUNUSED6 UNUSED6 VSS 5f
+.ends model_residue_stage
