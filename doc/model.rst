@@ -28,21 +28,23 @@ through Coff with a lag, and the part of its error that is in phase with the inp
 square of the frequency, which is what a term in the input's second derivative gives. On a sine of
 frequency f the term is close to -curvature_ns2 (2 pi f)^2 vin, a gain change that a still input
 or a ramp never shows. At the 12.43 MHz of model_sndr, (2 pi f)^2 is 6.10e-3 per ns^2. The
-block simulations give -0.353 ns^2 at tt and -3.14 ns^2 at ss_cold (Figures), which add 0.22 %
-and 1.9 % of the input to the residue, or 0.054 % and 0.48 % of the stage gain. The part of the
+block simulations give -0.156 ns^2 at tt and -0.415 ns^2 at ss_cold (Figures), which add 0.095 %
+and 0.25 % of the input to the residue, or 0.024 % and 0.063 % of the stage gain. The part of the
 lag in quadrature is a delay and sits in ``sample_delay_ns``.
 
 The delay term carries the sampling switches. The MDAC samples through CMOS pairs, and where
 both devices are weak (ss_cold) a pair's on-resistance peaks near mid-rail, so each side tracks
 with a delay that depends on its own level. The two sides move in opposite directions, so the
 odd part of that dependence cancels and the differential sampling instant lies
-``sample_delay_ns + delay_square_ns_v2 vs^2`` before the edge. On a moving input the extra
-delay takes gain delay_square_ns_v2 vs^2 times the slope off the residue, an error that is odd in
-the input and grows with frequency. The model takes the slope from the values that it already
-reads, by the one-sided three-point difference at t, t - 2 ns and t - 4 ns. As an example,
-0.5 ns/V^2 on the 0.58 V, 12.43 MHz sine of model_sndr moves the instant by up to 0.17 ns and
-the residue by up to 11.7 mV. The decisions come through the comparators' own switches, so they
-are still taken on vs.
+``sample_delay_ns + delay_square_ns_v2 vs^2`` before the edge. With no input both sides sit at
+VCM, close to the peak, so the delay is longest there and delay_square_ns_v2 comes out negative.
+On a moving input the extra delay takes gain delay_square_ns_v2 vs^2 times the slope off the
+residue, an error that is odd in the input and grows with frequency. The model takes the slope
+from the values that it already reads, by the one-sided three-point difference at t, t - 2 ns
+and t - 4 ns. For example, the -0.348 ns/V^2 of ss_cold moves the instant of a 0.58 V peak by
+0.117 ns, and on the 12.43 MHz sine of model_sndr it moves the residue by up to 8.2 mV. At tt
+the term is -0.012 ns/V^2, about 0.3 mV. The decisions come through the comparators' own
+switches, so they are still taken on vs.
 
 In reset or power-down the residue is 0.0 and the decisions are 0, and the previous input and
 residue count as zero after each release. Note that the noise is the input-referred estimate from
@@ -113,23 +115,28 @@ benches/model_parameters.py writes the parameter file at the corner that signoff
 three decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the ring amplifiers are the
 ones extracted from the layout and every other block is its schematic:
 
-- benches/model_stage.sp, one transient of the residue path (benches/residue_stage.spice, with
-  the logic, the clock driver, the bias, the ladder and the correction, loaded by the next stage's
-  sampling network) with the decisions forced by the bench. It starts from power-down and gives
-  four conversions at zero input for the wake terms, eleven conversions with unrelated inputs in
-  every segment, five of them with P2 held 110 ns longer, an input step that ends 10 ns before
-  the edge that ends P1, and four conversions of the model_sndr sine (12.43 MHz, 0.58 V), each
-  at its own phase (60, 150, 240 and 330 degrees at the edge) and with the decision of the
-  sine's value there.
+- benches/model_stage.sp, one transient of the residue path with the decisions forced by the
+  bench (benches/model_residue_stage.spice, with the logic, the clock driver, the bias, the
+  ladder, the correction and the six comparators, loaded by the next stage's sampling network).
+  It starts from power-down and gives four conversions at zero input for the wake terms, eleven
+  conversions with unrelated inputs in every segment, five of them with P2 held 110 ns longer,
+  an input step that ends 10 ns before the edge that ends P1, and six conversions of the
+  model_sndr sine (12.43 MHz, 0.58 V), each at its own phase (0, 60, 120, 180, 240 and 300
+  degrees at the edge) and with the decision of the sine's value there.
 - benches/threshold.sp, the threshold testbench with no mismatch, cut to its search at VCM.
 - benches/noise.sp, the ``.noise`` estimate of the noise row.
+
+The comparators' decisions go nowhere, but their sampling networks load the input and the
+phases as in the whole stage, and the phases carry the top level's wire loads. Without them
+(benches/residue_stage.spice, which the settle and gain benches use) the input at the pins lags
+the source by about 26 ps less than in the whole stage near the sampling edge, and the
+sampling instant came out 23 ps late at tt, which read 5.8 mV in model_sine_agreement at tt
+against 2.6 mV with the comparators (Figures).
 
 The eleven conversions are fitted with one level per segment, one gain and the memory term
 (``residue_fit.fit_levels``). The wake terms are the first four residues less the fit, and
 acquisition_per_v is the step conversion's residue less the fit, per volt of step. The thresholds
-are the bisected ones, and noise_uv is the noise bench's input_uv. The whole run took 9 to 10 CPU
-minutes a corner on the machine shared by several runs, 8.3 to 8.9 of them in the residue-path
-transient (``signoff sim`` runs of 2026-12-21, below).
+are the bisected ones, and noise_uv is the noise bench's input_uv.
 
 The settling table is each held residue at 18 ns less its value 125 ns into the held P2. The
 slowest part of the held residue decays with a time constant of about 25 ns at ss_cold, so the
@@ -137,13 +144,22 @@ read comes five time constants into P2. The bench prints ``held_drift_mv``, the 
 a held residue over the 25 ns before that read. An exponential tail leaves about 0.6 times that
 change still to come, so the figure shows whether the read is late enough at the corner.
 
-The sampling delay and curvature_ns2 come from the sine conversions (``residue_fit.fit_moving``).
-For each delay on a 1 ps grid the other terms of the model give each residue, the curvature
-weight is fitted to what is left, and the delay with the smallest sum of squares is kept. Because
-the phases lie 90 degrees apart, the delay (which moves the residue with the sine's slope) and the
-curvature term (which moves it with the sine's value) do not trade against each other. The bench
-prints ``sine_deviation_mv``, the worst sine conversion left over by the fit. model_sndr and
-model_match run the same block simulations and print both figures as well.
+The sampling delay, curvature_ns2 and delay_square_ns_v2 come from the sine conversions
+(``residue_fit.fit_moving``). For each delay on a 1 ps grid the other terms of the model give
+each residue, the curvature weight and delay_square_ns_v2 are fitted by least squares to what
+is left, and the delay with the smallest sum of squares is kept. The three terms move the
+residue with the slope (delay), with the value (curvature) and with the square of the value
+times the slope (level-dependent delay). On a sine the last is a part in the slope's own phase
+plus a third harmonic, and at four phases 90 degrees apart the third harmonic is indistinguishable
+from the fundamental, so there the level-dependent delay looks exactly like a constant delay and a
+curvature term. When the block run took its sine at 60, 150, 240 and 330 degrees, the fit left
+0.50 mV at ss_cold without the level-dependent term, and the model read 59.3 dB there (CI run
+of cceab7a, README), although the convert bench's sine lay up to 11.7 mV off its ramp's fit in
+the same run. Six phases 60 degrees apart
+separate the three terms, and the fit refuses phases that do not. The bench prints
+``sine_deviation_mv``, the worst sine conversion left over by the fit, and lists every sine
+conversion's deviation in its log. model_sndr and model_match run the same block simulations
+and print both figures as well.
 
 The input of each sine conversion jumps to its own phase 25 ns into the conversion before, in
 P2, where the input switches are open. Through the conversion's own P1 it is the sine itself, so
@@ -170,6 +186,17 @@ conversions at 25 MS/s, after eight conversions that stay out of the record. It 
 (tests/cases/model/ideal.params) gives 61.75 dB, against 61.67 dB for an ideal 10-bit converter at
 that amplitude.
 
+Two more figures set the model beside the transistors, both without the noise term, because
+ngspice's devices are silent in a transient. ``sndr_quiet_db`` is the same record and
+calibration with noise_uv set to zero. ``record_sndr_db`` runs the quiet model on the convert
+bench's stimulus: three conversions at zero, the nine steps (k + 0.5) 1.2/9 - 0.6 V, a step to
++75.001 mV, each moved 25 ns into the conversion before, then from 538.5 ns a 0.6 V sine at
+175/16 MHz, 7 cycles in 16 conversions. The back end's gain is calibrated on the ten steps
+(``backend.calibrate_gain``) and the SNDR is taken over the 16 sine conversions
+(``spectrum.sndr_db`` with 7 cycles), so it compares directly with the same figure of the whole
+stage on that stimulus. With 16 points the figure scatters by several dB with the quantization
+pattern: the ideal parameter file gives 60.79 dB.
+
 Before the block simulations existed, two parameter files written by hand from the figures of the
 CI run of 11d1795 (README, Results) showed what to expect. With the settling error taken as
 proportional to the residue step, model_sndr read 60.39 dB with tests/cases/model/estimate_tt.params
@@ -187,48 +214,72 @@ deciding and the logic in d_cosim) on the 33-step ramp (k + 0.5) 1.2/33 - 0.6 V 
 transient after three conversions at zero, and runs the model on the same input waveform. The
 model runs with its noise term set to zero there, because the transient's devices are silent.
 Steps 14 and 18 lie 2.3 mV inside the inner thresholds, so a threshold that the block simulation
-got wrong would show as a residue 600 mV off.
+got wrong would show as a residue 600 mV off. The bench prints ``max_error_mv`` (row
+model_agreement) and ``rms_error_mv``.
 
-After the ramp, in the same transient, the input becomes a sine of 0.58 V at 175/16 MHz
-(10.94 MHz) for six conversions. It starts 25 ns into the last ramp conversion, and its phase
-moves 157.5 degrees a conversion, so the six conversions sample six phases (11.25 degrees at the
-first edge, then 168.75, 326.25, 123.75, 281.25 and 78.75). At the sampling instant, 1.5 ns
-after the edge at tt, the six inputs lie at least 20 mV from a threshold.
-The block simulations take their sine at 12.43 MHz, so this one also checks that the curvature
-term scales with the square of the frequency. The bench prints ``sine_max_error_mv``, which the
-row model_sine_agreement holds to 3 mV at tt, and ``sine_rms_error_mv``.
+The moving input is compared at every corner in model_sndr, which has the block simulations of
+the corner at hand. After them it runs the whole stage (benches/model_sndr.sp, built as
+model_match's deck) for three conversions at zero and then eight conversions of a 0.58 V sine at
+175/16 MHz (10.94 MHz), and runs the quiet model on the same waveform. The sine is switched on
+25 ns into the last conversion at zero, in its P2, and its phase moves 157.5 degrees a
+conversion, so the eight conversions sample eight phases (5.5 degrees at the first edge, then
+163, 320.5, 118, 275.5, 73, 230.5 and 28). At the sampling instant of tt, 1.5 ns after the edge,
+every input lies at least 37 mV from a nominal threshold. The block simulations take their sine
+at 12.43 MHz, so this one also checks that the curvature and level-dependent terms scale with
+frequency. The bench prints ``sine_max_error_mv``, which the row model_sine_agreement holds to
+3 mV, and ``sine_rms_error_mv``, with a table of the eight conversions in its log.
 
 Figures
 -------
 
-From single ``signoff sim`` runs of 2026-12-21 (the benches of commit
-d848876, ring amplifiers extracted from their layout, other blocks as schematics), the model with
-each corner's parameters. CPU is the whole model_sndr run.
+From single ``signoff sim`` runs of 2026-12-22 on the benches of commit 66ecc24 (ring amplifiers
+extracted from their layout, other blocks as schematics), the model with each corner's
+parameters beside the whole-stage transient. The CPU columns are the residue-path transient of the
+block run and the whole-stage transient of model_sndr. Each run took 17 to 19 minutes.
 
-======= ======= ==== =============== ============= ============= ================= =====
-Corner  sndr_db enob sample_delay_ns curvature_ns2 held_drift_mv sine_deviation_mv CPU s
-======= ======= ==== =============== ============= ============= ================= =====
-tt      58.55   9.43 -1.485          -0.353        -0.0001       0.035             570
-ss_cold 57.30   9.23 -1.581          -3.14         -0.013        0.137             543
-ss_hot  58.89   9.49 -1.784          -1.18         0.0010        0.132             525
-ff_hot  57.71   9.30 -1.318          -0.123        0.0005        0.166             497
-======= ======= ==== =============== ============= ============= ================= =====
+======= ======= ============= ============== ================= =================
+Corner  sndr_db sndr_quiet_db record_sndr_db sine_max_error_mv sine_rms_error_mv
+======= ======= ============= ============== ================= =================
+tt      59.82   61.23         61.06          2.574             1.651
+ss_cold 51.87   52.25         52.45          7.441             3.020
+ss_hot  59.20   59.99         57.22          0.754             0.405
+ff_hot  59.29   60.60         66.23          0.692             0.392
+======= ======= ============= ============== ================= =================
 
-With the benches of commit 1f8a74d (55 ns read, delay from the ramp) the same runs read
-58.16 dB at tt and 57.16 dB at ss_cold, with sampling delays of -1.492 and -1.544 ns. ss_hot and
-ff_hot were not run before the change.
+======= =============== ============= ================== ================= ========= =========
+Corner  sample_delay_ns curvature_ns2 delay_square_ns_v2 sine_deviation_mv block CPU stage CPU
+======= =============== ============= ================== ================= ========= =========
+tt      -1.463          -0.156        -0.012             0.658             625 s     383 s
+ss_cold -1.576          -0.415        -0.348             1.214             652 s     392 s
+ss_hot  -1.758          -0.818        -0.072             0.229             691 s     360 s
+ff_hot  -1.301          -0.307        +0.016             0.065             601 s     382 s
+======= =============== ============= ================== ================= ========= =========
 
-model_match at tt, its block simulations from a ``signoff sim`` run of 2026-12-21 on the benches
-of d848876 and its whole-stage transient rerun alone from that run's deck, since the run ran out of
-the bench's former 30 minutes: over the 33 ramp steps the largest difference is 0.407 mV and the
-rms 0.271 mV, and over the six sine conversions 2.661 mV and 1.798 mV, with every decision equal.
-The sine's differences follow the sine's slope (+2.66 mV on the steepest rising sample, -2.10 mV
-on the steepest falling one), so most of what is left is a sampling instant about 17 ps earlier in
-the whole stage than in the residue path. The transient took 1,637 s of CPU.
+The level-dependent delay is 29 times larger at ss_cold than at tt, and the model's SNDR at
+ss_cold fell from 59.3 dB (CI run of cceab7a, README) to 51.9 dB. What the fit leaves on the
+six sine conversions is even in the input (the same at 0 and 180 degrees, at 60 and 240, at 120
+and 300), which no term of the model carries. It is largest at ss_cold, -1.21 mV near zero input.
 
-The model now carries the auto-zero loop's lag on a moving input as the curvature term, and
-takes its sampling instant from a near-Nyquist sine. What it still leaves out is what the four
-sine conversions of the block run leave over the fit (sine_deviation_mv above), and any part of
-the lag that does not grow as the square of the frequency, which model_match's 10.94 MHz sine
-checks at tt alone. The convert bench's sine errors quoted in the design notes (Real-number
-model) were taken before the term existed and have not been compared with it.
+model_sine_agreement misses at ss_cold. There the transistors' residues depend on the stage's
+history by more than the row allows: with eight conversions at zero in place of three, in the
+same deck with the same ss_cold parameters (a transient run alone from the ss_cold run above),
+the first two sine conversions read -135.00 and -155.42 mV against -130.87 and -159.59 mV, and
+the largest difference from the model grew from 7.44 to 11.61 mV. The largest differences come
+on the steepest samples and do not decay over the eight conversions, so the sampling instant
+itself seems to depend on a slow state of the stage at that corner. This has not been run down.
+
+Two earlier states of the benches show what each change did. With the block run's residue path
+without the comparators (commit b23c5d1, the same runs otherwise), model_sine_agreement read
+5.785 mV at tt and 9.706 mV at ss_cold, with sample_delay_ns -1.486 and -1.592 ns and
+delay_square_ns_v2 -0.0035 and -0.379 ns/V^2, and sndr_db 60.09 and 51.26 dB. That residue-path
+transient took 426 s of CPU at tt and 470 s at ss_cold. The block run of commit b464e0b, with four
+sine phases and no level-dependent term, took 510 s at ss_cold and read sample_delay_ns -1.589 ns,
+curvature_ns2 -2.876 ns^2 and sine_deviation_mv 0.504 there, and 372 s at tt with -1.477 ns,
+-0.573 ns^2 and 1.104 mV. The CPU figures come from a machine shared by up to eight runs and
+scatter by about 10 %.
+
+model_match at tt on the benches of 66ecc24 reads 0.387 mV largest and 0.136 mV rms over the 33
+ramp steps, every decision equal, in 28.8 minutes (702 s of CPU in the block run and 1,002 s in
+the whole-stage transient). On the benches of b464e0b, with the six sine conversions still after
+the ramp, it read 0.440 mV and 0.276 mV over the ramp and 1.674 mV over the sine, in 26.1
+minutes.
