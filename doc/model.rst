@@ -153,10 +153,10 @@ times the slope (level-dependent delay). On a sine the last is a part in the slo
 plus a third harmonic, and at four phases 90 degrees apart the third harmonic is indistinguishable
 from the fundamental, so there the level-dependent delay looks exactly like a constant delay and a
 curvature term. When the block run took its sine at 60, 150, 240 and 330 degrees, the fit left
-0.50 mV at ss_cold without the level-dependent term, and the model read 59.3 dB there (CI run
-of cceab7a, README), although the convert bench's sine lay up to 11.7 mV off its ramp's fit in
-the same run. Six phases 60 degrees apart
-separate the three terms, and the fit refuses phases that do not. The bench prints
+only 0.50 mV at ss_cold without the level-dependent term (Figures), and the model read 59.3 dB
+there (CI run of cceab7a, README), although the convert bench's sine lay up to 11.7 mV off its
+ramp's fit in the same run. Six phases 60 degrees apart separate the three terms, and the fit
+refuses phases that do not. The bench prints
 ``sine_deviation_mv``, the worst sine conversion left over by the fit, and lists every sine
 conversion's deviation in its log. model_sndr and model_match run the same block simulations
 and print both figures as well.
@@ -194,8 +194,9 @@ bench's stimulus: three conversions at zero, the nine steps (k + 0.5) 1.2/9 - 0.
 175/16 MHz, 7 cycles in 16 conversions. The back end's gain is calibrated on the ten steps
 (``backend.calibrate_gain``) and the SNDR is taken over the 16 sine conversions
 (``spectrum.sndr_db`` with 7 cycles), so it compares directly with the same figure of the whole
-stage on that stimulus. With 16 points the figure scatters by several dB with the quantization
-pattern: the ideal parameter file gives 60.79 dB.
+stage on that stimulus. With 16 points the figure depends on the quantization pattern and
+scatters by several dB. The ideal parameter file gives 60.79 dB, and the ff_hot parameters give
+66.23 dB (Figures).
 
 Before the block simulations existed, two parameter files written by hand from the figures of the
 CI run of 11d1795 (README, Results) showed what to expect. With the settling error taken as
