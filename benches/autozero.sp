@@ -36,7 +36,7 @@ RINP inp_src inp 50
 RINN inn_src inn 50
 
 XMDAC inp inn vrefp vrefn sump sumn outp outn dlow dlow dlow dhigh dhigh dhigh
-+ p1 p1b p1e p1eb p2 p2b vdd 0 mdac
++ p1 p1b p1e p1eb p2 p2b gatep gaten vdd 0 mdac
 XAMPP sump outp vdzn vdzp az azb pqb p2 p2b pda vdd 0 ring_amplifier
 XAMPN sumn outn vdzn vdzp az azb pqb p2 p2b pda vdd 0 ring_amplifier
 XBIAS vdzn vdzp pda pdab vdd 0 deadzone_bias

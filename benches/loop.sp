@@ -39,7 +39,7 @@ VAP2B ap2b 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 VAPQB apqb 0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 5.9n 0 6n {vdd})
 
 XMDAC inp inn vrefp vrefn sump sumn outp outn dlow dlow dlow dhigh dhigh dhigh
-+ p1 p1b p1e p1eb p2 p2b vdd 0 mdac
++ p1 p1b p1e p1eb p2 p2b gatep gaten vdd 0 mdac
 XAMPP sump ampoutp vdzn vdzp az azb apqb ap2 ap2b pda vdda 0 ring_amplifier
 XAMPN sumn outn vdzn vdzp az azb apqb ap2 ap2b pda vdda 0 ring_amplifier
 XBIAS vdzn vdzp pda pdab vdd 0 deadzone_bias

@@ -67,7 +67,7 @@ XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp a
 XCLOCK clk pd reset_n l1 lq l2 awake clkg pdl az azb p1 p1b p1e p1eb pq pqb p2 p2b pda pdab vdd 0
 + clock_driver
 XMDAC inp inn vrefp vrefn sump sumn outp outn d1 d2 d3 d4 d5 d6 p1 p1b p1e p1eb p2 p2b
-+ vdd 0 mdac
++ gatep gaten vdd 0 mdac
 XBIAS vdzn vdzp pda pdab vdd 0 deadzone_bias
 XAMPP sump outp vdzn vdzp az azb pqb p2 p2b pda vdda 0 ring_amplifier
 XAMPN sumn outn vdzn vdzp az azb pqb p2 p2b pda vdda 0 ring_amplifier

@@ -10,15 +10,21 @@ XCLOCK CLK PD RESET_N L1 LQ L2 AWAKE CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P
 + clock_driver
 
 XLADDER VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 PDA PDAB VDD VSS reference_ladder
-XCMP1 INP INN TAP1 TAP6 P1 P1B P1E P1EB PQ PQB UNUSED1 VDD VSS comparator
-XCMP2 INP INN TAP2 TAP5 P1 P1B P1E P1EB PQ PQB UNUSED2 VDD VSS comparator
-XCMP3 INP INN TAP3 TAP4 P1 P1B P1E P1EB PQ PQB UNUSED3 VDD VSS comparator
-XCMP4 INP INN TAP4 TAP3 P1 P1B P1E P1EB PQ PQB UNUSED4 VDD VSS comparator
-XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB UNUSED5 VDD VSS comparator
-XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB UNUSED6 VDD VSS comparator
+XCMP1 INP INN TAP1 TAP6 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED1 VDD VSS
++ comparator
+XCMP2 INP INN TAP2 TAP5 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED2 VDD VSS
++ comparator
+XCMP3 INP INN TAP3 TAP4 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED3 VDD VSS
++ comparator
+XCMP4 INP INN TAP4 TAP3 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED4 VDD VSS
++ comparator
+XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED5 VDD VSS
++ comparator
+XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB GATEP GATEN UNUSED6 VDD VSS
++ comparator
 
 XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6
-+ P1 P1B P1E P1EB P2 P2B VDD VSS mdac
++ P1 P1B P1E P1EB P2 P2B GATEP GATEN VDD VSS mdac
 XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
 XAMPN SUMN OUTN VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
 XBIAS VDZN VDZP PDA PDAB VDD VSS deadzone_bias

@@ -26,7 +26,7 @@ XINV7 AMPLIFYB AMPLIFY VDD VSS next_stage_driver
 * unit parks on one reference in P2. That is the largest step that its bottom plates
 * can bring to a residue at the top of the range.
 XMDAC OUTP OUTN VREFP VREFN SUMP SUMN VCM VCM VSS VSS VSS VSS VSS VSS
-+ SAMPLE SAMPLEB EARLY EARLYB AMPLIFY AMPLIFYB VDD VSS mdac
++ SAMPLE SAMPLEB EARLY EARLYB AMPLIFY AMPLIFYB GATEP GATEN VDD VSS mdac
 
 * sub-ADC front ends
 * Only the comparators' sampling networks load OUTP and OUTN. Their latches are left out to
@@ -34,12 +34,18 @@ XMDAC OUTP OUTN VREFP VREFN SUMP SUMN VCM VCM VSS VSS VSS VSS VSS VSS
 * reference sides sample VREFP and VREFN, not a ladder's taps, which load only the
 * references: with a ladder there, the transient operating point hung at ss_cold in the wake
 * bench and in two of three mismatch samples.
-XCMP1 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP1 XN1 VDD VSS comparator_front_end
-XCMP2 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP2 XN2 VDD VSS comparator_front_end
-XCMP3 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP3 XN3 VDD VSS comparator_front_end
-XCMP4 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP4 XN4 VDD VSS comparator_front_end
-XCMP5 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP5 XN5 VDD VSS comparator_front_end
-XCMP6 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB XP6 XN6 VDD VSS comparator_front_end
+XCMP1 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP1 XN1 VDD VSS
++ comparator_front_end
+XCMP2 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP2 XN2 VDD VSS
++ comparator_front_end
+XCMP3 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP3 XN3 VDD VSS
++ comparator_front_end
+XCMP4 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP4 XN4 VDD VSS
++ comparator_front_end
+XCMP5 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP5 XN5 VDD VSS
++ comparator_front_end
+XCMP6 OUTP OUTN VREFP VREFN SAMPLE SAMPLEB EARLYB GATEP GATEN XP6 XN6 VDD VSS
++ comparator_front_end
 CGP1 XP1 VSS 35f
 CGN1 XN1 VSS 35f
 CGP2 XP2 VSS 35f

@@ -59,16 +59,16 @@ XLOGIC clkg reset_n pdl d1 d2 d3 d4 d5 d6 l1 lq l2 code0 code1 code2 ready amp a
 * sub-ADC
 XLADDER vrefp_ladder vrefn_ladder tap1 tap2 tap3 tap4 tap5 tap6 pda pdab vdd_ladder 0
 + reference_ladder
-XCMP1 inp inn tap1 tap6 p1 p1b p1e p1eb pq pqb d1 vdd_cmp 0 comparator
-XCMP2 inp inn tap2 tap5 p1 p1b p1e p1eb pq pqb d2 vdd_cmp 0 comparator
-XCMP3 inp inn tap3 tap4 p1 p1b p1e p1eb pq pqb d3 vdd_cmp 0 comparator
-XCMP4 inp inn tap4 tap3 p1 p1b p1e p1eb pq pqb d4 vdd_cmp 0 comparator
-XCMP5 inp inn tap5 tap2 p1 p1b p1e p1eb pq pqb d5 vdd_cmp 0 comparator
-XCMP6 inp inn tap6 tap1 p1 p1b p1e p1eb pq pqb d6 vdd_cmp 0 comparator
+XCMP1 inp inn tap1 tap6 p1 p1b p1e p1eb pq pqb gatep gaten d1 vdd_cmp 0 comparator
+XCMP2 inp inn tap2 tap5 p1 p1b p1e p1eb pq pqb gatep gaten d2 vdd_cmp 0 comparator
+XCMP3 inp inn tap3 tap4 p1 p1b p1e p1eb pq pqb gatep gaten d3 vdd_cmp 0 comparator
+XCMP4 inp inn tap4 tap3 p1 p1b p1e p1eb pq pqb gatep gaten d4 vdd_cmp 0 comparator
+XCMP5 inp inn tap5 tap2 p1 p1b p1e p1eb pq pqb gatep gaten d5 vdd_cmp 0 comparator
+XCMP6 inp inn tap6 tap1 p1 p1b p1e p1eb pq pqb gatep gaten d6 vdd_cmp 0 comparator
 
 * residue amplifier
 XMDAC inp inn vrefp_mdac vrefn_mdac sump sumn outp outn d1 d2 d3 d4 d5 d6 p1 p1b p1e p1eb p2 p2b
-+ vdd_mdac 0 mdac
++ gatep gaten vdd_mdac 0 mdac
 XBIAS vdzn vdzp pda pdab vdd_bias 0 deadzone_bias
 XAMPP sump outp vdzn vdzp az azb pqb p2 p2b pda vdd_amp 0 ring_amplifier
 XAMPN sumn outn vdzn vdzp az azb pqb p2 p2b pda vdd_amp 0 ring_amplifier

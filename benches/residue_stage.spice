@@ -1,14 +1,15 @@
 * Residue path with decisions forced from outside: logic, clock driver, MDAC, ring amplifiers, bias, correction
 .subckt residue_stage INP INN OUTP OUTN VREFP VREFN VCM CLK RESET_N PD D1 D2 D3 D4 D5 D6 AMP VDD VAMP VSS
 
-* D1 to D6 stand in for the six comparators' decisions
+* D1 to D6 stand in for the six comparators' decisions, and GATEP and GATEN carry the MDAC's
+* input switches alone
 XLOGIC CLKG RESET_N PDL D1 D2 D3 D4 D5 D6 L1 LQ L2 CODE0 CODE1 CODE2 READY AMP AWAKE
 + VDD VSS control_logic
 XCLOCK CLK PD RESET_N L1 LQ L2 AWAKE CLKG PDL AZ AZB P1 P1B P1E P1EB PQ PQB P2 P2B PDA PDAB VDD VSS
 + clock_driver
 
 XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6
-+ P1 P1B P1E P1EB P2 P2B VDD VSS mdac
++ P1 P1B P1E P1EB P2 P2B GATEP GATEN VDD VSS mdac
 XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
 XAMPN SUMN OUTN VDZN VDZP AZ AZB PQB P2 P2B PDA VAMP VSS ring_amplifier
 XBIAS VDZN VDZP PDA PDAB VDD VSS deadzone_bias

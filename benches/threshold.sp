@@ -1,4 +1,6 @@
 * threshold: comparator thresholds by bisection, ladder and six slices
+* the MDAC's file brings the input bootstrap, which is not a cell of its own
+.include $ROOT/cells/mdac.spice
 
 * per-slice differential input
 .param vd1=-0.375 vd2=-0.225 vd3=-0.075 vd4=0.075 vd5=0.225 vd6=0.375
@@ -57,13 +59,36 @@ rinn5 inn5_s inn5 50
 rinp6 inp6_s inp6 50
 rinn6 inn6_s inn6 50
 
+* input gates
+* Each slice's input NMOS ride on its own input through a bootstrap of the MDAC's, as they
+* ride on INP and INN in the stage. The thresholds are read from still inputs, which the
+* lifted gate's level does not move.
+xbootp1 inp1 gatep1 p1 p1b vdd 0 mdac_bootstrap
+xbootn1 inn1 gaten1 p1 p1b vdd 0 mdac_bootstrap
+xbootp2 inp2 gatep2 p1 p1b vdd 0 mdac_bootstrap
+xbootn2 inn2 gaten2 p1 p1b vdd 0 mdac_bootstrap
+xbootp3 inp3 gatep3 p1 p1b vdd 0 mdac_bootstrap
+xbootn3 inn3 gaten3 p1 p1b vdd 0 mdac_bootstrap
+xbootp4 inp4 gatep4 p1 p1b vdd 0 mdac_bootstrap
+xbootn4 inn4 gaten4 p1 p1b vdd 0 mdac_bootstrap
+xbootp5 inp5 gatep5 p1 p1b vdd 0 mdac_bootstrap
+xbootn5 inn5 gaten5 p1 p1b vdd 0 mdac_bootstrap
+xbootp6 inp6 gatep6 p1 p1b vdd 0 mdac_bootstrap
+xbootn6 inn6 gaten6 p1 p1b vdd 0 mdac_bootstrap
+
 * six slices, each its own instance for its own mismatch draw
-xslice1 inp1 inn1 tap1 tap6 p1 p1b p1e p1eb pq pqb d1 vdd 0 comparator
-xslice2 inp2 inn2 tap2 tap5 p1 p1b p1e p1eb pq pqb d2 vdd 0 comparator
-xslice3 inp3 inn3 tap3 tap4 p1 p1b p1e p1eb pq pqb d3 vdd 0 comparator
-xslice4 inp4 inn4 tap4 tap3 p1 p1b p1e p1eb pq pqb d4 vdd 0 comparator
-xslice5 inp5 inn5 tap5 tap2 p1 p1b p1e p1eb pq pqb d5 vdd 0 comparator
-xslice6 inp6 inn6 tap6 tap1 p1 p1b p1e p1eb pq pqb d6 vdd 0 comparator
+xslice1 inp1 inn1 tap1 tap6 p1 p1b p1e p1eb pq pqb gatep1 gaten1 d1 vdd 0
++ comparator
+xslice2 inp2 inn2 tap2 tap5 p1 p1b p1e p1eb pq pqb gatep2 gaten2 d2 vdd 0
++ comparator
+xslice3 inp3 inn3 tap3 tap4 p1 p1b p1e p1eb pq pqb gatep3 gaten3 d3 vdd 0
++ comparator
+xslice4 inp4 inn4 tap4 tap3 p1 p1b p1e p1eb pq pqb gatep4 gaten4 d4 vdd 0
++ comparator
+xslice5 inp5 inn5 tap5 tap2 p1 p1b p1e p1eb pq pqb gatep5 gaten5 d5 vdd 0
++ comparator
+xslice6 inp6 inn6 tap6 tap1 p1 p1b p1e p1eb pq pqb gatep6 gaten6 d6 vdd 0
++ comparator
 
 * decision loads
 * Estimated: the MDAC's reference switch logic and the route to it.

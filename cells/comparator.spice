@@ -1,9 +1,9 @@
 * Comparator slice: switched-capacitor front end, StrongARM and output latch
 
-.subckt comparator INP INN REFP REFN P1 P1B P1E P1EB PQ PQB D VDD VSS
+.subckt comparator INP INN REFP REFN P1 P1B P1E P1EB PQ PQB GATEP GATEN D VDD VSS
 
 * sampling front end
-XFRONT INP INN REFP REFN P1 P1B P1EB XP XN VDD VSS comparator_front_end
+XFRONT INP INN REFP REFN P1 P1B P1EB GATEP GATEN XP XN VDD VSS comparator_front_end
 
 * latch clock
 * The StrongARM fires 0.2 to 0.3 ns after PQ so that the bottom plates, released
@@ -86,17 +86,19 @@ cwell PWELL VDD 8f
 .ends comparator_well_tie
 
 * Switched-capacitor front end: input and tap pair onto the latch gates XP and XN
-.subckt comparator_front_end INP INN REFP REFN P1 P1B P1EB XP XN VDD VSS
+.subckt comparator_front_end INP INN REFP REFN P1 P1B P1EB GATEP GATEN XP XN VDD VSS
 
 * input and tap sampling
 * A CMOS pair has a high-resistance hole near mid-rail on this kit, worst at ss and
 * -40 C, so each PMOS sits in its own well tied to its source side, which takes out
 * most of its body effect. Each NMOS sits in a p-well over deep n-well that follows its
 * source side during P1 only, because the bottom plates go to ground outside P1 and a
-* fixed tie would forward-bias the drain. The input time constant must track the MDAC's.
-xin_p_n INP P1 BIP WIP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fixed tie would forward-bias the drain. The input time constant must track the MDAC's,
+* so the input NMOS take the MDAC's bootstrapped gates (GATEP, GATEN). The tap side sees a
+* still level and keeps P1.
+xin_p_n INP GATEP BIP WIP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_p_p INP P1B BIP INP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xin_n_n INN P1 BIN WIN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_n_n INN GATEN BIN WIN sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_n_p INN P1B BIN INN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xref_p_n REFN P1 BRP WRP sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_p_p REFN P1B BRP REFN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

@@ -10,16 +10,16 @@ XLOGIC CLKG RESET_N PDL D1 D2 D3 D4 D5 D6 L1 LQ L2 CODE0 CODE1 CODE2 READY AMP A
 
 * sub-ADC
 XLADDER VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 PDA PDAB VDD VSS reference_ladder
-XCMP1 INP INN TAP1 TAP6 P1 P1B P1E P1EB PQ PQB D1 VDD VSS comparator
-XCMP2 INP INN TAP2 TAP5 P1 P1B P1E P1EB PQ PQB D2 VDD VSS comparator
-XCMP3 INP INN TAP3 TAP4 P1 P1B P1E P1EB PQ PQB D3 VDD VSS comparator
-XCMP4 INP INN TAP4 TAP3 P1 P1B P1E P1EB PQ PQB D4 VDD VSS comparator
-XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB D5 VDD VSS comparator
-XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB D6 VDD VSS comparator
+XCMP1 INP INN TAP1 TAP6 P1 P1B P1E P1EB PQ PQB GATEP GATEN D1 VDD VSS comparator
+XCMP2 INP INN TAP2 TAP5 P1 P1B P1E P1EB PQ PQB GATEP GATEN D2 VDD VSS comparator
+XCMP3 INP INN TAP3 TAP4 P1 P1B P1E P1EB PQ PQB GATEP GATEN D3 VDD VSS comparator
+XCMP4 INP INN TAP4 TAP3 P1 P1B P1E P1EB PQ PQB GATEP GATEN D4 VDD VSS comparator
+XCMP5 INP INN TAP5 TAP2 P1 P1B P1E P1EB PQ PQB GATEP GATEN D5 VDD VSS comparator
+XCMP6 INP INN TAP6 TAP1 P1 P1B P1E P1EB PQ PQB GATEP GATEN D6 VDD VSS comparator
 
 * residue amplifier
 XMDAC INP INN VREFP VREFN SUMP SUMN OUTP OUTN D1 D2 D3 D4 D5 D6 P1 P1B P1E P1EB P2 P2B
-+ VDD VSS mdac
++ GATEP GATEN VDD VSS mdac
 XBIAS VDZN VDZP PDA PDAB VDD VSS deadzone_bias
 XAMPP SUMP OUTP VDZN VDZP AZ AZB PQB P2 P2B PDA VDD VSS ring_amplifier
 XAMPN SUMN OUTN VDZN VDZP AZ AZB PQB P2 P2B PDA VDD VSS ring_amplifier

@@ -42,6 +42,10 @@ NETLISTS = {
     "logic": "RTL in Icarus",
     "logic_flow": "routed logic, OpenROAD",
 }
+# figures of a bench that holds another netlist than its bench's own
+FIGURE_NETLISTS = {
+    "model_sndr.sine_max_error_mv": "model against transistors, ring amplifiers extracted",
+}
 
 
 def rows_of_configuration():
@@ -129,7 +133,8 @@ def write_table(run, label, output):
             least_text = f"{least:.3g}" + ("" if least >= 0 else " (missed)")
         lines += [f"   * - {name}", f"     - {limit_text(row)}"]
         lines += [f"     - {cell}" for cell in cells]
-        lines += [f"     - {least_text}", f"     - {NETLISTS.get(bench, 'unknown')}"]
+        netlist = FIGURE_NETLISTS.get(row["figure"], NETLISTS.get(bench, "unknown"))
+        lines += [f"     - {least_text}", f"     - {netlist}"]
     output.write_text("\n".join(lines) + "\n")
     print(f"wrote {output}")
 
