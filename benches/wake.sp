@@ -51,7 +51,11 @@ XNEXT outp outn vcm_next vrefp_next vrefn_next amp vdd_next 0 next_stage
 * this the operating point of the whole stage with its next stage failed at ss_cold.
 .ic v(outp)={vcm} v(outn)={vcm}
 
-.option klu
+* With the bootstrapped input switches the operating point in power-down failed at tt
+* (gmin and source stepping, then a transient operating point of over 25 minutes); the
+* node that floats was not isolated. A 1 Tohm shunt from every node to ground lets it
+* converge; it draws under 2 nA in all, which reads into the supply current, not out of it.
+.option klu rshunt=1e12
 
 .control
 set num_threads=1

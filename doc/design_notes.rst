@@ -887,6 +887,74 @@ finishing devices of the feedback ties stay, now in every tie. The correction of
 because the correction rows rest on it and it is complete at the read. Twice the bias current and
 more decoupling on VDZN and VDZP were never kept, and stay out.
 
+Input switches on a fast sine
+-----------------------------
+
+The near-Nyquist sine read 48.5 dB of SNDR at ss_cold through an ideal 8-bit back end (convert,
+``signoff sim`` of 2026-12-22 on the design of b464e0b with convert's sine at 16 conversions, ring
+amplifiers extracted, other blocks as schematics), against 61.6 dB at tt, 63.2 dB at ss_hot and
+62.0 dB at ff_hot. The model read 59.3 dB at ss_cold, because its block run could not see the
+error (Real-number model, below). The sine_phases bench (sweeps/long.toml) read 47.6 dB at ss_cold on
+model_sndr's 12.43 MHz sine.
+
+The cause is the MDAC's input transmission gates. A DC sweep of one unit switch (10/20 um, wells on
+the signal) reads 150 ohm at 0.6 V and 1.97 kOhm at 1.0 V at ss_cold, so each unit's tracking delay
+moves by about 0.2 ns with its level. A scratch bench of the MDAC alone, with ideal phases of 150 ps
+edges and a 64-conversion sine of 12.11 MHz and 0.58 V, reads the bottom plates at each P1E edge.
+It gives 50.9 dB at ss_cold and 82.6 dB at tt. With the input switches and their wells two, three,
+four and six times as wide it reads 55.1, 56.4, 57.5 and 60.3 dB at ss_cold, because their
+junction and well capacitance grow with them. With the NMOS gates driven ideally to the input plus
+0.75 VDD it reads 84.2 dB, and with the transistor bootstrap now in the design 85.0 dB (87.2 dB at
+tt). These scratch runs used ngspice directly, not signoff, and are not committed.
+
+The first bootstrap (0.5 pF, switches kept at 10/20 um, comparators on P1) read 61.7 dB in convert
+at ss_cold, but the sampling skew moved to +0.10 ns, because the MDAC's delay fell by about 0.13 ns
+and the comparators' did not. The comparators' input NMOS now share the lifted gates, the unit
+switches are 5/10 um (feedback pair 10/20 um) and the bootstrap holds 0.4 pF. That read 58.9 dB and
+a skew of -0.04 ns at ss_cold.
+
+At tt the sine then read 1.33 mV against the ramp's fit (row sine_accuracy, 0.60 mV before).
+Fitted again with the gain alone free it leaves 0.40 mV, so the miss is a gain at speed of about
+0.05 %. Each of these isolating runs of convert at tt kept that miss: ideal bootstraps in the next
+stage (1.37 mV) and in both stages (1.40 mV), 250 fF of load added back on P1 and P1B (1.35 mV),
+the comparators' input NMOS back on P1 (1.67 mV), the old switch widths with 0.5 pF (1.44 mV), and
+the unit PMOS at 5 um (1.23 mV) or at the minimum (1.64 mV). In the transient the summing nodes'
+part in phase with the input at the sampling edge fell from 0.70 to 0.25 mV per volt, and the
+auto-zeroed gates' from -0.39 to -0.31 mV per volt, while the autozero bench's small-signal figures
+did not move. The old switches' hole, a large-signal effect, had been offsetting the auto-zero
+loop's lag at tt, which is why a wider summing-node switch hurt tt before (Residue amplifier,
+above). Without the hole a wider summing-node switch helps: 24, 32 and 48 um read 1.39, 1.25 and
+0.85 mV at tt. At 48 um the settle bench reads 0.179 % at ss_cold (0.146 % before) and the loop
+margin there 79.0 degrees, so the switch is now 48 um with a 24 um dummy.
+
+With the bootstrap's pass and follower devices at 4 um, its clear and ground devices fought them
+for about a stage at the end of P1, and the next stage's copy drew that charge from OUTP and OUTN.
+The output CM at the 18 ns read moved from 5 to 11 mV at tt. The pass and follower devices are now
+2 um and the clear and ground devices 8 and 4 um, which put the CM back at 5 mV and cut the active
+power at tt from 1.349 to 1.338 mW (convert, before the CI run).
+
+At ff_hot the bootstrap costs linearity that was not run down. convert there reads a sine error of
+1.22 mV with the first 0.4 pF bootstrap, 1.55 mV with the 48 um summing switch and 1.52 mV with the
+stronger clear (0.61 mV on the plain switches), and the ramp's worst deviation rises from 0.015 to
+0.18 mV. The gain bench's deviation there reads 0.155 mV with the bootstrap and the old summing
+switch and 0.247 mV with the 48 um one (0.046 mV before, memory row 1.2 mV). The bootstrapped
+gates fall below their inputs 0.4 ns after P1E and P2 rises 5.2 ns later, so the switches are not
+still on when the references connect. With ideal bootstraps in the next stage the ramp deviation
+halves (0.162 mV), so part of it is the next stage's bootstrap drawing its capacitor's charge from
+OUTP and OUTN early in P2. The row sine_accuracy therefore now misses at ff_hot as well as at
+ss_cold and ss_hot, while tt meets it.
+
+With the bootstrap in the design the wake bench's operating point in power-down failed at tt:
+gmin and source stepping both failed and the transient operating point had not finished after 25
+minutes (CI run of c20313d, where the wake row timed out at tt). ss_cold converged by source stepping.
+Holding the input at VCM at the start did not help. A 1 Tohm shunt from every node to ground
+(``rshunt``) lets it converge at once, and the bench ran in under 5 minutes; the node that floats
+was not isolated. With the shunt, ss_cold converges by gmin stepping and wakes in 3.29 cycles, where
+the state that source stepping had found woke in 6.29 (wake, ``signoff sim`` of 2026-12-22, both on
+the design of c20313d), so the residues of the first conversions depend on the power-down state that
+the operating point picks. tt reads 1.29, ss_hot 2.29 and ff_hot 1.28 cycles, and the power-down
+current at ff_hot 1.397 uA with the shunt's share in it.
+
 Real-number model
 -----------------
 

@@ -286,5 +286,10 @@ belongs to a part that is not built yet, it says so, and the part stands in
        how far the held value moved before the read. The sampling delay and a curvature term
        for the auto-zero lag come from four conversions of a 12.43 MHz sine in the block run.
        model_match adds six conversions of a 10.94 MHz sine beside the ramp.
-     - ``model_sndr`` at every corner (rows sndr and sndr_typical), ``model_match`` at tt
-       (rows model_agreement and model_sine_agreement, own, 3 mV).
+     - ``model_sndr`` at every corner (rows sndr, sndr_typical and model_sine_agreement, own,
+       3 mV), ``model_match`` at tt (row model_agreement).
+   * - RV-13
+     - high
+     - Input switches' mid-rail hole: sine 48.5 dB at ss_cold, unseen by the model.
+     - Bootstrapped NMOS gates, shared with comparators; model term for level-dependent delay.
+     - ``convert`` (row sndr_transistors), ``model_sndr``, every corner.

@@ -195,8 +195,8 @@ bench's stimulus: three conversions at zero, the nine steps (k + 0.5) 1.2/9 - 0.
 (``backend.calibrate_gain``) and the SNDR is taken over the 16 sine conversions
 (``spectrum.sndr_db`` with 7 cycles), so it compares directly with the same figure of the whole
 stage on that stimulus. With 16 points the figure depends on the quantization pattern and
-scatters by several dB. The ideal parameter file gives 60.79 dB, and the ff_hot parameters give
-66.23 dB (Figures).
+scatters by several dB. The ideal parameter file gives 60.79 dB, and the corners give 62.0 to
+64.7 dB (Figures).
 
 Before the block simulations existed, two parameter files written by hand from the figures of the
 CI run of 11d1795 (README, Results) showed what to expect. With the settling error taken as
@@ -233,41 +233,49 @@ frequency. The bench prints ``sine_max_error_mv``, which the row model_sine_agre
 Figures
 -------
 
-From single ``signoff sim`` runs of 2026-12-22 on the benches of commit 66ecc24 (ring amplifiers
-extracted from their layout, other blocks as schematics), the model with each corner's
-parameters beside the whole-stage transient. The CPU columns are the residue-path transient of the
-block run and the whole-stage transient of model_sndr. Each run took 17 to 19 minutes.
+From single ``signoff sim`` runs of 2026-12-22 on the design of commit c20313d (input NMOS on
+bootstrapped gates, ring amplifiers extracted from their layout, other blocks as schematics), the
+model with each corner's parameters beside the whole-stage transient. The CPU columns are the
+residue-path transient of the block run and the whole-stage transient of model_sndr. Each run took
+17 to 19 minutes on a machine shared by up to eight runs.
 
 ======= ======= ============= ============== ================= =================
 Corner  sndr_db sndr_quiet_db record_sndr_db sine_max_error_mv sine_rms_error_mv
 ======= ======= ============= ============== ================= =================
-tt      59.82   61.23         61.06          2.574             1.651
-ss_cold 51.87   52.25         52.45          7.441             3.020
-ss_hot  59.20   59.99         57.22          0.754             0.405
-ff_hot  59.29   60.60         66.23          0.692             0.392
+tt      58.36   59.89         63.48          1.557             1.016
+ss_cold 58.77   60.12         64.65          3.040             1.491
+ss_hot  59.02   59.80         61.96          0.413             0.271
+ff_hot  58.08   59.17         63.82          0.950             0.466
 ======= ======= ============= ============== ================= =================
 
 ======= =============== ============= ================== ================= ========= =========
 Corner  sample_delay_ns curvature_ns2 delay_square_ns_v2 sine_deviation_mv block CPU stage CPU
 ======= =============== ============= ================== ================= ========= =========
-tt      -1.463          -0.156        -0.012             0.658             625 s     383 s
-ss_cold -1.576          -0.415        -0.348             1.214             652 s     392 s
-ss_hot  -1.758          -0.818        -0.072             0.229             691 s     360 s
-ff_hot  -1.301          -0.307        +0.016             0.065             601 s     382 s
+tt      -1.515          -0.138        -0.0040            1.403             661 s     357 s
+ss_cold -1.759          -0.288        -0.0452            0.612             708 s     352 s
+ss_hot  -1.839          -0.337        -0.0089            0.192             670 s     339 s
+ff_hot  -1.343          -0.149        -0.0028            0.464             650 s     346 s
 ======= =============== ============= ================== ================= ========= =========
 
-The level-dependent delay is 29 times larger at ss_cold than at tt, and the model's SNDR at
-ss_cold fell from 59.3 dB (CI run of cceab7a, README) to 51.9 dB. What the fit leaves on the
-six sine conversions is even in the input (the same at 0 and 180 degrees, at 60 and 240, at 120
-and 300), which no term of the model carries. It is largest at ss_cold, -1.21 mV near zero input.
+record_sndr_db is the model without noise on convert's stimulus, to be read against convert's
+sndr_db on the transistors, which the same day read 62.1 dB at tt, 64.7 dB at ss_cold, 60.6 dB at
+ss_hot and 60.8 dB at ff_hot (``signoff sim`` convert runs on the same design with the 48 um
+summing switch and the bootstrap's stronger clear). A 16-conversion record scatters by a few dB
+with the back end's quantization alone (ideal parameters read 60.79 dB), so the two agree within
+that scatter at every corner. sndr_db is lower than sndr_quiet_db by the noise term, which a
+transient of the transistors does not carry.
 
-model_sine_agreement misses at ss_cold. There the transistors' residues depend on the stage's
-history by more than the row allows: with eight conversions at zero in place of three, in the
-same deck with the same ss_cold parameters (a transient run alone from the ss_cold run above),
-the first two sine conversions read -135.00 and -155.42 mV against -130.87 and -159.59 mV, and
-the largest difference from the model grew from 7.44 to 11.61 mV. The largest differences come
-on the steepest samples and do not decay over the eight conversions, so the sampling instant
-itself seems to depend on a slow state of the stage at that corner. This has not been run down.
+model_sine_agreement misses at ss_cold by 0.04 mV. There the transistors' residues depend on the
+stage's history. On the plain input switches (commit 66ecc24), with eight conversions at zero in
+place of three before the sine, in the same deck with the same ss_cold parameters, the largest
+difference from the model grew from 7.44 to 11.61 mV, on the steepest samples and without decay
+over the eight conversions, so the sampling instant itself seems to depend on a slow state of the
+stage at that corner. On the bootstrapped switches the difference is 3.04 mV, and the same test
+has not been repeated.
+
+Before the bootstrap (commit 66ecc24, plain input switches) delay_square_ns_v2 read -0.348 ns/V^2
+at ss_cold and -0.012 at tt, sndr_db 51.87 dB at ss_cold and 59.82 dB at tt, and
+model_sine_agreement 7.441 mV at ss_cold and 2.574 mV at tt.
 
 Two earlier states of the benches show what each change did. With the block run's residue path
 without the comparators (commit b23c5d1, the same runs otherwise), model_sine_agreement read

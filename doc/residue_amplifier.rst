@@ -36,15 +36,35 @@ top plate faces the floating gate, which therefore sees little substrate capacit
 MDAC switches
 -------------
 
-The summing nodes reset to VSS through a 16 um NMOS in P1 (P1E). The level is free, because the
+The summing nodes reset to VSS through a 48 um NMOS in P1 (P1E). The level is free, because the
 auto-zero stores whatever the node holds, and at VSS the NMOS has full gate drive at every corner.
-A half-size dummy on P1EB takes back its channel charge. The input switches (10/20 um a unit) and
-the feedback switch (32/96 um) stay CMOS, with their wells tied to the signal side while they are
-on and to the rails while they are off, which removes most of the body effect that left them open
-at ss_cold. A permanent tie would forward-bias a well junction whenever the bottom plate sits at a
-reference far from the input.
+A half-size dummy on P1EB takes back its channel charge. The switch is wider than its settling
+needs because a moving input's current drops across it (see Auto-zero at speed).
 
-R_on from DC operating-point runs of one switch (schematic, kit models):
+Each input switch is a CMOS pair (5/10 um a unit, 10/20 um for the feedback pair) in wells tied to
+the signal side while it is on and to the rails while it is off. A permanent tie would forward-bias
+a well junction whenever the bottom plate sits at a reference far from the input. The NMOS gates
+of each side do not take P1. They take GATEP or GATEN from a bootstrap (mdac_bootstrap), which
+charges a 0.4 pF capacitor to VDD outside P1 and in P1 stacks it on the input, so the gate sits
+about 0.7 VDD above the signal at every level. The PMOS keep P1B and conduct near the top of the
+range only. The same lifted gates drive the six comparators' input NMOS, so that the MDAC and the
+sub-ADC sample through the same kind of switch.
+
+We need the bootstrap because a plain pair leaves a hole near mid-rail at ss_cold, where at 1.71 V
+and -40 C the NMOS and the PMOS are both near threshold for a signal near 0.9 V. The old unit
+switch (10/20 um, gates on P1 and P1B) read 150 ohm at 0.6 V and 1.97 kOhm at 1.0 V there. Its
+tracking delay then moved by about 0.2 ns with the level, and a moving input was sampled with an
+error that is odd in the input and grows with frequency (49 dB on the near-Nyquist sine). No width
+of plain switch closes that hole, because the junction and well capacitance grow with it.
+
+The bootstrap's devices never see more than VDD across two terminals. Its pass PMOS and the
+charging PMOS sit in an n-well on the capacitor's top plate, the gate is cleared through two NMOS
+in series whose upper gate is at VDD, and the PMOS that turns the pass device on is driven from the
+bottom plate, so its gate sees VDD and no more. At the end of P1 the clear and ground devices
+overpower the pass and follower devices, and the gate is below its input about 0.4 ns after P1E.
+
+R_on of one unit switch from DC operating-point runs (schematic, kit models), the NMOS gate at the
+input plus 0.7 VDD, against the plain pair it replaced:
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +74,21 @@ R_on from DC operating-point runs of one switch (schematic, kit models):
      - ss_cold
      - ss_hot
      - ff_hot
-   * - Unit input, worst over the input range
+   * - Unit input, worst over 0.6 to 1.2 V
+     - 236 Ohm
+     - 255 Ohm
+     - 330 Ohm
+     - 261 Ohm
+   * - Unit input, spread over 0.6 to 1.2 V
+     - 177 to 236 Ohm
+     - 206 to 255 Ohm
+     - 228 to 330 Ohm
+     - 181 to 261 Ohm
+   * - Plain pair of 10/20 um (before), worst
      - 382 Ohm
      - 1.97 kOhm
      - 449 Ohm
      - 225 Ohm
-   * - Unit input, worst R_on C (125 fF)
-     - 0.048 ns
-     - 0.25 ns
-     - 0.056 ns
-     - 0.028 ns
-   * - Summing node to VSS
-     - 47 Ohm
-     - 43 Ohm
-     - 62 Ohm
-     - 53 Ohm
    * - Feedback, worst
      - 87 Ohm
      - 467 Ohm
@@ -119,11 +139,12 @@ In P1 the input's current through the sampling capacitors (1 pF a side) drops ac
 summing-node switch, and the gate follows the summing node through Coff, behind the auto-zero
 loop's resistance: the AZ switch in series with the diode-loaded inverter. What the gate holds
 when AZ opens is stored on Coff. Both steps are a quadrature lag, so their product is in phase
-with the input, grows as f squared and reads as a gain that is lower on the near-Nyquist sine than
-on the slow ramp. A wider auto-zero switch cuts the lag, but its capacitance on FIRST and GATE
-slowed settling at ss_cold, and a wider summing-node switch cuts the drop in proportion, but its
-channel charge cost more at tt than it saved. Neither is in the design (see the design notes),
-so the switches stay at 2/4 um and 16 um.
+with the input, grows as f squared and reads as a gain that differs between the near-Nyquist sine
+and the slow ramp. A wider auto-zero switch cuts the lag, but its capacitance on FIRST and GATE
+slowed settling at ss_cold, so it stays at 2/4 um. A wider summing-node switch cuts the drop in
+proportion. With the old plain input switches it cost more at tt than it saved, because their
+hole added an in-phase term of the other sign there. With the bootstrapped switches that term is
+gone, and the summing-node switch is 48 um (see the design notes).
 
 The autozero bench (benches/autozero.sp) holds the MDAC, both ring amplifiers, the deadzone bias,
 the correction and the next stage in P1 as static levels, and prints the differential gate per

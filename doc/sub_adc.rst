@@ -80,8 +80,12 @@ its own well tied to its source side, which brings the PMOS to 75 kOhm um at
 small NMOS tie to its source side during P1 and to VSS outside it. A fixed tie
 would forward-bias the drain once the bottom plates go to ground. Without these
 wells the slice's sampling time constant was 0.95 ns at 0.9 V at ss_cold, by an
-estimate from operating-point R_on, against the MDAC's 0.16 ns. No switch in the
-slice has to settle near mid-rail between P1 and the StrongARM firing.
+estimate from operating-point R_on, against the MDAC's 0.16 ns. The input NMOS of
+every slice take the MDAC's bootstrapped gates (GATEP and GATEN, Residue amplifier,
+MDAC switches), which sit about 0.7 VDD above the input while P1 is high, so the
+slice's input time constant follows the MDAC's at every level and corner. The tap
+side samples still levels and keeps P1. No switch in the slice has to settle near
+mid-rail between P1 and the StrongARM firing.
 
 No device draws static current. In power-down every phase is low, the StrongARM
 stays precharged with its tail off, and the ladder is open at both ends.
@@ -188,7 +192,7 @@ Tap recovery
 Sampling time constant
    From the input pins to the charge on the input capacitors, an .ac run gives
    0.11 ns at mid-scale and 0.06 ns at full scale at tt, but 1.26 ns at
-   mid-scale at ss_cold, because of the switch hole. The MDAC's input network
-   will have the same hole, and the two only track over corners and signal
-   level if the comparator's input switch and top reset are scaled copies of
-   the MDAC's.
+   mid-scale at ss_cold, because of the switch hole. That was with plain gates.
+   Both the MDAC and the slices now sample the input through NMOS on the same
+   bootstrapped gates, and the convert bench reads the two instants on the
+   near-Nyquist sine (row sampling_skew).
