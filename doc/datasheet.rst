@@ -89,11 +89,11 @@ Load                              the next stage's MDAC and comparator front end
 ================================= ============================================================
 
 No sample-and-hold stands ahead of the stage, so the input moves during all of P1. Its residue
-meets 0.2 % of Vref (1.2 mV) if the input has been still since 11.92 ns before the CLK edge that
-ends P1 at tt, ss_hot and ff_hot (row acquisition_time, 12 ns), and since 12.98 ns at ss_cold,
-which misses the row. A full-scale input step that ends 10 ns before that edge leaves at most
-0.13 mV at the residue at those three corners and 2.39 mV at ss_cold (row acquisition_error,
-1.2 mV). Both ss_cold figures stand in signoff/pending (acquire, CI run of cceab7a).
+meets 0.2 % of Vref (1.2 mV) if the input has been still since 9.63, 9.89, 9.96 and 9.45 ns
+before the CLK edge that ends P1 at tt, ss_cold, ss_hot and ff_hot (row acquisition_time, 12 ns),
+the shorter of the bench's two leads at every corner. A 1.125 V input step that ends 10 ns before
+that edge leaves at most 0.185 mV at the residue, at ss_cold (row acquisition_error, 1.2 mV;
+acquire, CI run of df56dc1).
 
 Performance
 -----------
@@ -122,9 +122,9 @@ active_power holds the analog part alone, and the two are added here.
 ================================================= ======== ==============================
 Part                                              Power    Run
 ================================================= ======== ==============================
-Analog blocks and clock driver (row active_power) 1.315 mW convert, tt, CI run of cceab7a
-Control logic, routed                             0.143 mW logic_flow, CI run of cceab7a
-Stage with its logic                              1.458 mW sum, against the 1.5 mW row
+Analog blocks and clock driver (row active_power) 1.338 mW convert, tt, CI run of df56dc1
+Control logic, routed                             0.143 mW logic_flow, CI run of df56dc1
+Stage with its logic                              1.481 mW sum, against the 1.5 mW row
 ================================================= ======== ==============================
 
 The split by block is in Active power, section Power by block. In power-down every switch to the
@@ -134,14 +134,14 @@ stopped at the macro input, so only leakage remains:
 ============================================= ======= ===============================
 Part                                          Current Run
 ============================================= ======= ===============================
-Analog blocks (row powerdown_current, ff_hot) 1.25 uA wake, ff_hot, CI run of cceab7a
-Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of cceab7a
-Stage with its logic                          1.73 uA sum, against the 5 uA row
+Analog blocks (row powerdown_current, ff_hot) 1.40 uA wake, ff_hot, CI run of df56dc1
+Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of df56dc1
+Stage with its logic                          1.88 uA sum, against the 5 uA row
 ============================================= ======= ===============================
 
 The kit has no logic view at 1.89 V and 85 C, so the logic's leakage is taken at the nearest
 view above it. While RESET_N is held low the analog blocks sit in power-down too (row
-reset_current, 1.18 uA at ff_hot).
+reset_current, 1.34 uA at ff_hot).
 
 Wake
 ----
@@ -157,12 +157,10 @@ A release of PD (or of RESET_N) passes in this order:
 The wake bench starts the whole stage from the DC operating point of power-down (a long sleep,
 bias nodes near 0 V), releases PD and converts a constant input. The row wake counts the
 conversions from the release to the first residue after which every residue is within 0.2 % of
-its held value. It reads 1.29 cycles at tt, 2.29 at ss_hot and 1.28 at ff_hot, so the
-first residue is settled at tt and ff_hot and the second at ss_hot. At ss_cold it reads 7.29
-cycles, against the row's 4: from the third residue on every error is 0.13 to 0.25 %, and the
-negative full-scale residues miss 0.2 % by up to 0.05 %, from the settling tail that also makes
-the memory row miss there. READY rises with the third CODE after the release, so a back end that
-waits for READY never uses an unsettled residue at the three corners that meet the row.
+its held value. It reads 1.28 cycles at tt, 3.29 at ss_cold, 2.29 at ss_hot and 1.28 at
+ff_hot, so the first residue is settled at tt and ff_hot, the second at ss_hot and the third at
+ss_cold (wake, CI run of df56dc1). READY rises with the third CODE after the release, so a back
+end that waits for READY never uses an unsettled residue at any of the four corners.
 
 .. image:: datasheet_wake.png
 
@@ -188,18 +186,20 @@ own input:
    conversions = run_model(Path("model.params"), Path("build/mine"), [(0, 0.0), (2000, 0.5)], 40)
 
 Each conversion gives the input at the sampling instant, D, CODE and the residue read 18 ns into
-P2. The model agrees with the transistors within 0.44 mV on the 33-step ramp at tt (row
-model_agreement) and within 1.67 mV on six conversions of a 10.94 MHz sine in the same
-transient (row model_sine_agreement, 3 mV), both in the CI run of cceab7a. It follows a moving
-input through a sampling delay and a curvature term (the auto-zero loop's lag) that its block
-run takes from conversions of a near-Nyquist sine (Real-number model).
+P2. The model agrees with the transistors within 0.139 mV on the 33-step ramp at tt (row
+model_agreement), and within 1.56, 3.04, 0.413 and 0.95 mV at tt, ss_cold, ss_hot and ff_hot on
+eight conversions of a 10.94 MHz, 0.58 V sine after three at zero (row model_sine_agreement,
+3 mV, missed at ss_cold by 0.04 mV), both in the CI run of df56dc1. It follows a moving input
+through a sampling delay, a curvature term (the auto-zero loop's lag) and a delay that grows with
+the square of the input (the sampling switches), which its block run takes from conversions of a
+near-Nyquist sine at six phases (Real-number model).
 
 Planted faults
 --------------
 
 Each fault is a patch that signoff applies to a copy of the project in every CI run. It then
 reruns the check that the fault names, which must pass on the design as committed and fail with
-the patch. All four were caught in the CI run of cceab7a.
+the patch. All four were caught in the CI run of df56dc1.
 
 ========================= ============ =========================================== ====================
 Fault                     Part         Slip                                        Caught by
@@ -212,9 +212,9 @@ unreset_code              logic        CODE left out of the reset branch        
 open_deadzone_resistor    layout       the via2 of each R_dz riser left out        LVS, ring_amplifier
 ========================= ============ =========================================== ====================
 
-The mis-sized unit moves the model's SNDR at tt from 59.9 dB to 45.0 dB. It is judged on the
+The mis-sized unit moves the model's SNDR at tt from 58.4 dB to 45.1 dB. It is judged on the
 row at tt alone (sndr_typical), which was added while the every-corner sndr row still missed at
-ss_cold. The faulty P2 delay reads a handover of 0.69 to 0.99 ns over the corners.
+ss_cold. The faulty P2 delay reads a handover of 0.65 to 0.94 ns over the corners.
 
 Plots
 -----

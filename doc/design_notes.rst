@@ -945,8 +945,9 @@ OUTP and OUTN early in P2. The row sine_accuracy therefore now misses at ff_hot 
 ss_cold and ss_hot, while tt meets it.
 
 With the bootstrap in the design the wake bench's operating point in power-down failed at tt:
-gmin and source stepping both failed and the transient operating point had not finished after 25
-minutes (CI run of c20313d, where the wake row timed out at tt). ss_cold converged by source stepping.
+gmin and source stepping both failed, and the transient operating point had not finished after 40
+minutes in the CI run of c20313d, nor after 25 minutes in a run of the operating point alone.
+ss_cold converged by source stepping.
 Holding the input at VCM at the start did not help. A 1 Tohm shunt from every node to ground
 (``rshunt``) lets it converge at once, and the bench ran in under 5 minutes; the node that floats
 was not isolated. With the shunt, ss_cold converges by gmin stepping and wakes in 3.29 cycles, where
@@ -954,6 +955,13 @@ the state that source stepping had found woke in 6.29 (wake, ``signoff sim`` of 
 the design of c20313d), so the residues of the first conversions depend on the power-down state that
 the operating point picks. tt reads 1.29, ss_hot 2.29 and ff_hot 1.28 cycles, and the power-down
 current at ff_hot 1.397 uA with the shunt's share in it.
+
+In the CI run of 2026-12-22 on commit df56dc1 the transistor SNDR (row sndr_transistors, convert's
+10.94 MHz sine) reads 62.1, 64.7, 60.5 and 60.8 dB at tt, ss_cold, ss_hot and ff_hot, and the
+model's sndr row 58.4, 58.8, 59.0 and 58.1 dB. On model_sndr's 12.43 MHz, 0.58 V sine the
+sine_phases bench reads 61.5, 58.0, 63.0 and 60.1 dB (``signoff sim sweeps/long.toml sine_phases``
+at each corner on the same design, after the CI run). model_sine_agreement still misses at ss_cold,
+3.04 mV against 3 mV, and stays in the pending list.
 
 Real-number model
 -----------------

@@ -237,7 +237,8 @@ From single ``signoff sim`` runs of 2026-12-22 on the design of commit c20313d (
 bootstrapped gates, ring amplifiers extracted from their layout, other blocks as schematics), the
 model with each corner's parameters beside the whole-stage transient. The CPU columns are the
 residue-path transient of the block run and the whole-stage transient of model_sndr. Each run took
-17 to 19 minutes on a machine shared by up to eight runs.
+17 to 19 minutes on a machine shared by up to eight runs. The CI run of 2026-12-22 on commit
+df56dc1 read the same figures at every corner.
 
 ======= ======= ============= ============== ================= =================
 Corner  sndr_db sndr_quiet_db record_sndr_db sine_max_error_mv sine_rms_error_mv

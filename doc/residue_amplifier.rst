@@ -104,9 +104,11 @@ The MDAC takes its sample when the summing-node NMOS opens on P1E's fall, and th
 theirs when their top-plate PMOS opens on P1EB's rise. The comparators' front end tracks through
 two switches in series, so its effective instant lies further ahead of the edge than the MDAC's.
 P1EB therefore rises one driver stage after P1E falls, while both still start P1 together. The
-convert bench fits each instant on the near-Nyquist sine as an offset from the P1E edge. Figures
-from ``signoff sim signoff/pilot_ring.toml convert`` at each corner on 2026-12-20, with the ring
-amplifiers extracted from their layout and the other blocks as schematics:
+convert bench fits each instant on the near-Nyquist sine as an offset from the P1E edge. The
+comparators' input NMOS share the MDAC's bootstrapped gates (MDAC switches), so the two instants
+move together over the corners. Figures from the convert bench in the CI run of 2026-12-22 on
+commit df56dc1, with the ring amplifiers extracted from their layout and the other blocks as
+schematics:
 
 .. list-table::
    :header-rows: 1
@@ -116,21 +118,21 @@ amplifiers extracted from their layout and the other blocks as schematics:
      - Comparators
      - Skew (limit +-0.1 ns)
    * - tt
-     - -0.05 ns
      - -0.03 ns
-     - -0.02 ns
-   * - ss_cold
-     - -0.18 ns
-     - -0.16 ns
-     - -0.02 ns
-   * - ss_hot
-     - -0.07 ns
-     - -0.05 ns
-     - -0.02 ns
-   * - ff_hot
      - -0.03 ns
      - 0.00 ns
+   * - ss_cold
+     - -0.05 ns
+     - -0.05 ns
+     - 0.00 ns
+   * - ss_hot
+     - -0.05 ns
+     - -0.04 ns
+     - -0.01 ns
+   * - ff_hot
      - -0.03 ns
+     - -0.01 ns
+     - -0.02 ns
 
 Auto-zero at speed
 ------------------

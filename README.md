@@ -29,14 +29,15 @@ failure met so far (doc/design_notes.rst).
 
 ## Results
 
-The figures below come from the full `signoff run` of the CI run of 2026-12-21 on commit cceab7a
-(the design as committed here; the commits after it change documents and signoff/pending only),
+The figures below come from the full `signoff run` of the CI run of 2026-12-22 on commit df56dc1
+(the design as committed here; the commits after it change documents only),
 each at the row's corners. The ring amplifiers are extracted from their layout (capacitance
 only) in every bench, and every other block is a schematic. Every bench loads OUTP and OUTN with
 the next stage built from the stage's own MDAC and comparator front ends
-(benches/next_stage.spice). The sndr rows are figures of the model, with parameters from block
-simulations that model_sndr runs at the corner, and model_agreement and model_sine_agreement
-compare the model with the whole stage on transistors. The logic rows come from Icarus (logic)
+(benches/next_stage.spice). The sndr and sndr_typical rows are figures of the model, with parameters from block
+simulations that model_sndr runs at the corner, sndr_transistors is the same figure from the
+whole stage on transistors, and model_agreement and model_sine_agreement compare the model with
+the whole stage on transistors. The logic rows come from Icarus (logic)
 and from the routed logic after the stock OpenROAD flow (logic_flow). Settle, settle40,
 mismatch, acquire and gain hold the residue path with its decisions driven by the bench
 (benches/residue_stage.spice), convert, wake, reset and clock hold the whole stage with its logic
@@ -47,49 +48,58 @@ their row and stand in `signoff/pending`. Rows marked own are the project's own.
 
 | Row (figure) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_pct) | <= 0.2 % | 0.00225 | 0.146 | 0.0122 | 0.00423 |
-| stability (settle.ringing_pct) | <= 0.2 % | 9.8e-05 | 0.00341 | 0.00225 | 0.000181 |
-| gain (gain.error_pct) | +-1.5 % | -0.432 | -0.134 | -0.324 | -0.628 |
-| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -26.7 to 27.3 | -25.2 to 23.9 | -25.3 to 26.1 | -30.2 to 31.4 |
-| wake (wake.cycles) | <= 4 cycles | 1.28 | 7.29 * | 2.29 | 1.28 |
+| settling (settle.error_pct) | <= 0.2 % | 0.00337 | 0.18 | 0.015 | 0.00339 |
+| stability (settle.ringing_pct) | <= 0.2 % | 0.000164 | 0.00576 | 0.00227 | 0.000244 |
+| gain (gain.error_pct) | +-1.5 % | -0.393 | -0.259 | -0.339 | -0.635 |
+| threshold_1..6, mean +- 3 sigma, 30 samples | +-50 mV | -27.4 to 25.3 | -24 to 23.7 | -26.1 to 24.7 | -30.5 to 28.8 |
+| wake (wake.cycles) | <= 4 cycles | 1.28 | 3.29 | 2.29 | 1.28 |
 | function_typical, function (convert.bad_conversions) | 0 | 0 | 0 | 0 | 0 |
-| active_power (convert.power_mw) | <= 1.5 mW | 1.31 |  |  |  |
-| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.25 |
+| active_power (convert.power_mw) | <= 1.5 mW | 1.34 |  |  |  |
+| powerdown_current (wake.pd_current_ua) | <= 5 uA |  |  |  | 1.4 |
 | noise, stretch (noise.input_uv, estimate from .noise) | <= 120 uV | 217 * | 235 * | 195 * | 232 * |
-| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.0547 |  |  |  |
+| settling_40msps, stretch (settle40.error_pct) | <= 0.2 % | 0.0405 |  |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |  |
-| handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.67 | 2.06 | 2.12 | 1.42 |
-| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 80.6 | 66.9 | 74 | 85 |
-| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.205 | 2.24 * | 0.87 | 0.046 |
-| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.6 | 11.7 * | 4.21 * | 0.606 |
-| sampling_skew, own (convert.skew_ns) | +-0.1 ns | -0.02 | -0.03 | -0.04 | -0.03 |
-| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.59 | 13 * | 11.9 | 9.41 |
-| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.032 | 2.38 * | 0.129 | 0.001 |
-| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.0225 to 0.0527 | 0.279 to 0.731 * | 0.0526 to 0.0738 |  |
-| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.566 to -0.484 | -1.13 to -0.91 | -0.659 to -0.524 |  |
+| handover, own (clock.p2_after_next_ns) | >= 1 ns | 1.63 | 2.02 | 2.07 | 1.38 |
+| loop_margin, own (loop.phase_margin_deg) | >= 45 deg | 79.7 | 79 | 73.3 | 83.8 |
+| memory, own (gain.deviation_mv) | <= 1.2 mV | 0.071 | 0.796 | 0.267 | 0.247 |
+| sine_accuracy, own (convert.sine_error_mv) | <= 1.2 mV | 0.841 | 1.82 * | 2.01 * | 1.52 * |
+| sampling_skew, own (convert.skew_ns) | +-0.1 ns | 0 | 0 | -0.01 | -0.02 |
+| acquisition_time, own (acquire.acquisition_ns) | <= 12 ns | 9.63 | 9.89 | 9.96 | 9.45 |
+| acquisition_error, own (acquire.error_mv) | <= 1.2 mV | 0.14 | 0.185 | 0.01 | 0.159 |
+| settling_mismatch, own (mismatch.error_pct), 3 samples | <= 0.2 % | 0.00829 to 0.0529 | 0.283 to 2.58 * | 0.0115 to 0.102 |  |
+| gain_mismatch, own (mismatch.gain_error_pct), 3 samples | +-1.5 % | -0.529 to -0.352 | -2.39 to -0.451 * | -0.569 to -0.352 |  |
 | correction_gain, own (correction.loop_gain) | 0.3 to 1.2 | 0.919 | 0.882 | 0.684 | 0.876 |
 | correction_settling, own (correction.missing_pct) | <= 0.25 % | 0 | 0.0014 | 0 | 0 |
-| reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.18 |
-| sndr (model_sndr.sndr_db), model | >= 56 dB | 59.9 | 59.3 | 60.3 | 59.7 |
-| sndr_typical, own (model_sndr.sndr_db), model | >= 56 dB | 59.9 |  |  |  |
-| model_agreement (model_match.max_error_mv) | <= 3 mV | 0.44 |  |  |  |
-| model_sine_agreement, own (model_match.sine_max_error_mv) | <= 3 mV | 1.67 |  |  |  |
+| reset_current, own (reset.current_ua) | <= 5 uA |  |  |  | 1.34 |
+| sndr (model_sndr.sndr_db), model | >= 56 dB | 58.4 | 58.8 | 59 | 58.1 |
+| sndr_typical, own (model_sndr.sndr_db), model | >= 56 dB | 58.4 |  |  |  |
+| sndr_transistors, own (convert.sndr_db) | >= 56 dB | 62.1 | 64.7 | 60.5 | 60.8 |
+| model_agreement (model_match.max_error_mv) | <= 3 mV | 0.139 |  |  |  |
+| model_sine_agreement, own (model_sndr.sine_max_error_mv) | <= 3 mV | 1.56 | 3.04 * | 0.413 | 0.95 |
 | logic_bench (logic.failures) | 0 | 0 |  |  |  |
 | logic_routing (logic_flow.violations) | 0 | 0 |  |  |  |
 | logic_setup_slow, logic_hold_slow (ns, ss 1.60 V 100 C, 5 % derate) | >= 0 | 0.724, 0.36 |  |  |  |
 | logic_setup_fast, logic_hold_fast (ns, ff 1.95 V -40 C, 5 % derate) | >= 0 | 2.08, 0.194 |  |  |  |
 
-The acquisition rows miss at ss_cold on the real load (12.98 ns and 2.39 mV, against 11.86 ns and
-1.18 mV on the lumped load). The acquire bench's reference conversions fall early after
-power-down, and on the lumped load a copy of the bench with the input still for all of P1 read
-0.541 mV there, the correction's wake rather than acquisition (doc/design_notes.rst, section
-Common-mode correction and the whole stage). The rise on the real load has not been isolated.
+sndr_transistors is the sndr row on transistors: the whole stage converts convert's 16
+conversions of a full-scale 10.94 MHz sine, and each residue as the next stage holds it goes
+through an ideal 8-bit back end over +-Vref, with the gain from a foreground calibration on the
+bench's ramp. The MDAC's input NMOS and the comparators' input NMOS take their gates from a
+bootstrap in each half (Residue amplifier, section MDAC switches), so the sampling switches'
+on-resistance varies little with the input level at ss_cold. On model_sndr's 12.43 MHz, 0.58 V
+sine the long sine_phases bench reads 61.5, 58.0, 63.0 and 60.1 dB on transistors at tt,
+ss_cold, ss_hot and ff_hot (`signoff sim sweeps/long.toml sine_phases`, on the same design, after
+the CI run). The model without its noise term
+reads 63.5, 64.6, 62.0 and 63.8 dB on convert's own record at tt, ss_cold, ss_hot and ff_hot
+(model_sndr, same CI run; Real-number model, section Figures). Its sndr row is lower, 58.1 to
+59.0 dB, because it carries the noise estimate from .noise, which a transient of the transistors
+does not.
 
 The logic runs in d_cosim, which draws no current, so the power figures hold the analog blocks and
 the clock driver only. The routed logic draws 143 uW at tt and 200 MHz (logic_flow, gate-level
-activity of the routed netlist, same CI run), so the stage with its logic draws 1.458 mW against
+activity of the routed netlist, same CI run), so the stage with its logic draws 1.481 mW against
 the 1.5 mW row. The logic leaks 0.48 uA at ff, 1.95 V and 100 C (the kit's nearest view to the
-fast corner at 85 C), so power-down comes to 1.73 uA with the logic against the 5 uA row. The
+fast corner at 85 C), so power-down comes to 1.88 uA with the logic against the 5 uA row. The
 power-down figure is the worse of CLK running and CLK stopped, and the reset figure the worse of
 reset with CLK running and PD released with CLK stopped. The next stage has a supply and
 references of its own in every bench that reads power, so none of its current is counted.
@@ -99,7 +109,7 @@ Rows not met, and parts not built yet, stand in `signoff/pending`, which CI prin
 ![Settling error through P2 at every corner, and the control gates at tt](doc/datasheet_settle.png)
 
 scripts/datasheet.py drew the plot, and the datasheet's other plots and row table, from the CI
-run of commit cceab7a (`make datasheet SIGNOFF_RUN=FOLDER RUN_LABEL=NAME` renews them from the
+run of commit df56dc1 (`make datasheet SIGNOFF_RUN=FOLDER RUN_LABEL=NAME` renews them from the
 folder of any full `signoff run`, by default build/signoff/pilot_ring after `make test`).
 
 The ring amplifier half as drawn (layout/ring_amplifier.tcl, `make layout`; 80.1 x 22.7 um, LVS
@@ -127,10 +137,11 @@ No sample-and-hold stands ahead of the stage, so the input moves during all of P
 stage's summing nodes and auto-zeroed gates must absorb a moving input's kick before the
 sampling edge. The acquire bench (benches/acquire.sp) steps the input by 1.125 V at two leads
 before the clock edge that ends P1 and compares each residue with that of an input still for all
-of P1. In the CI run above an input that has settled 11.94 ns before that edge gives a residue
-within 1.2 mV of its settled value at every corner (row acquisition_time, 12 ns). At tt and ff_hot
-the shorter lead tested (9.61 and 9.43 ns) holds as well, so the acquisition time there is shorter
-still. The near-Nyquist sine still misses its fit at ss_hot and ss_cold (row sine_accuracy).
+of P1. In the CI run above an input that has settled 9.96 ns before that edge gives a residue
+within 1.2 mV of its settled value at every corner (row acquisition_time, 12 ns): the shorter
+lead tested holds at every corner, 9.63, 9.89, 9.96 and 9.45 ns at tt, ss_cold, ss_hot and
+ff_hot, so the acquisition time is that or shorter. The near-Nyquist sine still misses its fit at
+ss_cold, ss_hot and ff_hot (row sine_accuracy).
 
 ## Using it
 
@@ -151,9 +162,10 @@ make test        # the tests: pytest, then signoff run on each configuration in 
 `make convert CORNER=ss_cold` runs another corner, `make layout` builds the ring amplifier's GDS
 under build/gds/, `make crossed` runs each block's shortest bench at the crossed corners of
 sweeps/crossed.toml, and `make threshold-shift` runs the threshold bench's nominal run at each
-corner, the only run that also measures the comparators' common-mode shift. Three benches too
-long for CI, the memory bench (22 unrelated inputs on the residue path), the correction-loop bench
-and the power bench (each block on its own supply), run from sweeps/long.toml with
+corner, the only run that also measures the comparators' common-mode shift. Four benches too
+long for CI, the memory bench (22 unrelated inputs on the residue path), the correction-loop bench,
+the power bench (each block on its own supply) and the sine_phases bench (model_sndr's sine on
+transistors at 16 phases), run from sweeps/long.toml with
 `signoff sim sweeps/long.toml BENCH --corner NAME`. `make logic-flow` runs the control logic
 through the stock OpenROAD flow into build/flow, and `signoff sim signoff/pilot_ring.toml
 model_parameters --corner NAME` writes the model's parameter file for a corner (Real-number model).
@@ -168,38 +180,35 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 time (user and system) of everything that it ran. `make test` runs pytest and then `signoff run` on
 each configuration, the two configurations side by side.
 
-CI is now over its aim. The CI run of 2026-12-21 on commit cceab7a took about 58 minutes of wall
-time on 8 cores, against the 30 minutes that CI aims at, and its benches' runs add up to about
-380 run-minutes, against 200 CPU minutes. That run ended on signoff/pending rows that were
-written before it (the acquisition rows at ss_cold were missing), so `make test` stopped before
-it printed its CPU time, and the run-minutes are read from the run folders instead. pytest passed
-151 tests. The threshold bench, which the next stage does not touch, took 31 minutes against 14
-in the CI run of db2b33b, so the machine ran slower that day than before, but the next stage,
-the clock bench on the whole stage and the longer model runs cost most of the rise. A machine
-with 2 cores would need over two hours, beyond CI's hard limit of 120 minutes, so the benches
-must be made shorter before CI can run there. Bench time-outs allow about twice the longest run
-measured (mismatch now has 32 minutes, after one sample at ss_cold took 15.3).
+CI is over its aim. The CI run of 2026-12-22 on commit df56dc1 took 73 minutes of wall time on
+8 cores (4395 s), against the 30 minutes that CI aims at, and 473 minutes of CPU time (user and
+system, as `.ci/run` prints it), against 200. pytest passed 164 tests. The model_sndr bench, which
+now runs a six-phase block run and a whole-stage sine transient at every corner, and convert's
+longer sine cost most of the rise over the CI run of cceab7a (58 minutes). A machine with 2 cores
+would need about four hours, beyond CI's hard limit of 120 minutes, so the benches must be made
+shorter before CI can run there. Bench time-outs allow about twice the longest run measured.
 
 ### CI time
 
-The table gives the minutes of each bench's runs in the CI run of commit cceab7a, from each run
-folder's first and last file, with eight runs sharing 8 cores, so they stand close to CPU time.
+The table gives the minutes of each bench's runs in the CI run of commit df56dc1, from each run
+folder's first and last file, with eight runs sharing 8 cores, so they stand above CPU time where
+a bench runs more than one simulation at once or waits for a core.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| convert | 4 | 66.2 | 18.5 |
-| mismatch | 9 | 54.4 | 15.3 |
-| model_sndr | 4 | 34.1 | 9.2 |
-| gain | 4 | 34.1 | 8.7 |
-| model_match | 1 | 33.1 | 33.1 |
-| settle | 4 | 33.0 | 8.8 |
-| threshold | 120 | 31.2 | 0.3 |
-| wake | 4 | 22.3 | 6.0 |
-| acquire | 4 | 15.2 | 4.3 |
-| clock | 4 | 13.8 | 3.7 |
-| settle40 | 1 | 8.1 | 8.1 |
-| loop, logic_flow, reset, correction, noise, logic | 15 | 7.6 | 2.7 |
-| faults: mdac_unit_size, undelayed_p2, unreset_code | 3 checks | 6.8 of wall time in all | |
+| model_sndr | 4 | 97.9 | 26.3 |
+| convert | 4 | 73.5 | 19.4 |
+| mismatch | 9 | 54.3 | 8.9 |
+| threshold | 120 | 49.7 | 0.6 |
+| gain | 4 | 36.5 | 9.6 |
+| model_match | 1 | 35.5 | 35.5 |
+| settle | 4 | 32.0 | 8.7 |
+| wake | 4 | 19.9 | 5.4 |
+| clock | 4 | 15.6 | 4.8 |
+| acquire | 4 | 13.6 | 3.6 |
+| settle40 | 1 | 8.2 | 8.2 |
+| loop, logic_flow, reset, correction, noise, logic | 15 | 8.9 | 3.4 |
+| faults: mdac_unit_size, undelayed_p2, unreset_code | 3 checks | 15.9 of wall time in all | |
 
 Against the CI run of commit 8b1473d (50 minutes, about 363 run-minutes), four changes brought CI
 within its aim (doc/design_notes.rst, section CI time). ngspice cuts its truncation-error tolerance
