@@ -52,9 +52,10 @@ XNEXT outp outn vcm_next vrefp_next vrefn_next amp vdd_next 0 next_stage
 .ic v(outp)={vcm} v(outn)={vcm}
 
 * With the bootstrapped input switches the operating point in power-down failed at tt
-* (gmin and source stepping, then a transient operating point of over 25 minutes); the
-* node that floats was not isolated. A 1 Tohm shunt from every node to ground lets it
-* converge; it draws under 2 nA in all, which reads into the supply current, not out of it.
+* (gmin and source stepping, then a transient operating point that ran past 40 minutes);
+* the node that floats was not isolated. A 1 Tohm shunt from every node to ground lets it
+* converge. About 610 nodes at most 1.89 V draw under 2 nA through it, and what the stage's
+* supplies give it is counted in the power-down current, not taken from it.
 .option klu rshunt=1e12
 
 .control

@@ -953,7 +953,7 @@ Holding the input at VCM at the start did not help. A 1 Tohm shunt from every no
 was not isolated. With the shunt, ss_cold converges by gmin stepping and wakes in 3.29 cycles, where
 the state that source stepping had found woke in 6.29 (wake, ``signoff sim`` of 2026-12-22, both on
 the design of c20313d), so the residues of the first conversions depend on the power-down state that
-the operating point picks. tt reads 1.29, ss_hot 2.29 and ff_hot 1.28 cycles, and the power-down
+the operating point picks. tt reads 1.28, ss_hot 2.29 and ff_hot 1.28 cycles, and the power-down
 current at ff_hot 1.397 uA with the shunt's share in it.
 
 In the CI run of 2026-12-22 on commit df56dc1 the transistor SNDR (row sndr_transistors, convert's
