@@ -259,9 +259,8 @@ ff_hot  -1.343          -0.149        -0.0028            0.464             650 s
 ======= =============== ============= ================== ================= ========= =========
 
 record_sndr_db is the model without noise on convert's stimulus, to be read against convert's
-sndr_db on the transistors, which the same day read 62.1 dB at tt, 64.7 dB at ss_cold, 60.6 dB at
-ss_hot and 60.8 dB at ff_hot (``signoff sim`` convert runs on the same design with the 48 um
-summing switch and the bootstrap's stronger clear). A 16-conversion record scatters by a few dB
+sndr_db on the transistors, which reads 62.1 dB at tt, 64.7 dB at ss_cold, 60.5 dB at ss_hot
+and 60.8 dB at ff_hot (convert, CI run of df56dc1). A 16-conversion record scatters by a few dB
 with the back end's quantization alone (ideal parameters read 60.79 dB), so the two agree within
 that scatter at every corner. sndr_db is lower than sndr_quiet_db by the noise term, which a
 transient of the transistors does not carry.
