@@ -154,13 +154,15 @@ A release of PD (or of RESET_N) passes in this order:
    and the ring amplifiers' clamps let go.
 #. The third edge starts tick 0. The first conversion's P1 auto-zeroes the ring amplifiers.
 
-The wake bench starts the whole stage from the DC operating point of power-down (a long sleep,
-bias nodes near 0 V), releases PD and converts a constant input. The row wake counts the
-conversions from the release to the first residue after which every residue is within 0.2 % of
-its held value. It reads 1.28 cycles at tt, 3.29 at ss_cold, 2.29 at ss_hot and 1.28 at
-ff_hot, so the first residue is settled at tt and ff_hot, the second at ss_hot and the third at
-ss_cold (wake, CI run of df56dc1). READY rises with the third CODE after the release, so a back
-end that waits for READY never uses an unsettled residue at any of the four corners.
+The wake bench starts the whole stage from the DC operating point of power-down. There VDZN and
+VDZP float, and the operating point leaves them where leakage puts them, VDZP above its working
+level: at tt VDZP starts at 1.23 V and VDZN at 1.00 V (the wake deck at tt on commit adc8ac1,
+read at the transient's first point). The bench releases PD and converts residues of +600 mV and
+-600 mV in turn. The row wake counts the conversions from the release to the first residue after
+which every residue is within 0.2 % of its held value. It reads 1.28 cycles at tt, 3.29 at
+ss_cold, 2.29 at ss_hot and 1.28 at ff_hot (wake, CI run of df56dc1). READY rises with the third
+CODE after the release, so in this bench a back end that waits for READY never uses an unsettled
+residue at any of the four corners.
 
 .. image:: datasheet_wake.png
 
