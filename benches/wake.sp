@@ -66,7 +66,7 @@ set num_threads=1
 set xtrtol=7
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p2) v(xdut.p1e) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 + v(xdut.d4) v(xdut.d5) v(xdut.d6) v(code0) v(code1) v(code2) v(ready) v(pd)
-+ i(vdd) i(vrefps) i(vrefns) i(vcms)
++ v(xdut.vdzn) v(xdut.vdzp) i(vdd) i(vrefps) i(vrefns) i(vcms)
 tran 200p 1100n 0 1n
 write wake.raw
 .endc

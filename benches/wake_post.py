@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the wake bench from its raw file."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ HELD_READ_NS = {6: 180.0, 7: 150.0}
 TOLERANCE = 2e-3
 SLEEP_WINDOW_NS = (940.0, 1100.0)
 RUNNING_SLEEP_WINDOW_NS = (760.0, 840.0)
+BIAS_READ_NS = (0, 100, 200)
 
 
 def average_current(plot, branches, begin, end):
@@ -32,9 +34,14 @@ def average_current(plot, branches, begin, end):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--raw", default="wake.raw")
+    parser.add_argument("--no-currents", action="store_true",
+                        help="the bench ends before it sleeps again, so no current is read")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (plot,) = read_raw(folder / "wake.raw")
+    (plot,) = read_raw(folder / args.raw)
     time = plot["time"]
 
     release = crossings(time, plot["v(pd)"], vdd / 2, rising=False)
@@ -71,15 +78,23 @@ def main():
     if first_good is None:
         sys.exit("no residue met the settling row, nor did every later one")
 
+    # the deadzone bias at the release and after it
+    for delay_ns in BIAS_READ_NS:
+        instant = release + delay_ns * 1e-9
+        print(f"vdzn_{delay_ns}ns_v = {value_at(time, plot['v(xdut.vdzn)'], instant):.4f}")
+        print(f"vdzp_{delay_ns}ns_v = {value_at(time, plot['v(xdut.vdzp)'], instant):.4f}")
+
     read_time = conversions[first_good].amplify_start + SETTLE_NS * 1e-9
     cycles = (read_time - release) / (PERIOD_NS * 1e-9)
+
+    print(f"first_good_residue = {first_good + 1}")
+    print(f"cycles = {cycles:.3f}")
+    if args.no_currents:
+        return
 
     branches = ["i(vdd)", "i(vrefps)", "i(vrefns)", "i(vcms)"]
     sleeping = average_current(plot, branches, *(t * 1e-9 for t in SLEEP_WINDOW_NS))
     sleeping_clocked = average_current(plot, branches, *(t * 1e-9 for t in RUNNING_SLEEP_WINDOW_NS))
-
-    print(f"first_good_residue = {first_good + 1}")
-    print(f"cycles = {cycles:.3f}")
     # CLK may run or stop in power-down, so the row takes the worse of the two
     print(f"pd_current_stopped_ua = {sleeping * 1e6:.4f}")
     print(f"pd_current_clocked_ua = {sleeping_clocked * 1e6:.4f}")
