@@ -963,6 +963,46 @@ sine_phases bench reads 61.5, 58.0, 63.0 and 60.1 dB (``signoff sim sweeps/long.
 at each corner on the same design, after the CI run). model_sine_agreement still misses at ss_cold,
 3.04 mV against 3 mV, and stays in the pending list.
 
+Wake from a power-up
+--------------------
+
+The wake bench starts from the DC operating point of power-down, where VDZN and VDZP floated and
+the solver placed them near their working levels (1.00 and 1.23 V at tt). After a real power-up in
+power-down they sat at VSS and VDD instead: nothing drove them in power-down, and each kept what
+its 2 pF held, VDZN's to VSS and VDZP's to VDD. That leaves both starving devices nearly off, and
+after the release the copy currents charged the two nodes with about 7 to 11 uA, which took about
+200 ns at ss_cold. The bench wake_powerup ramps the supplies, references, input, RESET_N and PD
+from 0 V in 5 ns with PD high and releases PD 47 ns later. On commit 7b9aec9 it read 13.29 cycles
+at ss_cold, against 4: residues 1 to 4 were 29, 17, 22 and 12 % off, with VDZN at 0.012 V and
+VDZP at 1.68 V at the release and at 0.376 and 1.146 V 100 ns later, and residue 7 read 0.203 %
+while VDZP was still about 20 mV above its running level. tt read 2.28, ss_hot 2.29 and ff_hot
+1.28 cycles (``signoff sim`` of wake_powerup at each corner, 2026-12-22).
+
+To isolate the cause, a copy of the same deck at ss_cold held VDZN and VDZP with ideal sources at
+their held levels (0.7015 and 0.5366 V) while PD was high and let go with the release. It read
+2.29 cycles, residue 1 0.27 % off and every later one within 0.19 %, so the bias's starting level
+alone made the miss. Three repairs were tried at ss_cold in copies of the deck, each with its
+devices placed beside the stage:
+
+#. Transmission gates (1 um a side) from VDZN and VDZP to VCM in power-down. With 0.8 V of gate
+   drive on each side at ss_cold they brought VDZN only to 0.76 V and VDZP to 1.17 V in the 47 ns
+   before the release, and the stage woke in 6.29 cycles (residues 1 to 3 up to 1.23 % off,
+   residue 5 0.203 %).
+#. VDZN to VCM as in 1 and VDZP to VSS through a 1 um NMOS. Residues 1 to 4 were within 0.16 %,
+   but residue 5 read 0.201 %, so this too woke in 6.29 cycles. At ss_cold the settled residues
+   of this input read 0.17 to 0.20 %, so there the row rests on the settling margin.
+#. VDZN to VDD through a 1 um PMOS and VDZP to VSS through a 1 um NMOS, the side on which both
+   starving devices are on. From there each diode pulls its node back with many times its working
+   current, and VDZN and VDZP were at 0.72 and 0.53 V 100 ns after the release. It woke in 1.29
+   cycles, residue 1 0.068 % off.
+
+The third is kept, in cells/deadzone_bias.spice. The power-down operating point now holds the two
+nodes too, so wake and wake_powerup start the bias from the same levels. ``signoff sim`` of
+2026-12-22 with it: wake_powerup reads 1.29 cycles at tt, 1.29 at ss_cold, 2.29 at ss_hot
+(residue 1 0.296 % off) and 1.28 at ff_hot, wake 1.29, 1.29, 1.29 and 1.28, settle at ss_cold
+0.177 %, and the power-down current at ff_hot 1.60 uA, 0.20 uA more than in the CI run of
+df56dc1. Which devices carry that increase was not isolated.
+
 Real-number model
 -----------------
 

@@ -293,3 +293,9 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - Input switches' mid-rail hole: sine 48.5 dB at ss_cold, unseen by the model.
      - Bootstrapped NMOS gates, shared with comparators; model term for level-dependent delay.
      - ``convert`` (row sndr_transistors), ``model_sndr``, every corner.
+   * - RV-14
+     - high
+     - After a power-up in power-down VDZN and VDZP sat at VSS and VDD: 13.3 conversions to wake
+       at ss_cold.
+     - Power-down holds VDZN at VDD and VDZP at VSS.
+     - ``wake_powerup``, every corner (own row).

@@ -25,7 +25,11 @@ middle stage's pull-down and pull-up. Those are 1.5 times as wide as the copies 
 against 2 um), so PGATE settles low and NGATE high and the two output devices overlap by a few
 microamperes. Each diode sits on 2 pF of MIM capacitance
 that stays connected in power-down. C_dz is the starving gate alone, so each P2 dumps as little
-charge as possible into VDZN and VDZP.
+charge as possible into VDZN and VDZP. In power-down a 1 um PMOS holds VDZN at VDD and a 1 um
+NMOS holds VDZP at VSS, the side on which both starving devices are on, so that after the release
+each diode pulls its node back with many times its working current. Left floating, the two nodes
+sat at VSS and VDD after a power-up, and the copy currents took about 200 ns to bring them back at
+ss_cold (Design notes, Wake from a power-up).
 
 The port list carries PQB and PDA but not PQ and PDAB, so each ring amplifier makes these two with
 its own minimum inverters.

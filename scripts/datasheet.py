@@ -31,6 +31,7 @@ NETLISTS = {
     "acquire": "transistors, ring amplifiers extracted",
     "convert": "transistors, ring amplifiers extracted, logic in d_cosim",
     "wake": "transistors, ring amplifiers extracted, logic in d_cosim",
+    "wake_powerup": "transistors, ring amplifiers extracted, logic in d_cosim",
     "reset": "transistors, ring amplifiers extracted, logic in d_cosim",
     "loop": "transistors, ring amplifier extracted",
     "noise": "transistors, ring amplifier extracted (.noise estimate)",
@@ -216,20 +217,24 @@ def plot_thresholds(run, label, output):
 
 def plot_wake(run, label, output):
     figure, axes = plt.subplots(figsize=(7, 3.6))
-    for corner in CORNERS:
-        log = run / f"spec/wake/{corner}/post.log"
-        if not log.exists():
-            sys.exit(f"{log} is missing")
-        errors = [float(found) for found in
-                  re.findall(r"(?m)^residue \d+: \S+ mV, error (\S+) %$", log.read_text())]
-        if not errors:
-            sys.exit(f"{log} holds no residue lines")
-        axes.semilogy(range(1, len(errors) + 1), errors, "o-", label=corner)
+    # the wake bench from the power-down operating point, solid; from a power-up, dashed
+    for bench, style in (("wake", "o-"), ("wake_powerup", "s--")):
+        for index, corner in enumerate(CORNERS):
+            log = run / f"spec/{bench}/{corner}/post.log"
+            if not log.exists():
+                sys.exit(f"{log} is missing")
+            errors = [float(found) for found in
+                      re.findall(r"(?m)^residue \d+: \S+ mV, error (\S+) %$", log.read_text())]
+            if not errors:
+                sys.exit(f"{log} holds no residue lines")
+            axes.semilogy(range(1, len(errors) + 1), errors, style, color=f"C{index}",
+                          label=f"{corner}, {bench}")
     axes.axhline(0.2, color="red", linestyle="--", linewidth=0.8)
     axes.set_xlabel("conversion after power-down release")
     axes.set_ylabel("residue error against its held value (%)")
-    axes.set_title(f"wake, whole stage with logic, ring amplifiers extracted ({label})", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.set_title(f"wake and wake_powerup, whole stage with logic, ring amplifiers extracted\n"
+                   f"({label})", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, output)
 
 
