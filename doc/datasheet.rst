@@ -9,7 +9,7 @@ pseudo-differential ring amplifier whose current-starved middle stage is release
 network on its control gates during amplification (the dynamic deadzone). Each residue starts
 with a small deadzone and high bandwidth and ends with a stable output stage, and it settles to
 0.2 % within 18 ns of the 20 ns amplification phase. The stage sleeps between bursts and wakes
-within four conversions.
+within four conversions, from a short sleep or straight after a power-up.
 
 ::
 
@@ -92,8 +92,8 @@ No sample-and-hold stands ahead of the stage, so the input moves during all of P
 meets 0.2 % of Vref (1.2 mV) if the input has been still since 9.63, 9.89, 9.96 and 9.45 ns
 before the CLK edge that ends P1 at tt, ss_cold, ss_hot and ff_hot (row acquisition_time, 12 ns),
 the shorter of the bench's two leads at every corner. A 1.125 V input step that ends 10 ns before
-that edge leaves at most 0.185 mV at the residue, at ss_cold (row acquisition_error, 1.2 mV;
-acquire, CI run of df56dc1).
+that edge leaves at most 0.197 mV at the residue, at ss_cold (row acquisition_error, 1.2 mV;
+acquire, CI run of b7f39b8).
 
 Performance
 -----------
@@ -122,26 +122,27 @@ active_power holds the analog part alone, and the two are added here.
 ================================================= ======== ==============================
 Part                                              Power    Run
 ================================================= ======== ==============================
-Analog blocks and clock driver (row active_power) 1.338 mW convert, tt, CI run of df56dc1
-Control logic, routed                             0.143 mW logic_flow, CI run of df56dc1
+Analog blocks and clock driver (row active_power) 1.338 mW convert, tt, CI run of b7f39b8
+Control logic, routed                             0.143 mW logic_flow, CI run of b7f39b8
 Stage with its logic                              1.481 mW sum, against the 1.5 mW row
 ================================================= ======== ==============================
 
 The split by block is in Active power, section Power by block. In power-down every switch to the
-input, the references and VCM opens, the bias, the ladder and the correction turn off, and CLK is
-stopped at the macro input, so only leakage remains:
+input, the references and VCM opens, the bias, the ladder and the correction turn off (the deadzone
+bias holding VDZN at VDD and VDZP at VSS), and CLK is stopped at the macro input, so only leakage
+remains:
 
 ============================================= ======= ===============================
 Part                                          Current Run
 ============================================= ======= ===============================
-Analog blocks (row powerdown_current, ff_hot) 1.40 uA wake, ff_hot, CI run of df56dc1
-Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of df56dc1
-Stage with its logic                          1.88 uA sum, against the 5 uA row
+Analog blocks (row powerdown_current, ff_hot) 1.60 uA wake, ff_hot, CI run of b7f39b8
+Control logic, leakage at ff, 1.95 V, 100 C   0.48 uA logic_flow, CI run of b7f39b8
+Stage with its logic                          2.08 uA sum, against the 5 uA row
 ============================================= ======= ===============================
 
 The kit has no logic view at 1.89 V and 85 C, so the logic's leakage is taken at the nearest
 view above it. While RESET_N is held low the analog blocks sit in power-down too (row
-reset_current, 1.34 uA at ff_hot).
+reset_current, 1.555 uA at ff_hot).
 
 Wake
 ----
@@ -154,15 +155,28 @@ A release of PD (or of RESET_N) passes in this order:
    and the ring amplifiers' clamps let go.
 #. The third edge starts tick 0. The first conversion's P1 auto-zeroes the ring amplifiers.
 
-The wake bench starts the whole stage from the DC operating point of power-down. There VDZN and
-VDZP float, and the operating point leaves them where leakage puts them, VDZP above its working
-level: at tt VDZP starts at 1.23 V and VDZN at 1.00 V (the wake deck at tt on commit adc8ac1,
-read at the transient's first point). The bench releases PD and converts residues of +600 mV and
--600 mV in turn. The row wake counts the conversions from the release to the first residue after
-which every residue is within 0.2 % of its held value. It reads 1.28 cycles at tt, 3.29 at
-ss_cold, 2.29 at ss_hot and 1.28 at ff_hot (wake, CI run of df56dc1). READY rises with the third
-CODE after the release, so in this bench a back end that waits for READY never uses an unsettled
-residue at any of the four corners.
+In power-down the deadzone bias holds VDZN at VDD and VDZP at VSS, the side on which the ring
+amplifiers' starving devices are on. After the release each of its diodes pulls its node back to
+its working level with many times its working current. After a sleep of any length, and after a
+power-up, the bias therefore starts between its working levels and the on side, from where it
+comes back fast. Two benches release PD
+and convert residues of +600 mV and -600 mV in turn. The wake bench starts the whole stage from
+the DC operating point of power-down. The wake_powerup bench powers it up in power-down, with the
+supplies, references, input, RESET_N and PD ramped together from 0 V in 5 ns and no initial
+condition, and releases PD 47 ns later. Each counts the conversions from the release to the first
+residue after which every residue is within 0.2 % of its held value (cycles, CI run of b7f39b8):
+
+================================ ===== ======= ====== ======
+Bench (row)                      tt    ss_cold ss_hot ff_hot
+================================ ===== ======= ====== ======
+wake (wake)                      1.28  1.29    1.29   1.28
+wake_powerup (wake_powerup, own) 1.28  1.29    2.29   1.28
+================================ ===== ======= ====== ======
+
+READY rises with the third CODE after the release, so in both benches a back end that waits for
+READY never uses an unsettled residue at any of the four corners. At ss_cold the settled residues
+of this input read up to 0.198 % in both benches, so there the row rests on the margin of the
+settling row.
 
 .. image:: datasheet_wake.png
 
@@ -189,9 +203,9 @@ own input:
 
 Each conversion gives the input at the sampling instant, D, CODE and the residue read 18 ns into
 P2. The model agrees with the transistors within 0.139 mV on the 33-step ramp at tt (row
-model_agreement), and within 1.56, 3.04, 0.413 and 0.95 mV at tt, ss_cold, ss_hot and ff_hot on
+model_agreement), and within 2.62, 3.28, 1.02 and 0.956 mV at tt, ss_cold, ss_hot and ff_hot on
 eight conversions of a 10.94 MHz, 0.58 V sine after three at zero (row model_sine_agreement,
-3 mV, missed at ss_cold by 0.04 mV), both in the CI run of df56dc1. It follows a moving input
+3 mV, missed at ss_cold by 0.28 mV), both in the CI run of b7f39b8. It follows a moving input
 through a sampling delay, a curvature term (the auto-zero loop's lag) and a delay that grows with
 the square of the input (the sampling switches), which its block run takes from conversions of a
 near-Nyquist sine at six phases (Real-number model).
@@ -201,7 +215,7 @@ Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project in every CI run. It then
 reruns the check that the fault names, which must pass on the design as committed and fail with
-the patch. All four were caught in the CI run of df56dc1.
+the patch. All four were caught in the CI run of b7f39b8.
 
 ========================= ============ =========================================== ====================
 Fault                     Part         Slip                                        Caught by

@@ -1003,6 +1003,15 @@ nodes too, so wake and wake_powerup start the bias from the same levels. ``signo
 0.177 %, and the power-down current at ff_hot 1.60 uA, 0.20 uA more than in the CI run of
 df56dc1. Which devices carry that increase was not isolated.
 
+In the CI run of 2026-12-22 on commit b7f39b8 every row that was met still is, and wake and
+wake_powerup read the figures above. Figures of benches that start in power-down moved:
+sndr_transistors at tt from 62.1 to 60.8 dB, model_sine_agreement at tt from 1.56 to 2.62 mV and
+at ss_cold from 3.04 to 3.28 mV (still pending), acquisition_error at ss_hot from 0.01 to
+0.143 mV, and the model's fitted curvature and level-dependent delay at ss_cold and ss_hot
+(Real-number model, Figures). That the bias's starting level moved them rests on those benches
+starting in power-down; no run has isolated it. The mismatch samples changed too, since two more
+devices in the netlist give each device other values for the same seeds.
+
 Real-number model
 -----------------
 

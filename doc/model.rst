@@ -233,44 +233,52 @@ frequency. The bench prints ``sine_max_error_mv``, which the row model_sine_agre
 Figures
 -------
 
-From single ``signoff sim`` runs of 2026-12-22 on the design of commit c20313d (input NMOS on
-bootstrapped gates, ring amplifiers extracted from their layout, other blocks as schematics), the
-model with each corner's parameters beside the whole-stage transient. The CPU columns are the
-residue-path transient of the block run and the whole-stage transient of model_sndr. Each run took
-17 to 19 minutes on a machine shared by up to eight runs. The CI run of 2026-12-22 on commit
-df56dc1 read the same figures at every corner.
+From the CI run of 2026-12-22 on commit b7f39b8 (input NMOS on bootstrapped gates, the deadzone
+bias held at its power-down levels, ring amplifiers extracted from their layout, other blocks as
+schematics), the model with each corner's parameters beside the whole-stage transient. The CPU
+columns are the residue-path transient of the block run and the whole-stage transient of
+model_sndr, with eight runs sharing 8 cores.
 
 ======= ======= ============= ============== ================= =================
 Corner  sndr_db sndr_quiet_db record_sndr_db sine_max_error_mv sine_rms_error_mv
 ======= ======= ============= ============== ================= =================
-tt      58.36   59.89         63.48          1.557             1.016
-ss_cold 58.77   60.12         64.65          3.040             1.491
-ss_hot  59.02   59.80         61.96          0.413             0.271
-ff_hot  58.08   59.17         63.82          0.950             0.466
+tt      58.50   59.64         63.48          2.619             1.693
+ss_cold 59.49   60.80         65.52          3.278             1.663
+ss_hot  58.73   59.68         63.17          1.024             0.514
+ff_hot  58.03   59.11         63.82          0.956             0.476
 ======= ======= ============= ============== ================= =================
 
 ======= =============== ============= ================== ================= ========= =========
 Corner  sample_delay_ns curvature_ns2 delay_square_ns_v2 sine_deviation_mv block CPU stage CPU
 ======= =============== ============= ================== ================= ========= =========
-tt      -1.515          -0.138        -0.0040            1.403             661 s     357 s
-ss_cold -1.759          -0.288        -0.0452            0.612             708 s     352 s
-ss_hot  -1.839          -0.337        -0.0089            0.192             670 s     339 s
-ff_hot  -1.343          -0.149        -0.0028            0.464             650 s     346 s
+tt      -1.523          -0.027        -0.0006            0.467             355 s     200 s
+ss_cold -1.767          -0.542        0.0101             1.227             392 s     181 s
+ss_hot  -1.840          -0.536        0.0248             1.344             363 s     206 s
+ff_hot  -1.343          -0.169        -0.0055            0.375             321 s     190 s
 ======= =============== ============= ================== ================= ========= =========
 
+The block run and model_sndr's transient both start in power-down. Before the deadzone bias was
+held at its power-down levels (single ``signoff sim`` runs on the design of commit c20313d, which
+the CI run of df56dc1 matched) they read sndr_db 58.36, 58.77, 59.02 and 58.08 dB,
+sine_max_error_mv 1.557, 3.040, 0.413 and 0.950, curvature_ns2 -0.138, -0.288, -0.337 and -0.149
+and delay_square_ns_v2 -0.0040, -0.0452, -0.0089 and -0.0028 at tt, ss_cold, ss_hot and ff_hot,
+with the sample delays within 0.01 ns of those above. So the bias's starting level reaches the
+fitted sine terms and the sine agreement; which state carries it to the sine's conversions has
+not been isolated.
+
 record_sndr_db is the model without noise on convert's stimulus, to be read against convert's
-sndr_db on the transistors, which reads 62.1 dB at tt, 64.7 dB at ss_cold, 60.5 dB at ss_hot
-and 60.8 dB at ff_hot (convert, CI run of df56dc1). A 16-conversion record scatters by a few dB
+sndr_db on the transistors, which reads 60.8 dB at tt, 64.7 dB at ss_cold, 60.5 dB at ss_hot
+and 60.8 dB at ff_hot (convert, same CI run). A 16-conversion record scatters by a few dB
 with the back end's quantization alone (ideal parameters read 60.79 dB), so the two agree within
 that scatter at every corner. sndr_db is lower than sndr_quiet_db by the noise term, which a
 transient of the transistors does not carry.
 
-model_sine_agreement misses at ss_cold by 0.04 mV. There the transistors' residues depend on the
+model_sine_agreement misses at ss_cold by 0.28 mV. There the transistors' residues depend on the
 stage's history. On the plain input switches (commit 66ecc24), with eight conversions at zero in
 place of three before the sine, in the same deck with the same ss_cold parameters, the largest
 difference from the model grew from 7.44 to 11.61 mV, on the steepest samples and without decay
 over the eight conversions, so the sampling instant itself seems to depend on a slow state of the
-stage at that corner. On the bootstrapped switches the difference is 3.04 mV, and the same test
+stage at that corner. On the bootstrapped switches the difference is 3.28 mV, and the same test
 has not been repeated.
 
 Before the bootstrap (commit 66ecc24, plain input switches) delay_square_ns_v2 read -0.348 ns/V^2

@@ -111,7 +111,7 @@ P1EB therefore rises one driver stage after P1E falls, while both still start P1
 convert bench fits each instant on the near-Nyquist sine as an offset from the P1E edge. The
 comparators' input NMOS share the MDAC's bootstrapped gates (MDAC switches), so the two instants
 move together over the corners. Figures from the convert bench in the CI run of 2026-12-22 on
-commit df56dc1, with the ring amplifiers extracted from their layout and the other blocks as
+commit b7f39b8, with the ring amplifiers extracted from their layout and the other blocks as
 schematics:
 
 .. list-table::
