@@ -12,27 +12,16 @@ RREFP vrefp_src vrefp 10
 RREFN vrefn_src vrefn 10
 RCM vcm_src vcm 10
 
-* The run starts from the operating point with PD high, the state after a long sleep.
-* PD falls at 21 ns, so the logic starts tick 0 on the edge at 32.5 ns. CLK is held low
-* for 200 ns in P2 of conversions 7 and 8 to give their settled residues, PD rises
-* 155 ns into the second hold, CLK runs again in power-down, then stops.
-VCLKRUN clk_run 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-VGATE gate 0 pwl(0 1 295n 1 295.1n 0 495n 0 495.1n 1 535n 1 535.1n 0 735n 0 735.1n 1
-+ 840n 1 840.1n 0)
-BCLK clk_src 0 v = v(clk_run) * v(gate)
-RCLK clk_src clk 50
+* The run starts from the operating point with PD high, the state after a long sleep, and PD
+* falls at 21 ns. PD rises 155 ns into the second hold of the clock and input below, CLK runs
+* again in power-down, then stops.
+.param wake_t0=0
+VUP up 0 1
+.include $ROOT/benches/wake_drive.spice
 VRST rst_src 0 {vdd}
 RRST rst_src reset_n 50
 VPD pd_src 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 690n 0 690.1n {vdd})
 RPD pd_src pd 50
-
-* input: residues of +600 and -600 mV in turn, changed about 4 ns into P2 of the conversion before
-VSTEP step 0 pwl(0 0.6 57.5n 0.6 58.5n -0.6 97.5n -0.6 98.5n 0.6 137.5n 0.6 138.5n -0.6
-+ 177.5n -0.6 178.5n 0.6 217.5n 0.6 218.5n -0.6 257.5n -0.6 258.5n 0.6 460n 0.6 461n -0.6)
-BINP inp_src 0 v = {vcm} + v(step) / 2
-BINN inn_src 0 v = {vcm} - v(step) / 2
-RINP inp_src inp 50
-RINN inn_src inn 50
 
 XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
 + pilot_ring

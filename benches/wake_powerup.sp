@@ -5,8 +5,8 @@ wake_powerup: whole stage with its logic, powered up in power-down, to its first
 
 * Power-up: the supplies, references, VCM, the input, RESET_N and PD all rise from 0 V to their
 * levels in 5 ns with PD high, and no node has an initial condition, so VDZN and VDZP start
-* wherever the power-up leaves them. PD falls 47 ns after VDD is up. From there the bench is
-* the wake bench 31 ns later: the same clock, holds and input, ending with the second hold.
+* wherever the power-up leaves them. PD falls 47 ns after VDD is up, and from there the clock
+* and input are the wake bench's, 31 ns later. The run ends with the second hold.
 VUP up 0 pwl(0 0 5n 1)
 VDD vdd 0 pwl(0 0 5n {vdd})
 VREFPS vrefp_src 0 pwl(0 0 5n {vrefp})
@@ -16,22 +16,12 @@ RREFP vrefp_src vrefp 10
 RREFN vrefn_src vrefn 10
 RCM vcm_src vcm 10
 
-VCLKRUN clk_run 0 pulse(0 {vdd} 33.5n 100p 100p 2.4n 5n)
-VGATE gate 0 pwl(0 1 326n 1 326.1n 0 526n 0 526.1n 1 566n 1 566.1n 0 766n 0 766.1n 1)
-BCLK clk_src 0 v = v(clk_run) * v(gate)
-RCLK clk_src clk 50
+.param wake_t0=31n
+.include $ROOT/benches/wake_drive.spice
 VRST rst_src 0 pwl(0 0 5n {vdd})
 RRST rst_src reset_n 50
 VPD pd_src 0 pwl(0 0 5n {vdd} 52n {vdd} 52.1n 0)
 RPD pd_src pd 50
-
-* input: residues of +600 and -600 mV in turn, as in the wake bench
-VSTEP step 0 pwl(0 0.6 88.5n 0.6 89.5n -0.6 128.5n -0.6 129.5n 0.6 168.5n 0.6 169.5n -0.6
-+ 208.5n -0.6 209.5n 0.6 248.5n 0.6 249.5n -0.6 288.5n -0.6 289.5n 0.6 491n 0.6 492n -0.6)
-BINP inp_src 0 v = v(up) * ({vcm} + v(step) / 2)
-BINN inn_src 0 v = v(up) * ({vcm} - v(step) / 2)
-RINP inp_src inp 50
-RINN inn_src inn 50
 
 XDUT inp inn outp outn vrefp vrefn vcm clk reset_n pd code0 code1 code2 ready amp vdd 0
 + pilot_ring

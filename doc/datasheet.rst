@@ -175,8 +175,9 @@ wake_powerup (wake_powerup, own) 1.28  1.29    2.29   1.28
 
 READY rises with the third CODE after the release, so in both benches a back end that waits for
 READY never uses an unsettled residue at any of the four corners. At ss_cold the settled residues
-of this input read up to 0.198 % in both benches, so there the row rests on the margin of the
-settling row.
+of this input read up to 0.198 % in both benches, and a change of the solver's time steps alone
+moved them by up to 0.05 % of themselves (Design notes, Wake from a power-up), so there the row
+rests on the margin of the settling row.
 
 .. image:: datasheet_wake.png
 

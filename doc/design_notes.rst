@@ -1012,6 +1012,15 @@ at ss_cold from 3.04 to 3.28 mV (still pending), acquisition_error at ss_hot fro
 starting in power-down; no run has isolated it. The mismatch samples changed too, since two more
 devices in the netlist give each device other values for the same seeds.
 
+The two wake benches now take their clock and input from one file, benches/wake_drive.spice,
+which wake_powerup shifts by 31 ns with a source delay instead of times written 31 ns later. The
+waveforms are the same. wake read the same residues as in the CI run of b7f39b8 at ss_cold and
+tt, but wake_powerup at ss_cold read residues 1 to 8 0.058, 0.081, 0.187, 0.194, 0.131, 0.1999,
+0.188 and 0.159 % off, against 0.020, 0.066, 0.140, 0.198, 0.141, 0.141, 0.190 and 0.183 % there,
+and still 1.29 cycles (``signoff sim`` of wake and wake_powerup at ss_cold and tt, 2026-12-23).
+So the solver's time steps alone move this bench's residues at ss_cold by up to 0.05 % of
+themselves, and the settled ones lie within that scatter of the 0.2 % row.
+
 Real-number model
 -----------------
 

@@ -31,7 +31,8 @@ failure met so far (doc/design_notes.rst).
 ## Results
 
 The figures below come from the full `signoff run` of the CI run of 2026-12-22 on commit b7f39b8
-(the design as committed here; the commits after it change documents only),
+(the design as committed here; the commits after it change documents, and the wake benches'
+shared clock and input file),
 each at the row's corners. The ring amplifiers are extracted from their layout (capacitance
 only) in every bench, and every other block is a schematic. Every bench loads OUTP and OUTN with
 the next stage built from the stage's own MDAC and comparator front ends
